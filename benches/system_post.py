@@ -1,0 +1,92 @@
+"""Post of the system bench: the whole circuit's conversions; prints `name = number`.
+
+Reads the raw file that benches/system.sp wrote in $SIGNOFF_DIR. Each conversion is one rising
+edge of th. Its window opens HOLDOFF_CYC clk cycles after the clk edge that raised th and closes
+WINDOW_CYC cycles later (rtl/wts_timing.svh); the waveform's VCO rising edges in it are counted
+at half VDDA. The logic's result is read on the result bus when th falls, LOAD_HOLD_CYC cycles
+after the load; for the first conversion the load is also where valid rises.
+Figures: t_valid_us (power-down release to the first result within 1 LSB of the third, the row
+first_result_time), t_wake_us (release to th rise, the sampling switch opening), p_conv_mw (mean
+VDDA power from the release to the first load), count_err_lsb (largest |result - waveform count|).
+A run with fewer than three conversions, a missing edge or an unreadable bus is an error.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from westhermsense.conversion import TIMING_FILE  # noqa: E402
+from westhermsense.measure import count_rising_edges, read_raw, rising_edges  # noqa: E402
+from westhermsense.timing import read_timing  # noqa: E402
+
+BITS = [f"v(r{n})" for n in range(12)]
+NAMES = ["v(clk)", "v(en)", "v(pd)", "v(th)", "v(vco)", "v(vdda)", "v(ia)", "v(valid)", "v(err)", "v(ovf)"] + BITS
+
+
+def falling_edges(t, v, threshold):
+    return rising_edges(t, -np.asarray(v), -threshold)
+
+
+def level(t, v, when, threshold):
+    return bool(np.interp(when, t, v) > threshold)
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    timing = read_timing(TIMING_FILE)
+    tclk = timing["CLK_PERIOD_PS"] * 1e-12
+    wave = read_raw(folder / "system", NAMES)
+    t = wave["time"]
+    vddd = float(np.max(wave["v(clk)"]))
+    half_d, half_a = vddd / 2, 0.5 * float(np.median(wave["v(vdda)"]))
+
+    clk_edges = rising_edges(t, wave["v(clk)"], half_d)
+    pd_falls = falling_edges(t, wave["v(pd)"], half_d)
+    th_rises = rising_edges(t, wave["v(th)"], half_d)
+    th_falls = falling_edges(t, wave["v(th)"], half_d)
+    valid_rises = rising_edges(t, wave["v(valid)"], half_d)
+    if len(pd_falls) != 1:
+        raise ValueError(f"pd falls {len(pd_falls)} times, not once")
+    if len(th_rises) < 3 or len(th_falls) < 3 or len(valid_rises) < 1:
+        raise ValueError(f"{len(th_rises)} th rises, {len(th_falls)} th falls, {len(valid_rises)} valid rises: "
+                         "fewer than three whole conversions")
+    t_release = float(pd_falls[0])
+
+    results, counts, loads = [], [], []
+    for k in range(3):
+        clk_before = clk_edges[clk_edges <= th_rises[k]]
+        t_open = float(clk_before[-1]) + timing["HOLDOFF_CYC"] * tclk
+        t_close = t_open + timing["WINDOW_CYC"] * tclk
+        counts.append(count_rising_edges(t, wave["v(vco)"], t_open, t_close, half_a))
+        read_at = float(th_falls[k]) - 1e-9
+        results.append(sum(level(t, wave[bit], read_at, half_d) << n for n, bit in enumerate(BITS)))
+        clk_fall = clk_edges[clk_edges <= th_falls[k]]
+        loads.append(float(clk_fall[-1]) - timing["LOAD_HOLD_CYC"] * tclk)
+        print(f"result_{k + 1} = {results[-1]}")
+        print(f"count_wave_{k + 1} = {counts[-1]}")
+        print(f"err_{k + 1} = {int(level(t, wave['v(err)'], read_at, half_d))}")
+        print(f"ovf_{k + 1} = {int(level(t, wave['v(ovf)'], read_at, half_d))}")
+    if valid_rises[0] < t_release or valid_rises[0] > th_falls[0]:
+        raise ValueError("valid did not rise with the first load")
+    loads[0] = float(valid_rises[0])
+
+    first = next(k for k in range(3) if abs(results[k] - results[2]) <= 1)
+    t_valid = loads[first] - t_release
+    window = (t >= t_release) & (t <= loads[0])
+    p_conv_mw = float(np.trapezoid(wave["v(ia)"][window], t[window]) / (loads[0] - t_release)) * 1e-6 \
+        * float(np.median(wave["v(vdda)"])) * 1e3
+    print(f"first_valid_conversion = {first + 1}")
+    print(f"t_valid_us = {t_valid * 1e6:.4f}")
+    print(f"t_wake_us = {(float(th_rises[0]) - t_release) * 1e6:.4f}")
+    print(f"p_conv_mw = {p_conv_mw:.5f}")
+    print(f"count_err_lsb = {max(abs(r - c) for r, c in zip(results, counts))}")
+    print(f"pd_at_end = {int(level(t, wave['v(pd)'], float(t[-1]), half_d))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
