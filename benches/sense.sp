@@ -4,6 +4,8 @@
 * Run 2, same temperature: 10 us of tracking, for the settled tracked value (F2, F10).
 * Runs 3-8: vs at the window's close at -40, 27 and 125 degC for the kept wiring (xdut: four in
 *   series, gates on vs) and for the other (four separately diode-connected devices, F1).
+* The device currents are probed by the schematic's instance names (xmp3, xmn4 of wts_sense):
+* this bench reads the schematic until the drawn cell keeps those names.
 * benches/sense_post.py reads the waveforms and prints the figures.
 .include wts_timing.spice
 .param vdd = 1.8
@@ -41,8 +43,9 @@ xmn7 s3 s3 sf VSSA sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmn8 sf pdb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 .control
+save all @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmn4.msky130_fd_pr__nfet_01v8[id]
 tran 50p $&tstop 0 1n
-write sense_here v(vs) v(th) v(vsep)
+write sense_here v(vs) v(th) v(vsep) @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmn4.msky130_fd_pr__nfet_01v8[id]
 destroy all
 tran 1n $&tstop_long 0 10n
 write sense_long v(vsl) v(thl)

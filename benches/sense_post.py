@@ -17,7 +17,9 @@ from westhermsense.measure import read_raw, rising_edges  # noqa: E402
 from westhermsense.timing import read_timing  # noqa: E402
 
 TEMPS = (-40, 27, 125)
-BEFORE_EDGE_S = 2e-9  # vs is read this long before th's edge, clear of the switch's feedthrough
+BEFORE_EDGE_S = 2e-9
+MP3 = "i(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id])"
+STACK = "i(@m.xdut.xmn4.msky130_fd_pr__nfet_01v8[id])"  # vs is read this long before th's edge, clear of the switch's feedthrough
 
 
 def th_rise(t, th):
@@ -32,9 +34,17 @@ def main() -> int:
     timing = read_timing(TIMING_FILE)
     hold_s = (timing["HOLDOFF_CYC"] + timing["WINDOW_CYC"]) * timing["CLK_PERIOD_PS"] * 1e-12
 
-    here = read_raw(folder / "sense_here", ["v(vs)", "v(th)"])
+    here = read_raw(folder / "sense_here", ["v(vs)", "v(th)", MP3, STACK])
     t_th = th_rise(here["time"], here["v(th)"])
     vs_wake = float(np.interp(t_th - BEFORE_EDGE_S, here["time"], here["v(vs)"]))
+    t_close = t_th + hold_s
+    i_mp3 = abs(float(np.interp(t_close, here["time"], here[MP3])))
+    i_stack = abs(float(np.interp(t_close, here["time"], here[STACK])))
+    if i_stack <= 0:
+        raise ValueError("the stack carries no current at the window's close")
+    print(f"i_mp3_off_pa = {i_mp3 * 1e12:.4f}")
+    print(f"i_stack_close_pa = {i_stack * 1e12:.4f}")
+    print(f"stray_pct = {100 * i_mp3 / i_stack:.5f}")
     long = read_raw(folder / "sense_long", ["v(vsl)", "v(thl)"])
     t_thl = th_rise(long["time"], long["v(thl)"])
     vs_settled = float(np.interp(t_thl - BEFORE_EDGE_S, long["time"], long["v(vsl)"]))

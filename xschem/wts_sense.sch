@@ -1,0 +1,95 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {wts_sense: temperature sense node. th=0: I_T from mp2 through mp3 holds vs on the stack's own curve;
+th=1: the stack discharges vs, vs(t) ~ Vth(T) - n*Vt*ln(Is*t/(C*n*Vt)). pdb, th at VDDA level (from wts_lshift).} -400 -900 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -400 -660 0 0 {name=p2 lab=VSSA}
+C {ipin.sym} -400 -620 0 0 {name=p3 lab=pdb}
+C {ipin.sym} -400 -580 0 0 {name=p4 lab=th}
+C {opin.sym} -400 -540 0 0 {name=p5 lab=vs}
+T {reference} -40 -440 0 0 0.35 0.35 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=mp1 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X mult=1}
+N -20 -300 -40 -300 {lab=va1}
+C {lab_pin.sym} -40 -300 0 0 {name=l1 sig_type=std_logic lab=va1}
+C {lab_pin.sym} 20 -300 0 1 {name=l2 sig_type=std_logic lab=VDDA}
+N 20 -330 20 -350 {lab=VDDA}
+C {lab_pin.sym} 20 -350 0 1 {name=l3 sig_type=std_logic lab=VDDA}
+T {diode load of the reference; matched to mp2,
+L=2 so the mirror ratio holds over VDDA} 130 -325 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=mn1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
+N -20 -180 -40 -180 {lab=pdb}
+C {lab_pin.sym} -40 -180 0 0 {name=l4 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 -180 0 1 {name=l5 sig_type=std_logic lab=VSSA}
+N 20 -150 20 -130 {lab=VSSA}
+C {lab_pin.sym} 20 -130 0 1 {name=l6 sig_type=std_logic lab=VSSA}
+T {reference, gate pdb so it is also the power-down
+switch; long and narrow so I1 stays 0.5-5 uA
+from slow_cold to fast_hot (F10: I_T >= 0.5 uA
+charges vs within the 0.4 us wake)} 130 -205 0 0 0.25 0.25 {}
+N 20 -210 20 -270 {lab=va1}
+C {lab_pin.sym} 20 -240 0 1 {name=l7 sig_type=std_logic lab=va1}
+T {tracking source, T/H switch, stack, footer} 560 -440 0 0 0.35 0.35 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=mp2 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X mult=1}
+N 580 -300 560 -300 {lab=va1}
+C {lab_pin.sym} 560 -300 0 0 {name=l8 sig_type=std_logic lab=va1}
+C {lab_pin.sym} 620 -300 0 1 {name=l9 sig_type=std_logic lab=VDDA}
+N 620 -330 620 -350 {lab=VDDA}
+C {lab_pin.sym} 620 -350 0 1 {name=l10 sig_type=std_logic lab=VDDA}
+T {tracking source I_T: same W/L as mp1 (1:1)} 730 -325 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -180 0 0 {name=mp3 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8 spiceprefix=X mult=1}
+N 580 -180 560 -180 {lab=th}
+C {lab_pin.sym} 560 -180 0 0 {name=l11 sig_type=std_logic lab=th}
+C {lab_pin.sym} 620 -180 0 1 {name=l12 sig_type=std_logic lab=VDDA}
+T {T/H switch on the source side (F2); minimum W
+keeps its off current and junction on vs small
+(F8); L=0.5 lowers its off leakage at fast_hot} 730 -205 0 0 0.25 0.25 {}
+N 620 -210 620 -270 {lab=it}
+C {lab_pin.sym} 620 -240 0 1 {name=l13 sig_type=std_logic lab=it}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=mn4 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+N 580 -60 560 -60 {lab=vs}
+C {lab_pin.sym} 560 -60 0 0 {name=l14 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 620 -60 0 1 {name=l15 sig_type=std_logic lab=VSSA}
+T {stack 1 of 4, gates on vs (F1: acts as one
+diode of 4L); L=4 for matching and low
+short-channel effects} 730 -85 0 0 0.25 0.25 {}
+N 620 -90 620 -150 {lab=vs}
+C {lab_pin.sym} 620 -120 0 1 {name=l16 sig_type=std_logic lab=vs}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=mn5 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+N 580 60 560 60 {lab=vs}
+C {lab_pin.sym} 560 60 0 0 {name=l17 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 620 60 0 1 {name=l18 sig_type=std_logic lab=VSSA}
+T {stack 2 of 4: as mn4; a separate instance
+so mismatch averages (not m copies)} 730 35 0 0 0.25 0.25 {}
+N 620 30 620 -30 {lab=s1}
+C {lab_pin.sym} 620 0 0 1 {name=l19 sig_type=std_logic lab=s1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=mn6 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+N 580 180 560 180 {lab=vs}
+C {lab_pin.sym} 560 180 0 0 {name=l20 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 620 180 0 1 {name=l21 sig_type=std_logic lab=VSSA}
+T {stack 3 of 4: as mn4; a separate instance
+so mismatch averages (not m copies)} 730 155 0 0 0.25 0.25 {}
+N 620 150 620 90 {lab=s2}
+C {lab_pin.sym} 620 120 0 1 {name=l22 sig_type=std_logic lab=s2}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=mn7 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+N 580 300 560 300 {lab=vs}
+C {lab_pin.sym} 560 300 0 0 {name=l23 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 620 300 0 1 {name=l24 sig_type=std_logic lab=VSSA}
+T {stack 4 of 4: as mn4; a separate instance
+so mismatch averages (not m copies)} 730 275 0 0 0.25 0.25 {}
+N 620 270 620 210 {lab=s3}
+C {lab_pin.sym} 620 240 0 1 {name=l25 sig_type=std_logic lab=s3}
+C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=mn8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 model=nfet_01v8 spiceprefix=X mult=1}
+N 580 420 560 420 {lab=pdb}
+C {lab_pin.sym} 560 420 0 0 {name=l26 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 620 420 0 1 {name=l27 sig_type=std_logic lab=VSSA}
+N 620 450 620 470 {lab=VSSA}
+C {lab_pin.sym} 620 470 0 1 {name=l28 sig_type=std_logic lab=VSSA}
+T {footer: cuts the stack in power-down (F8:
+nothing on vs itself); wide so its drop at nA
+is nil} 730 395 0 0 0.25 0.25 {}
+N 620 390 620 330 {lab=sf}
+C {lab_pin.sym} 620 360 0 1 {name=l29 sig_type=std_logic lab=sf}
