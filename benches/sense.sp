@@ -32,7 +32,7 @@ Cvs vs 0 3f
 Cvsl vsl 0 3f
 Cvsep vsep 0 3f
 .subckt sense_separate VDDA VSSA pdb th vs
-xmn1 va1 pdb VSSA VSSA sky130_fd_pr__nfet_01v8 L=20 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn1 va1 pdb VSSA VSSA sky130_fd_pr__nfet_01v8 L=20 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp1 va1 va1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 it va1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3 vs th it VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

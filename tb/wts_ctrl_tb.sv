@@ -124,6 +124,14 @@ module wts_ctrl_tb;
     end
   endfunction
 
+  // A stale valid (a review case): the host raises en in power-down and must never see the
+  // previous poll's valid with the old result. Counted apart, for the project's row stale_valid.
+  int stale_valid_errors = 0;
+  function automatic void check_stale(input bit ok, input string what);
+    if (!ok) stale_valid_errors++;
+    check(ok, what);
+  endfunction
+
   function automatic void mon_error(input string what);
     monitor_errors++;
     $display("  monitor [%s] at edge %0d (t=%0t): %s", case_name, ck, $time, what);
@@ -272,12 +280,18 @@ module wts_ctrl_tb;
     #500;
     forever begin
       #1000;
-      if (guard && valid) mon_error("valid=1 with a stale result after en rose in power-down");
+      if (guard && valid) begin
+        stale_valid_errors++;
+        mon_error("valid=1 with a stale result after en rose in power-down");
+      end
     end
   end
   always @(en) begin
     #1;
-    if (guard && valid) mon_error("valid=1 1 ps after en rose in power-down");
+    if (guard && valid) begin
+      stale_valid_errors++;
+      mon_error("valid=1 1 ps after en rose in power-down");
+    end
   end
 
   // ---- helpers -------------------------------------------------------------------------------
@@ -565,12 +579,12 @@ module wts_ctrl_tb;
         set_vco(2857, 1100);   // 350 MHz: a different count
         set_en(1'b1, off);
         #1;
-        check(!valid, "valid high 1 ps after en rose");
+        check_stale(!valid, "valid high 1 ps after en rose");
         // the host samples at the next edges: valid must stay 0 until the new result
         for (int i = 0; i < 3; i++) begin
           @(posedge clk);
           #(CLK_PERIOD_PS - 1);
-          check(!valid || int'(result) != old_result, "host saw valid with the old result");
+          check_stale(!valid || int'(result) != old_result, "host saw valid with the old result");
         end
         wait_conv(c2, ok2);
         en = 1'b0;
@@ -615,6 +629,7 @@ module wts_ctrl_tb;
     $display("first_result_max_cycles = %0d", first_result_max);
     $display("pd_after_load_max_cycles = %0d", pd_after_load_max);
     $display("monitor_errors = %0d", monitor_errors);
+    $display("stale_valid_errors = %0d", stale_valid_errors);
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish(0);

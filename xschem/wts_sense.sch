@@ -20,7 +20,7 @@ N 20 -330 20 -350 {lab=VDDA}
 C {lab_pin.sym} 20 -350 0 1 {name=l3 sig_type=std_logic lab=VDDA}
 T {diode load of the reference; matched to mp2,
 L=2 so the mirror ratio holds over VDDA} 130 -325 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=mn1 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=mn1 L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 model=nfet_01v8 spiceprefix=X mult=1}
 N -20 -180 -40 -180 {lab=pdb}
 C {lab_pin.sym} -40 -180 0 0 {name=l4 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 20 -180 0 1 {name=l5 sig_type=std_logic lab=VSSA}
@@ -29,7 +29,9 @@ C {lab_pin.sym} 20 -130 0 1 {name=l6 sig_type=std_logic lab=VSSA}
 T {reference, gate pdb so it is also the power-down
 switch; long and narrow so I1 stays 0.5-5 uA
 from slow_cold to fast_hot (F10: I_T >= 0.5 uA
-charges vs within the 0.4 us wake)} 130 -205 0 0 0.25 0.25 {}
+charges vs within the 0.4 us wake); W=0.5, not
+the minimum 0.42: the kit's model gives NaN for
+L=20 W=0.42 at ss, -40 degC, Vgs=1.62 V, Vds=0)} 130 -205 0 0 0.25 0.25 {}
 N 20 -210 20 -270 {lab=va1}
 C {lab_pin.sym} 20 -240 0 1 {name=l7 sig_type=std_logic lab=va1}
 T {tracking source, T/H switch, stack, footer} 560 -440 0 0 0.35 0.35 {layer=8}
