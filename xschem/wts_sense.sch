@@ -51,16 +51,17 @@ keeps its off current and junction on vs small
 (F8); L=0.5 lowers its off leakage at fast_hot} 730 -205 0 0 0.25 0.25 {}
 N 620 -210 620 -270 {lab=it}
 C {lab_pin.sym} 620 -240 0 1 {name=l13 sig_type=std_logic lab=it}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=mn4 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=mn4 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 -60 560 -60 {lab=vs}
 C {lab_pin.sym} 560 -60 0 0 {name=l14 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 -60 0 1 {name=l15 sig_type=std_logic lab=VSSA}
 T {stack 1 of 4, gates on vs (F1: acts as one
-diode of 4L); L=4 for matching and low
-short-channel effects} 730 -85 0 0 0.25 0.25 {}
+diode of 4L); L=8 for matching, low short-channel
+effects, and vs above 0.3 V at the window's close at
+fast_hot, 125 degC (0.28 V with L=4)} 730 -85 0 0 0.25 0.25 {}
 N 620 -90 620 -150 {lab=vs}
 C {lab_pin.sym} 620 -120 0 1 {name=l16 sig_type=std_logic lab=vs}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=mn5 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=mn5 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 60 560 60 {lab=vs}
 C {lab_pin.sym} 560 60 0 0 {name=l17 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 60 0 1 {name=l18 sig_type=std_logic lab=VSSA}
@@ -68,7 +69,7 @@ T {stack 2 of 4: as mn4; a separate instance
 so mismatch averages (not m copies)} 730 35 0 0 0.25 0.25 {}
 N 620 30 620 -30 {lab=s1}
 C {lab_pin.sym} 620 0 0 1 {name=l19 sig_type=std_logic lab=s1}
-C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=mn6 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=mn6 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 180 560 180 {lab=vs}
 C {lab_pin.sym} 560 180 0 0 {name=l20 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 180 0 1 {name=l21 sig_type=std_logic lab=VSSA}
@@ -76,7 +77,7 @@ T {stack 3 of 4: as mn4; a separate instance
 so mismatch averages (not m copies)} 730 155 0 0 0.25 0.25 {}
 N 620 150 620 90 {lab=s2}
 C {lab_pin.sym} 620 120 0 1 {name=l22 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=mn7 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=mn7 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 300 560 300 {lab=vs}
 C {lab_pin.sym} 560 300 0 0 {name=l23 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 300 0 1 {name=l24 sig_type=std_logic lab=VSSA}

@@ -36,6 +36,26 @@ libs.tech/combined) unless a corner is named. Newest last.
    current and its switches minimum size. Fix: the nbias up-converter at 1:4 of the input current,
    switches twice minimum: 268, 231 and 178 MHz at -40, 27 and 125 degC (prototype chain run).
 
+7a. **The VCO moved 1.8 %/100 mV with VDDA at fixed vs (finding F9; vcoblock bench, tt).** The
+   budget is 0.6 %/100 mV. Causes, found one at a time on the vcoblock bench's three supplies
+   (plain copies of its deck, tt): the native input's drain sat on pbias, which follows VDDA, so
+   its current moved with its Vds (a cascode took the figure to about 0.72 %/100 mV); the
+   power-down switch in the degeneration path changed its on-resistance with its VDDA-level gate
+   (about 0.5 % of the current); the mirrors' Vds changed with VDDA at L = 1 (L = 4 helped, about
+   0.55 %/100 mV); the DCVS buffer's input gates, whose drains swing to VDDA, fed VDDA back into the
+   ring (small tap inverters on vring between ring and buffer). Fix: all four, and the rail
+   follower at L = 0.9; the bench then gave 0.62 %/100 mV at tt, still just over the budget.
+7b. **The cascode stopped the bias from starting.** With its gate on vref, which the pbias mirror
+   makes, the core came out of power-down with pbias at VDDA, vref at VSSA, the cascode off and no
+   current anywhere: the transfer bench counted no VCO edge (the vcoblock bench, which starts
+   powered up, had converged to the running state). Fix: a start-up pair, an NMOS with its gate on
+   pbias that lifts vref while pbias sits at VDDA, in series with a pdb switch so that it carries
+   nothing in power-down; running, pbias is below vref and it is off.
+7c. **The kit's model gives NaN for nfet_01v8 L = 20, W = 0.42 at ss, -40 degC.** With Vgs = 1.62 V
+   and Vds = 0 the operating point of that one device fails (a DC sweep on its own, with junction
+   areas given); L = 8 to 15, or W = 0.5, run. Every bench failed at slow_cold ("timestep too
+   small") through the sense reference MN1. Fix: MN1 W = 0.5 (its current about 19 % more).
+
 ## Logic
 
 7. **An extra conversion when the host drops en on valid.** The sequencer chose between re-track and
@@ -81,4 +101,16 @@ Counts at -40, 0, 27, 50, 85, 100, 125 degC; trimmed error after the trim at 0 a
     and 493 ... 141: the slope is larger (the follower's |Vgs| falls with temperature too) but the
     count is concave at the cold end, and the trimmed error was 8.1 and 7.8 degC. Not kept.
     What stays open: a reader whose own slope adds to vs's without bending the transfer, or a
-    mix of the convex and the concave readers; recorded here as three attempts on this row.
+    mix of the convex and the concave readers.
+16. **Attempt 4: the stack at L = 8 (schematics, signoff sim transfer).** vs at the window's
+    close was 0.28 V at fast_hot, 125 degC with L = 4, under the 0.3 V budget and in the flat low
+    end of f(vs). With L = 8 it is 0.357 V there (0.379 V at tt), and the count moves up into the
+    straighter part of f(vs): at tt, counts 896 ... 555, 2.0 LSB/degC at the flattest step,
+    trimmed error 3.35 degC (5.37 with L = 4); at fast_hot 6.81 degC (8.75). Kept; the row is still
+    missed, most at fast_hot, where the readings at -40 degC bend most.
+17. **Untrimmed spread: the contributors were not separated.** The 30-sample sigma at tt was 12.8
+    degC (schematics with L = 4). Ten-sample runs (tt, 27 degC) with four native inputs in parallel
+    (11.1 degC) or the ring's starving devices at four times the area (17.0 degC, at a higher
+    frequency) did not lower it. Quieting one group's mismatch through its `mult` parameter changed
+    nothing for the nfet_01v8 and pfet_01v8 groups, whose models do not scale their mismatch by
+    `mult` as the native's does, so that experiment does not tell which devices dominate. Open.
