@@ -46,7 +46,51 @@ measurement code in `westhermsense/` with its tests in `tests/`, and the sign-of
 `signoff/`. Design failures met and their fixes: `docs/failures.md`; the review's findings and the
 run that covers each: `docs/review.md`.
 
-RESULTS_TABLE
+## Results
+
+Every figure below was made by one run: `.ci/run` on a clean clone of commit 91200c6 (2026-12-23),
+that is `signoff run signoff/westhermsense.toml`, on the schematics (nothing is drawn or extracted
+yet); read from that run's `build/signoff/westhermsense/spec/values.csv` and its posts' logs.
+Corners: tt (tt, 1.80 V, 27 degC), slow_cold (ss, 1.62 V, -40 degC), fast_hot (ff, 1.98 V, 125 degC).
+The verdict of that run was SIGNOFF FAIL only because two pending rows had come right and had to
+leave the list (vs_window_end, stack_wiring); with the list as committed it is SIGNOFF OPEN: not
+signed off.
+
+### The specification's rows
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| trimmed error (transfer, at 1.8 V) | <= 3 degC | 3.35 | 3.51 | 6.81 | unmet, pending |
+| untrimmed 1-sigma spread (spread, 30 samples, 27 degC) | <= 5 degC | 12.4 | - | - | unmet, pending |
+| resolution (transfer, the flattest step) | >= 1 LSB/degC | 2.00 | 1.22 | 2.44 | met |
+| supply sensitivity after trim (supply, 27 degC) | <= 2 degC/100 mV | 2.74 | 4.24 | 1.58 | unmet, pending |
+| first result after power-down release (system) | <= 6 us | 5.05 | 5.05 | 5.05 | met |
+| conversion power (system) | <= 0.25 mW | 0.145 | - | - | met |
+| power-down current (powerdown, VDDD 1.62 V) | <= 2 uA | - | - | 0.361 | met |
+| model match | <= 1 degC | - | - | - | not built yet, pending |
+| model trimmed error (stretch) | <= 1.5 degC | - | - | - | not built yet |
+| wake time (stretch, system) | <= 1 us | 0.40 | 0.40 | 0.40 | met |
+
+### The project's own rows
+
+| row | bound | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| conversion_tt: first result at tt (system) | <= 6 us | 5.05 | | | met |
+| count_match: logic result against the waveform's edge count (system, 3 conversions) | <= 1 LSB | 0 | 0 | 0 | met |
+| vco_range_low / vco_range_high (transfer, 7 temperatures) | 25-350 MHz | 159-256 | 139-200 | 173-311 | met |
+| vs_window_end (transfer) | >= 0.3 V | 0.379 | 0.402 | 0.357 | met |
+| stack_wiring: the kept wiring's vs at the close (sense) | >= 0.3 V | 0.379 | 0.401 | 0.357 | met |
+| track_settled (sense) | <= 5 mV | 0.0002 | 0.0006 | 0.0002 | met |
+| stray_share: MP3 off current against the stack's (sense) | <= 1 % | 0.00001 | 0.0000 | 0.044 | met |
+| vcobias_monotonic: smallest df/dvs (vcoblock) | >= 0 MHz/V | 328 | 338 | 208 | met |
+| vco_supply: f against VDDA at fixed vs (vcoblock) | <= 0.6 %/100 mV | 0.62 | 0.82 | 0.55 | unmet, pending |
+| logic_bench: failed cases (logic, 156 cases) | 0 | 0 | | | met |
+| stale_valid: stale-valid samples (logic) | 0 | 0 | | | met |
+
+At tt the whole circuit (system bench, logic in d_cosim) converted three times back to back with
+result 752, equal each time to the waveform's own count of VCO edges in the window, first valid
+result 5.05 us after power-down release, 0.145 mW from VDDA. The transfer's counts at -40, 0, 27,
+50, 85, 100 and 125 degC were 896, 808, 752, 705, 635, 605, 555 at tt.
 
 ## Commands
 
