@@ -17,9 +17,11 @@ all: conversion
 # The views every bench needs: leaf netlists and the logic's co-simulation library.
 views: netlist cosim
 
+# signoff sim prints a bench's figures on one line, `system tt: name=value, ...`.
 conversion: views
-	@set -o pipefail; signoff sim $(CONFIG) system --corner tt | tee $(BUILD)/conversion.log \
-	  | grep -E '^\s*(result_[123]|count_wave_[123]|t_valid_us|p_conv_mw)\b' \
+	@set -o pipefail; signoff sim $(CONFIG) system --corner tt > $(BUILD)/conversion.log; \
+	  grep -E '^system tt:' $(BUILD)/conversion.log | sed 's/^system tt: *//' | tr ',' '\n' | sed 's/^ *//' \
+	  | grep -E '^(result_[123]|count_wave_[123]|t_valid_us|p_conv_mw)=' \
 	  || { echo "the system bench printed no figures; see $(BUILD)/conversion.log"; exit 1; }
 
 pytest:
