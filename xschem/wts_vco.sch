@@ -152,7 +152,7 @@ T {NAND pull-down, input pdb (third input): as g1c} 1930 -85 0 0 0.25 0.25 {}
 N 1820 -90 1820 -150 {lab=g2}
 C {lab_pin.sym} 1820 -120 0 1 {name=l54 sig_type=std_logic lab=g2}
 T {starved stages 2-5: lvt PMOS because vring is only about 1.3 V; switch devices twice minimum width set the
-stage load (164-242 MHz over -40..125 degC at tt with junctions); starving devices L=1, separate instances (F9 mismatch)} -40 60 0 0 0.35 0.35 {layer=8}
+stage load (159-256 MHz over -40..125 degC at tt, transfer bench of the CI run of 91200c6); starving devices L=1, separate instances (F9 mismatch)} -40 60 0 0 0.35 0.35 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=s2p L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=pfet_01v8_lvt spiceprefix=X mult=1}
 N -20 260 -40 260 {lab=pr}
 C {lab_pin.sym} -40 260 0 0 {name=l55 sig_type=std_logic lab=pr}
@@ -166,7 +166,7 @@ N -20 380 -40 380 {lab=n1}
 C {lab_pin.sym} -40 380 0 0 {name=l58 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 380 0 1 {name=l59 sig_type=std_logic lab=vring}
 T {switch PMOS: lvt (vring about 1.3 V), twice
-minimum W sets the stage load (164-242 MHz at tt)} 130 355 0 0 0.25 0.25 {}
+minimum W sets the stage load (159-256 MHz at tt)} 130 355 0 0 0.25 0.25 {}
 N 20 350 20 290 {lab=h2}
 C {lab_pin.sym} 20 320 0 1 {name=l60 sig_type=std_logic lab=h2}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=s2b L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 model=nfet_01v8 spiceprefix=X mult=1}

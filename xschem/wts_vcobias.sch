@@ -110,7 +110,9 @@ N 1220 310 1220 330 {lab=VSSA}
 C {lab_pin.sym} 1220 330 0 1 {name=l33 sig_type=std_logic lab=VSSA}
 T {PMOS diode to VSSA, source and body at vref:
 |Vgs| sits near its zero-TC point and does
-not depend on VDDA} 1330 255 0 0 0.25 0.25 {}
+not depend on VDDA; W/L 12/4 puts vref near
+1.2-1.4 V at its 1:4 current, L=4 for matching
+and a vring that the mirror's Vds moves little} 1330 255 0 0 0.25 0.25 {}
 N 1220 250 1220 190 {lab=vref}
 C {lab_pin.sym} 1220 220 0 1 {name=l34 sig_type=std_logic lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 280 0 0 {name=mro L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
