@@ -33,10 +33,10 @@ VD vddd 0 {{vddd}}
 xdut vdda 0 vddd 0 pd th vco_en vco wts_core
 Cvco vco 0 5f
 .control
-save v(vco) v(th) v(xdut.vs) v(vdda)
+save v(vco) v(th) v(xdut.vs) v(vddd)
 option temp = {temp}
 tran 50p $&tstop 0 50p
-write {raw} v(vco) v(th) v(xdut.vs) v(vdda)
+write {raw} v(vco) v(th) v(xdut.vs) v(vddd)
 .endc
 .end
 """

@@ -12,19 +12,19 @@ xdut vdda 0 vddd 0 pd th vco_en vco wts_core
 * input load of the logic's VCO pin and its wire
 Cvco vco 0 5f
 .control
-save v(vco) v(th) v(xdut.vs) v(vdda)
+save v(vco) v(th) v(xdut.vs) v(vddd)
 alter va dc = 1.8
 foreach tc 0 100
   option temp = $tc
   tran 50p $&tstop 0 50p
-  write supply_t$tc v(vco) v(th) v(xdut.vs) v(vdda)
+  write supply_t$tc v(vco) v(th) v(xdut.vs) v(vddd)
   destroy all
 end
 option temp = 27
 foreach v 1.71 1.80 1.89
   alter va dc = $v
   tran 50p $&tstop 0 50p
-  write supply_v$v v(vco) v(th) v(xdut.vs) v(vdda)
+  write supply_v$v v(vco) v(th) v(xdut.vs) v(vddd)
   destroy all
 end
 .endc

@@ -42,7 +42,7 @@ def main() -> int:
     wave = read_raw(folder / "system", NAMES)
     t = wave["time"]
     vddd = float(np.max(wave["v(clk)"]))
-    half_d, half_a = vddd / 2, 0.5 * float(np.median(wave["v(vdda)"]))
+    half_d = vddd / 2
 
     clk_edges = rising_edges(t, wave["v(clk)"], half_d)
     pd_falls = falling_edges(t, wave["v(pd)"], half_d)
@@ -61,7 +61,7 @@ def main() -> int:
         clk_before = clk_edges[clk_edges <= th_rises[k]]
         t_open = float(clk_before[-1]) + timing["HOLDOFF_CYC"] * tclk
         t_close = t_open + timing["WINDOW_CYC"] * tclk
-        counts.append(count_rising_edges(t, wave["v(vco)"], t_open, t_close, half_a))
+        counts.append(count_rising_edges(t, wave["v(vco)"], t_open, t_close, half_d))
         read_at = float(th_falls[k]) - 1e-9
         results.append(sum(level(t, wave[bit], read_at, half_d) << n for n, bit in enumerate(BITS)))
         clk_fall = clk_edges[clk_edges <= th_falls[k]]

@@ -12,11 +12,11 @@ xdut vdda 0 vddd 0 pd th vco_en vco wts_core
 * input load of the logic's VCO pin and its wire
 Cvco vco 0 5f
 .control
-save v(vco) v(th) v(xdut.vs) v(vdda)
+save v(vco) v(th) v(xdut.vs) v(vddd)
 foreach tc -40 0 27 50 85 100 125
   option temp = $tc
   tran 50p $&tstop 0 50p
-  write transfer_$tc v(vco) v(th) v(xdut.vs) v(vdda)
+  write transfer_$tc v(vco) v(th) v(xdut.vs) v(vddd)
   destroy all
 end
 .endc

@@ -12,7 +12,9 @@ xsense VDDA VSSA pdb_a th_a vs wts_sense
 * vs to ring biases and the ring's rail reference
 xbias VDDA VSSA pd_a pdb_a vs pbias nbias vref wts_vcobias
 * current-starved ring on a rail that VDDA does not move
-xvco VDDA VSSA run_a pdb_a nbias vref vco wts_vco
+xvco VDDA VSSA run_a pdb_a nbias vref tap tapb wts_vco
+* ring taps to VDDD swing
+xvcoout VDDD VSSD tap tapb vco wts_vcoout
 * wire loads (estimates)
 * vs: short, shielded run from the stack to the vcobias input gate, about 15 um
 cw_vs vs VSSA 1.5f

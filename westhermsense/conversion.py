@@ -47,9 +47,9 @@ class Conversion:
     vs_close: float
 
 
-def convert(path, supply_node: str = "v(vdda)", vco: str = "v(vco)", th: str = "v(th)",
+def convert(path, supply_node: str = "v(vddd)", vco: str = "v(vco)", th: str = "v(th)",
             vs: str = "v(xdut.vs)", timing_file=TIMING_FILE) -> list[Conversion]:
-    """Every conversion in one raw file: VCO rising edges counted at half the analog supply.
+    """Every conversion in one raw file: VCO rising edges counted at half the logic supply.
 
     Raises if the file is truncated, a vector is missing, a window runs past the waveform's
     end, or th never rises (a bench that converted nothing is an error, not a zero count).

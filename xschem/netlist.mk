@@ -8,7 +8,7 @@
 XSCHEM          ?= xschem
 XSCHEM_SRC      := xschem
 XSCHEM_BUILD    := $(or $(BUILD),build)/xschem
-XSCHEM_CELLS    := wts_lshift wts_sense wts_vcobias wts_vco
+XSCHEM_CELLS    := wts_lshift wts_sense wts_vcobias wts_vco wts_vcoout
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_BUILD)/%.spice)
 # undo_type memory: parallel runs share no undo files; top_is_subckt: the top level as a .subckt;
 # no bespice listener (the kit's rc opens one on a TCP port, which parallel runs fight over)

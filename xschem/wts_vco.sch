@@ -4,16 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {wts_vco: five-stage current-starved ring on vring = vref - Vgs(mf), a rail VDDA does not move (F9).
-Stage 1 is an unstarved NAND3 (run, pdb, n5), held with n1 high while not running (F7); two small
-inverters on vring (t1, t2) buffer n2/n1 to m1/m2, and a DCVS buffer takes m1/m2 to VDDA swing -> vco. run, pdb at VDDA level (from wts_lshift).} -400 -1100 0 0 0.3 0.3 {}
+T {wts_vco: current-starved ring} -400 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -900 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -860 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -400 -820 0 0 {name=p3 lab=run}
 C {ipin.sym} -400 -780 0 0 {name=p4 lab=pdb}
 C {ipin.sym} -400 -740 0 0 {name=p5 lab=nbias}
 C {ipin.sym} -400 -700 0 0 {name=p6 lab=vref}
-C {opin.sym} -400 -660 0 0 {name=p7 lab=vco}
+C {opin.sym} -400 -660 0 0 {name=p7 lab=tap}
+C {opin.sym} -400 -620 0 0 {name=p8 lab=tapb}
 T {ring rail} -40 -840 0 0 0.35 0.35 {layer=8}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -700 0 0 {name=mf L=0.9 W=28 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 model=nfet_03v3_nvt spiceprefix=X mult=1}
 N -20 -700 -40 -700 {lab=vref}
@@ -46,57 +45,6 @@ T {mirror of nbias into the mpb diode; W/L 2/1
 as mnu} 730 -605 0 0 0.25 0.25 {}
 N 620 -610 620 -670 {lab=pr}
 C {lab_pin.sym} 620 -640 0 1 {name=l11 sig_type=std_logic lab=pr}
-T {buffer: DCVS level shifter from vring swing to VDDA, then an inverter} 1160 -840 0 0 0.35 0.35 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=b3 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8 spiceprefix=X mult=1}
-N 1180 -700 1160 -700 {lab=qb}
-C {lab_pin.sym} 1160 -700 0 0 {name=l12 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1220 -700 0 1 {name=l13 sig_type=std_logic lab=VDDA}
-N 1220 -730 1220 -750 {lab=VDDA}
-C {lab_pin.sym} 1220 -750 0 1 {name=l14 sig_type=std_logic lab=VDDA}
-T {DCVS load: minimum PMOS, weaker than b1} 1330 -725 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -580 0 0 {name=b1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
-N 1180 -580 1160 -580 {lab=m1}
-C {lab_pin.sym} 1160 -580 0 0 {name=l15 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1220 -580 0 1 {name=l16 sig_type=std_logic lab=VSSA}
-N 1220 -550 1220 -530 {lab=VSSA}
-C {lab_pin.sym} 1220 -530 0 1 {name=l17 sig_type=std_logic lab=VSSA}
-T {DCVS input on m1 (buffered n1, vring swing);
-W=1 against b3's 0.42 so it flips the latch} 1330 -605 0 0 0.25 0.25 {}
-N 1220 -610 1220 -670 {lab=q}
-C {lab_pin.sym} 1220 -640 0 1 {name=l18 sig_type=std_logic lab=q}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -700 0 0 {name=b4 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8 spiceprefix=X mult=1}
-N 1780 -700 1760 -700 {lab=q}
-C {lab_pin.sym} 1760 -700 0 0 {name=l19 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1820 -700 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-N 1820 -730 1820 -750 {lab=VDDA}
-C {lab_pin.sym} 1820 -750 0 1 {name=l21 sig_type=std_logic lab=VDDA}
-T {DCVS load: minimum PMOS, weaker than b2} 1930 -725 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -580 0 0 {name=b2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
-N 1780 -580 1760 -580 {lab=m2}
-C {lab_pin.sym} 1760 -580 0 0 {name=l22 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1820 -580 0 1 {name=l23 sig_type=std_logic lab=VSSA}
-N 1820 -550 1820 -530 {lab=VSSA}
-C {lab_pin.sym} 1820 -530 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {DCVS input on m2 (complement of m1), as b1} 1930 -605 0 0 0.25 0.25 {}
-N 1820 -610 1820 -670 {lab=qb}
-C {lab_pin.sym} 1820 -640 0 1 {name=l25 sig_type=std_logic lab=qb}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -700 0 0 {name=b5 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X mult=1}
-N 2380 -700 2360 -700 {lab=q}
-C {lab_pin.sym} 2360 -700 0 0 {name=l26 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2420 -700 0 1 {name=l27 sig_type=std_logic lab=VDDA}
-N 2420 -730 2420 -750 {lab=VDDA}
-C {lab_pin.sym} 2420 -750 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-T {output inverter to the counter's input;
-P/N 1/0.5} 2530 -725 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -580 0 0 {name=b6 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 model=nfet_01v8 spiceprefix=X mult=1}
-N 2380 -580 2360 -580 {lab=q}
-C {lab_pin.sym} 2360 -580 0 0 {name=l29 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2420 -580 0 1 {name=l30 sig_type=std_logic lab=VSSA}
-N 2420 -550 2420 -530 {lab=VSSA}
-C {lab_pin.sym} 2420 -530 0 1 {name=l31 sig_type=std_logic lab=VSSA}
-T {output inverter, NMOS half} 2530 -605 0 0 0.25 0.25 {}
-N 2420 -610 2420 -670 {lab=vco}
-C {lab_pin.sym} 2420 -640 0 1 {name=l32 sig_type=std_logic lab=vco}
 T {stage 1: NAND3 (run, pdb, n5) -> n1, unstarved (F7: held while not running, no floating node)} -40 -440 0 0 0.35 0.35 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=g1a L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 model=pfet_01v8_lvt spiceprefix=X mult=1}
 N -20 -300 -40 -300 {lab=run}
@@ -281,10 +229,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -700 0 0 {name=t1p L=0.35 W=0.84 nf=1 ad
 C {lab_pin.sym} 3380 -700 0 0 {name=l200 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 3420 -730 0 1 {name=l201 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 3420 -700 0 1 {name=l202 sig_type=std_logic lab=vring}
-C {lab_pin.sym} 3420 -670 0 1 {name=l203 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 3420 -670 0 1 {name=l203 sig_type=std_logic lab=tap}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -580 0 0 {name=t1n L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 3380 -580 0 0 {name=l204 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 3420 -610 0 1 {name=l205 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 3420 -610 0 1 {name=l205 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 3420 -580 0 1 {name=l206 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 3420 -550 0 1 {name=l207 sig_type=std_logic lab=VSSA}
 T {unstarved inverter on vring, n2 -> m1: the ring node
@@ -295,10 +243,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -400 0 0 {name=t2p L=0.35 W=0.84 nf=1 ad
 C {lab_pin.sym} 3380 -400 0 0 {name=l208 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3420 -430 0 1 {name=l209 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 3420 -400 0 1 {name=l210 sig_type=std_logic lab=vring}
-C {lab_pin.sym} 3420 -370 0 1 {name=l211 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 3420 -370 0 1 {name=l211 sig_type=std_logic lab=tapb}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -280 0 0 {name=t2n L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 3380 -280 0 0 {name=l212 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 3420 -310 0 1 {name=l213 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 3420 -310 0 1 {name=l213 sig_type=std_logic lab=tapb}
 C {lab_pin.sym} 3420 -280 0 1 {name=l214 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 3420 -250 0 1 {name=l215 sig_type=std_logic lab=VSSA}
 T {unstarved inverter on vring, n1 -> m2, as t1} 3530 -405 0 0 0.25 0.25 {}

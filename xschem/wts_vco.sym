@@ -17,7 +17,8 @@ B 5 -122.5 -12.5 -117.5 -7.5 {name=run dir=in}
 B 5 -122.5 7.5 -117.5 12.5 {name=pdb dir=in}
 B 5 -122.5 27.5 -117.5 32.5 {name=nbias dir=in}
 B 5 -122.5 47.5 -117.5 52.5 {name=vref dir=in}
-B 5 117.5 -2.5 122.5 2.5 {name=vco dir=out}
+B 5 117.5 -12.5 122.5 -7.5 {name=tap dir=out}
+B 5 117.5 7.5 122.5 12.5 {name=tapb dir=out}
 L 4 -120 -50 -100 -50 {}
 T {VDDA} -95 -57 0 0 0.2 0.2 {}
 L 4 -120 -30 -100 -30 {}
@@ -30,7 +31,9 @@ L 4 -120 30 -100 30 {}
 T {nbias} -95 23 0 0 0.2 0.2 {}
 L 4 -120 50 -100 50 {}
 T {vref} -95 43 0 0 0.2 0.2 {}
-L 4 100 0 120 0 {}
-T {vco} 95 -7 0 1 0.2 0.2 {}
+L 4 100 -10 120 -10 {}
+T {tap} 95 -17 0 1 0.2 0.2 {}
+L 4 100 10 120 10 {}
+T {tapb} 95 3 0 1 0.2 0.2 {}
 T {@symname} -100 -100 0 0 0.3 0.3 {}
 T {@name} -100 85 0 0 0.2 0.2 {}
