@@ -1,10 +1,5 @@
-# westhermsense: build and test entry points (run from the repository's root).
-#   make          the whole-circuit conversion at tt (bench system through signoff): prints the
-#                 count, the time to the first result and the conversion power
-#   make test     what CI runs: the Python tests, then `signoff run` of the configuration (which runs
-#                 every bench, the logic's Verilator bench among them), then the pending list
-#   make netlist  the leaf cells' SPICE netlists from their xschem schematics, into build/xschem/
-#   make cosim    the logic's d_cosim library, build/cosim/wts_ctrl_cosim.so
+# westhermsense build and test
+
 SHELL  := /bin/bash
 PYTHON ?= python3
 BUILD  := build
@@ -14,10 +9,10 @@ CONFIG := signoff/westhermsense.toml
 
 all: conversion
 
-# The views every bench needs: leaf netlists and the logic's co-simulation library.
+# Views every bench needs
 views: netlist cosim
 
-# signoff sim prints a bench's figures on one line, `system tt: name=value, ...`.
+# Whole-circuit conversion at tt
 conversion: views
 	@set -o pipefail; signoff sim $(CONFIG) system --corner tt > $(BUILD)/conversion.log; \
 	  grep -E '^system tt:' $(BUILD)/conversion.log | sed 's/^system tt: *//' | tr ',' '\n' | sed 's/^ *//' \
@@ -33,7 +28,5 @@ signoff: views
 test: pytest signoff
 	@echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-# The logic: Verilator bench, lint, synthesis check and the d_cosim library (tb/logic.mk).
 include tb/logic.mk
-# The leaf cells' netlists from xschem (xschem/netlist.mk).
 include xschem/netlist.mk

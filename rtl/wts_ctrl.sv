@@ -1,15 +1,5 @@
-// westhermsense: control logic of the temperature sensor (top of the logic).
-// Sequencer (wts_seq), VCO edge counter in the vco domain (wts_counter), result register
-// (wts_result), and the synchronisers of the two level inputs into clk.
-// Clock domains and what crosses:
-//   en (host, asynchronous)  -> clk : wts_sync, SYNC_STAGES flops
-//   win (clk flop)           -> vco : wts_sync inside wts_counter
-//   gate (vco flop)          -> clk : wts_sync (stop acknowledge)
-//   cnt_run (clk flop)       -> vco : asynchronous clear only; released while gate=0
-//   count[11:0] (vco flops)  -> clk : sampled by the result register only after the
-//                                     acknowledge (quasi-static data), or flagged by err
-// No combinational path runs from vco to a clk-domain flop except count into the result
-// register under that handshake. Timing constants: wts_timing.svh.
+// Sensor control logic
+
 module wts_ctrl (
     input  logic        clk,     // 20 MHz chip clock
     input  logic        rst_n,   // asynchronous reset, active low: core powered down

@@ -1,11 +1,5 @@
-// westhermsense: result register (clk domain).
-// Loads the counter's 12-bit count on the sequencer's load pulse, which comes only after the
-// stop acknowledge (counter frozen for at least one clk period, so the bits are static when
-// sampled) or after the timeout (err=1: the bits may be moving, which err reports).
-// valid: stored high from the first load after a power-down release until the next release.
-// The output gates it with NOT (en AND pd): a host that raises en while the core is powered
-// down sees valid=0 at once, before the sequencer has synchronised en and left power-down,
-// so it can never take the previous poll's result as new (review case in the brief).
+// Result register
+
 module wts_result (
     input  logic        clk,
     input  logic        rst_n,       // asynchronous reset, active low

@@ -1,8 +1,5 @@
-// westhermsense: level synchroniser, SYNC_STAGES flops in series on the destination clock.
-// Used for en into clk, the window gate into the vco domain, and the counter's gate (the stop
-// acknowledge) back into clk. Only single-bit levels cross here; the 12-bit count crosses as
-// quasi-static data under the stop handshake (see wts_ctrl.sv).
-// Every flop resets to 0 (asynchronous, active low), so a zero-initialised model starts reset.
+// Level synchroniser
+
 module wts_sync (
     input  logic clk,    // destination clock
     input  logic rst_n,  // asynchronous clear, active low

@@ -1,10 +1,4 @@
-* westhermsense: smoke test of the logic's d_cosim library (wts_ctrl through Verilator)
-* Run from the repository root after `make cosim`:  ngspice -b tb/cosim_smoke.sp
-* (make cosim-smoke does both and checks the printed figures).
-* Ideal sources: clk 20 MHz, vco 200 MHz free-running, offset 1.3 ns from clk so no vco edge
-* meets a clk edge. en rises 310 ns after t=0 (rst_n released at 120 ns) and falls at 3 us,
-* inside the first conversion: the conversion finishes, then pd=1. Expected count: the vco
-* rising edges in the 70-cycle (3.5 us) window, 3.5 us * 200 MHz = 700 (+-1).
+* d_cosim smoke test of wts_ctrl
 
 .param vdd = 1.8
 

@@ -1,14 +1,4 @@
-# westhermsense: the control logic's targets (included by the top Makefile; run from the root).
-#   make logic        build and run the Verilator bench of wts_ctrl; prints figures, last
-#                     `failures = N` and `cases = N`; exit 0 when it ran, non-zero when it could
-#                     not build or run (the failures figure judges the design)
-#   make logic-lint   Verilator lint (-Wall) of the RTL and the cosim wrapper
-#   make logic-synth  Yosys synthesis of wts_ctrl (read_slang); fails on any latch
-#   make cosim        d_cosim library build/cosim/wts_ctrl_cosim.so (ngspice vlnggen)
-#   make cosim-smoke  tb/cosim_smoke.sp through ngspice; fails unless the count is 700 +-1,
-#                     valid=1, err=0, ovf=0 and pd=1 at t=0 and at the end, and no measure
-#                     failed or library failed to load
-# Products go under build/logic and build/cosim only. One core at a time (no -j in the builds).
+# Logic targets
 
 LOGIC_RTL_DIR := rtl
 LOGIC_PKG     := $(LOGIC_RTL_DIR)/wts_timing_pkg.sv

@@ -1,20 +1,7 @@
-// westhermsense: Verilator bench of wts_ctrl (verilator --binary --timing; make logic).
-// Black-box checks of the sequencer timeline, the count, the stop handshake and valid, against a
-// bench model of the ring. Every check belongs to a case; a case fails if any of its checks
-// fails, and failing cases stay in the bench and are counted. Fixed stimulus, no randomness.
-// Last lines: figures `name = number`, ending with `failures = N` and `cases = N`.
-//
-// Reference count: the bench counts vco rising edges itself and stores the running total at
-// every clk rising edge; the reference for a conversion is the difference between the totals at
-// the clk edges that open and close the window, which the bench derives from the timeline
-// (th rise + HOLDOFF_CYC, + WINDOW_CYC), not from the DUT. The DUT must match it within +-1.
-//
-// Ring model: vco starts vco_start_ps after vco_en rises and toggles while vco_en=1, then rests
-// at 0 (the core holds the ring in a fixed state). Modes: dead (never starts), stuck (stops high
-// after a number of edges), free (an ideal source that runs whatever vco_en does).
+// Logic bench of wts_ctrl
+
 `timescale 1ps / 1ps
-// Bench style, not design style: blocking assignments in clocked bench processes, variables
-// with initial values, delays from variables, rst_n used as a level by the monitors.
+// Allow bench-only constructs
 /* verilator lint_off BLKSEQ */
 /* verilator lint_off PROCASSINIT */
 /* verilator lint_off ZERODLY */

@@ -1,9 +1,4 @@
-"""Conversions read from a bench's waveforms: windows timed from th, counts inside them.
-
-The logic opens the counting window HOLDOFF_CYC clk cycles after th rises and keeps it
-open WINDOW_CYC cycles (rtl/wts_timing.svh). A bench that drives th itself, or whose logic
-drives it, gives the same windows: each rising edge of th starts one conversion.
-"""
+"""Conversions from bench waveforms."""
 
 from __future__ import annotations
 

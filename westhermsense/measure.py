@@ -1,15 +1,4 @@
-"""Counts and frequencies from ngspice waveforms.
-
-A bench writes its waveforms with ngspice's ``write FILE v(a) v(b)``, in the
-raw format, binary (the default) or ASCII (``set filetype=ascii``).
-``read_raw`` returns the vectors by lower-cased name, ``time`` included, in
-the file's units (seconds, volts, amperes).
-
-A rising edge is a crossing of ``threshold`` upwards, timed by linear
-interpolation between the two samples around it. A small hysteresis keeps
-noise near the threshold from counting twice: after an edge, the next one
-counts only once the signal has fallen below ``threshold - hysteresis``.
-"""
+"""Counts and frequencies from ngspice waveforms."""
 
 from __future__ import annotations
 

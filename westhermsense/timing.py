@@ -1,15 +1,4 @@
-"""The conversion's timing constants, read from ``rtl/wts_timing.svh``.
-
-The RTL holds every interval of a conversion in one file of lines
-
-    localparam int NAME = VALUE;  // comment
-
-plus ``//`` comment lines and blank lines; any other line is an error.
-``python3 -m westhermsense.timing --spice rtl/wts_timing.svh`` turns it into
-an ngspice include, so the benches read the same numbers as the logic:
-``.param name = value`` for each constant (name lower-cased) and
-``.param tclk = <clock period in seconds>``.
-"""
+"""Conversion timing constants."""
 
 from __future__ import annotations
 

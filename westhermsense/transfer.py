@@ -1,11 +1,4 @@
-"""Figures of a transfer: one count at each of the seven temperatures.
-
-The transfer's direction is the sign of count(hottest) - count(coldest).
-Resolution is the smallest count step per degC between neighbouring
-temperatures, signed along that direction, so a step against it (a
-non-monotonic transfer) is negative. The trimmed error is the reading of
-the two-point trim (``trim.py``) minus the true temperature.
-"""
+"""Transfer figures."""
 
 from __future__ import annotations
 

@@ -1,13 +1,4 @@
-"""Two-point trim of the count: F = m*T + b.
-
-The host takes the count F at two calibration temperatures T1 < T2 (degC;
-the product uses 0 and 100 degC) and fits
-
-    m = (F2 - F1) / (T2 - T1)      counts per degC
-    b = F1 - m*T1                  counts at 0 degC
-
-and reads a temperature from a count as T = (F - b) / m.
-"""
+"""Two-point trim."""
 
 from __future__ import annotations
 

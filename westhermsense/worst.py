@@ -1,11 +1,4 @@
-"""The worst case of a set of labelled figures: the largest magnitude.
-
-The answer does not depend on the order of the inputs. Ties of |value| are
-broken by the larger signed value (+x before -x), then by the smallest label
-in the labels' natural order; equal labels with equal values are the same
-answer. Labels must therefore be mutually comparable (e.g. all strings or
-all numbers).
-"""
+"""Order-free worst case."""
 
 from __future__ import annotations
 

@@ -1,17 +1,11 @@
-# xschem/netlist.mk: SPICE netlists of the analog leaf cells from their xschem schematics.
-#   make -f xschem/netlist.mk netlist    (from the repository root; or `make netlist` from the top Makefile)
-# writes build/xschem/<cell>.spice: one `.subckt <cell> <ports>` ... `.ends` each, the kit devices as
-# subcircuit instances (X... sky130_fd_pr__...), as the kit's xschem symbols write them.
-# The target fails when xschem writes no netlist, an empty one, one without its .subckt/.ends, or
-# one with fewer kit devices than the schematic places (a symbol that was not found).
+# Leaf netlists from xschem
 
 XSCHEM          ?= xschem
 XSCHEM_SRC      := xschem
 XSCHEM_BUILD    := $(or $(BUILD),build)/xschem
 XSCHEM_CELLS    := wts_lshift wts_sense wts_vcobias wts_vco wts_vcoout
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_BUILD)/%.spice)
-# undo_type memory: parallel runs share no undo files; top_is_subckt: the top level as a .subckt;
-# no bespice listener (the kit's rc opens one on a TCP port, which parallel runs fight over)
+# Keep parallel runs apart: no undo files, and no bespice listener, whose TCP port they would share.
 XSCHEM_TCL      := set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}
 
 .PHONY: netlist

@@ -1,5 +1,4 @@
-# xschemrc of westhermsense: the SKY130 kit's own setup (device symbols, models), then this folder,
-# so that the leaf cells' symbols (wts_*.sym) are found by name.
+# xschem setup: the kit, then this folder
 if {![info exists env(PDK_ROOT)] || ![file readable $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc]} {
   puts stderr "xschem/xschemrc: PDK_ROOT must name the folder that holds sky130A/libs.tech/xschem"
   exit 1
