@@ -1,25 +1,188 @@
-Design review cases that held for the plan
-==========================================
+Design review
+=============
 
-Cases from the second review of the plan (read from the plan and the specification, nothing
-simulated by the review itself) that held once run against this design. Each names the run or row
-that now covers it.
+Every finding of the reviews held on this design, with its failing case, how severe it is, the fix
+(or why there is none), and the test or run that covers it. The reviews are the review of the
+architecture (F1-F10), the second review of the plan (S1), the review of the first cut (R1-R8) and
+the review of the revised plan (G1-G5); the findings are described in full in the project's design
+review document (westhermsense: design review of the architecture). Severity is high where a
+binding row of the specification fails, medium where a design budget or margin fails, and low
+where a check or record was missing.
 
-1. A stale valid on a second wake-up
-------------------------------------
+The figures in the last column come from the run named under the table.
 
-The host polls, lowers en, and the core powers down with valid still high from that poll. Much
-later the host raises en. The sequencer only sees en one or two clk edges later, and until then
-the plan kept valid high, so a host sampling valid at the edge where it raised en would take the
-previous poll's result as new: every reading one poll old, and a thermal shutdown possibly missed.
-The first system run cannot show it, since it starts with no earlier result.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 25 22 17
 
-Held: with valid driven straight from its register, the logic bench's second wake-up cases saw the
-old valid (154 of 156 cases failed and 22,724 stale samples, with the planted patch
-tests/faults/stale_valid.patch, in a `make logic` run on a patched copy).
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - figure now
+   * - F1
+     - four separately diode-connected devices stay sub-threshold and do not discharge vs in
+       microseconds, so the cold end of the transfer is flat
+     - high
+     - four long nfet_01v8 in series with their gates on vs, one diode-connected device of length 4L
+     - bench ``sense`` at every corner, vs at the window's close for both wirings at -40, 27 and
+       125 degC; row ``stack_wiring``
+     - FIG_F1
+   * - F2
+     - the PMOS switch cannot pass a low va, so vs never tracks
+     - high
+     - MP3 sits between the PMOS current source and vs
+     - bench ``sense``: vs after the 0.4 us wake against vs after 10 us of tracking; row
+       ``track_settled``
+     - FIG_F2
+   * - F3
+     - the vcobias NMOS input cannot read vs below its threshold, and f(vs) turns exponential
+     - high
+     - an input in strong inversion over the whole vs range; vs at the close at least 0.3 V
+     - bench ``vcoblock``: f against vs, row ``vcobias_monotonic``; bench ``transfer``: row
+       ``vs_window_end``
+     - FIG_F3
+   * - F4
+     - the result register can load a counter that is still counting, or hang on a stalled ring
+     - high
+     - freeze on the synchronised close, acknowledge into clk, load on the acknowledge, 10-cycle
+       timeout with err
+     - logic bench (row ``logic_bench``); bench ``system``: row ``count_match``
+     - FIG_F4
+   * - F5
+     - quantisation and curvature together exceed 3 degC at -40 degC
+     - high
+     - slope target 3.5 LSB/degC at every corner (see G3), curvature within 1.5 degC
+     - bench ``transfer``: rows ``resolution`` and ``trimmed_error``
+     - FIG_F5
+   * - F6
+     - VCO range, count range and counter timing disagree; the extremes fall off the corners
+     - medium
+     - VCO 25-350 MHz at every corner's supply; a toggle stage ahead of an 11-bit half-rate counter
+     - bench ``transfer``: rows ``vco_range_low``, ``vco_range_high``; logic bench at 20-400 MHz;
+       the flow's slack on the ring's clock is not built yet
+     - FIG_F6
+   * - F7
+     - in power-down a ring node floats to mid-rail, and pd from a lower VDDD barely turns a
+       header off
+     - high
+     - the gated stage and buffer are unstarved and held; level shifters to VDDA in which pd wins
+     - bench ``powerdown`` from a running conversion, VDDD 1.62 V against VDDA at the corner; row
+       ``powerdown_current``
+     - FIG_F7
+   * - F8
+     - leakage onto vs swamps the stack current at 125 degC
+     - high
+     - nothing on vs but MP3, the stack, its capacitor and the converter's input gate; the stack
+       cut by a footer
+     - bench ``sense``: MP3's off current against the stack's at the close; row ``stray_share``
+     - FIG_F8
+   * - F9
+     - supply and mismatch budgets ignore the count's fractional slope
+     - high
+     - the ring on a rail that VDDA does not move; budgets referred to degC
+     - bench ``vcoblock``: row ``vco_supply``; rows ``supply_sensitivity`` and
+       ``untrimmed_sigma``; the converter's record tables
+     - FIG_F9
+   * - F10
+     - a small tracking current cannot charge vs within the wake
+     - medium
+     - tracking current at least 0.5 uA at slow_cold
+     - bench ``sense``: row ``track_settled`` at every corner
+     - FIG_F10
+   * - S1
+     - the host raises en in power-down and still sees valid from the previous poll
+     - high
+     - valid is the stored valid AND NOT (en AND pd)
+     - logic bench: a second wake-up at eight offsets across the clk period and a monitor over
+       every case; row ``stale_valid``; planted fault ``tests/faults/stale_valid.patch``
+     - FIG_S1
+   * - R1
+     - the converter's mismatch, not the stack's, sets the untrimmed spread (12.4 degC)
+     - high
+     - FIX_R1
+     - the contributor table of the converter record (``make records``); row ``untrimmed_sigma``
+     - FIG_R1
+   * - R2
+     - the converter's own temperature coefficient bends the transfer (trimmed error 6.8 degC at
+       fast_hot)
+     - high
+     - FIX_R2
+     - the converter at fixed vs over seven temperatures at every corner (``make records``); row
+       ``trimmed_error``
+     - FIG_R2
+   * - R3
+     - the converter moves with VDDA, 2-3 degC/100 mV at the first cut's slope
+     - high
+     - FIX_R3
+     - the supply table by block (``make records``); bench ``vcoblock``, row ``vco_supply``; row
+       ``supply_sensitivity``
+     - FIG_R3
+   * - R4
+     - the ring's ratioed output buffer never flips at fs, cold: no count
+     - high
+     - FIX_R4
+     - the crossing runs (``make crossings``, table in the crossings record); the output stage's
+       own bench
+     - FIG_R4
+   * - R5
+     - an ideal bridge at half VDDA stands between the ring and the logic
+     - medium
+     - the output stage on VDDD (wts_vcoout) in the core; the whole-circuit run reads a VDDD-level
+       node
+     - bench ``system``: row ``count_match`` at every corner
+     - FIG_R5
+   * - R6
+     - the self-biased bias network has no start-up row
+     - medium
+     - FIX_R6
+     - bench ``startup``: row ``bias_startup`` at every corner
+     - FIG_R6
+   * - R7
+     - the core's controls are driven by ideal sources with 1 ns edges
+     - low
+     - every core bench drives pd, th and vco_en through 2 kohm with 100 ps edges
+     - benches ``transfer``, ``supply``, ``spread``, ``powerdown``, ``startup``, ``system`` and
+       ``sense``
+     - FIG_R7
+   * - R8
+     - the planted faults asked for are not on the pending list
+     - low
+     - one pending row for each until its patch exists
+     - the pending list
+     - FIG_R8
+   * - G1
+     - the native input's offset adds to vs directly; at W*L = 0.9 um^2 it alone costs 6-7 degC
+     - high
+     - FIX_G1
+     - the contributor table, the input's own line; row ``untrimmed_sigma``
+     - FIG_G1
+   * - G2
+     - the supply row compares two whole-edge counts, so quantisation enters it
+     - medium
+     - a budget line for two counts' quantisation (0.6 degC/100 mV at 3.5 LSB/degC)
+     - row ``supply_sensitivity`` at every corner
+     - FIG_G2
+   * - G3
+     - quantisation at -40 degC is 2.8 LSB over the slope, not 2
+     - medium
+     - slope target 3.5 LSB/degC at every corner
+     - rows ``resolution`` and ``trimmed_error`` at every corner
+     - FIG_G3
+   * - G4
+     - a mirror copies its input's temperature coefficient, so it cannot flatten the converter's
+     - high
+     - FIX_G4
+     - the converter at fixed vs over seven temperatures (``make records``); row
+       ``trimmed_error``
+     - FIG_G4
+   * - G5
+     - noise on vs settles at n*kT/(2C) in the log regime, 0.36 degC rms at 35 fF, with no budget
+     - medium
+     - FIX_G5
+     - the model's noise estimate from .noise of the discharge comes with the model; the
+       capacitor is in the sense schematic
+     - FIG_G5
 
-Fix: the valid output is the stored valid AND NOT (en AND pd) (rtl/wts_result.sv), so it falls as
-soon as en rises while the core is powered down, before the sequencer acts. The logic bench runs a
-second wake-up after a completed poll, with en raised at eight points across the clk period, and a
-monitor checks every case; the project's row ``stale_valid`` (logic.stale_valid_errors = 0) holds
-it, and a planted fault (the patch above) checks that the row catches the bug.
+FIGURES_RUN
