@@ -51,17 +51,16 @@ keeps its off current and junction on vs small
 (F8); L=0.5 lowers its off leakage at fast_hot} 730 -205 0 0 0.25 0.25 {}
 N 620 -210 620 -270 {lab=it}
 C {lab_pin.sym} 620 -240 0 1 {name=l13 sig_type=std_logic lab=it}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=mn4 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=mn4 L=8 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 -60 560 -60 {lab=vs}
 C {lab_pin.sym} 560 -60 0 0 {name=l14 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 -60 0 1 {name=l15 sig_type=std_logic lab=VSSA}
-T {stack 1 of 4, gates on vs (F1: acts as one
-diode of 4L); L=8 for matching, low short-channel
-effects, and vs above 0.3 V at the window's close at
-fast_hot, 125 degC (0.28 V with L=4)} 730 -85 0 0 0.25 0.25 {}
+T {stack 1 of 4, gates on vs: one diode of 4L (F1);
+L=8 keeps vs above 0.35 V at the close, fast_hot;
+W=3 with cmim: I_s/C as with W=1 and no cap} 730 -85 0 0 0.25 0.25 {}
 N 620 -90 620 -150 {lab=vs}
 C {lab_pin.sym} 620 -120 0 1 {name=l16 sig_type=std_logic lab=vs}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=mn5 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=mn5 L=8 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 60 560 60 {lab=vs}
 C {lab_pin.sym} 560 60 0 0 {name=l17 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 60 0 1 {name=l18 sig_type=std_logic lab=VSSA}
@@ -69,7 +68,7 @@ T {stack 2 of 4: as mn4; a separate instance
 so mismatch averages (not m copies)} 730 35 0 0 0.25 0.25 {}
 N 620 30 620 -30 {lab=s1}
 C {lab_pin.sym} 620 0 0 1 {name=l19 sig_type=std_logic lab=s1}
-C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=mn6 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=mn6 L=8 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 180 560 180 {lab=vs}
 C {lab_pin.sym} 560 180 0 0 {name=l20 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 180 0 1 {name=l21 sig_type=std_logic lab=VSSA}
@@ -77,7 +76,7 @@ T {stack 3 of 4: as mn4; a separate instance
 so mismatch averages (not m copies)} 730 155 0 0 0.25 0.25 {}
 N 620 150 620 90 {lab=s2}
 C {lab_pin.sym} 620 120 0 1 {name=l22 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=mn7 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=mn7 L=8 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 300 560 300 {lab=vs}
 C {lab_pin.sym} 560 300 0 0 {name=l23 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 300 0 1 {name=l24 sig_type=std_logic lab=VSSA}
@@ -96,3 +95,9 @@ nothing on vs itself); wide so its drop at nA
 is nil} 730 395 0 0 0.25 0.25 {}
 N 620 390 620 330 {lab=sf}
 C {lab_pin.sym} 620 360 0 1 {name=l29 sig_type=std_logic lab=sf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -60 0 0 {name=cmim model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -90 0 0 {name=l30 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 300 -30 0 0 {name=l31 sig_type=std_logic lab=VSSA}
+T {noise cap: >= 70 fF at cap low, so n*kT/(2C)
+stays within 0.25 degC rms (G5); MIM, linear and
+leak-free, bottom plate on VSSA as a shield} 130 25 0 0 0.25 0.25 {}
