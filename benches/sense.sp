@@ -1,16 +1,8 @@
-* sense: wts_sense alone (findings F1, F2, F8, F10). Controls at VDDA levels, as wts_lshift gives.
-* Run 1, at the corner's temperature: wake 0.4 us, then hold: vs at th rise (F2, F10) and, at the
-*   window's close, MP3's off current against the stack's (F8).
-* Run 2, same temperature: 10 us of tracking, for the settled tracked value (F2, F10).
-* Runs 3-8: vs at the window's close at -40, 27 and 125 degC for the kept wiring (xdut: four in
-*   series, gates on vs) and for the other (four separately diode-connected devices, F1).
-* The device currents are probed by the schematic's instance names (xmp3, xmn4 of wts_sense):
-* this bench reads the schematic until the drawn cell keeps those names.
-* benches/sense_post.py reads the waveforms and prints the figures.
+sense bench: wts_sense alone
 .include wts_timing.spice
 .param vdd = 1.8
 .param t0 = 0.2u
-.param tedge = 1n
+.param tedge = 100p
 .param twake = {wake_cyc*tclk}
 .param tclose = {t0 + twake + (holdoff_cyc + window_cyc)*tclk}
 .param tlong = 10u
@@ -18,40 +10,80 @@
 .csparam tstop = {tclose + 0.05u}
 .csparam tstop_long = {t0 + tlong + 0.05u}
 VA vdda 0 {vdd}
-Vpdb pdb 0 pwl(0 0 {t0} 0 {t0 + tedge} {vdd})
-Vth th 0 pwl(0 0 {t0 + twake} 0 {t0 + twake + tedge} {vdd})
-Vthl thl 0 pwl(0 0 {t0 + tlong} 0 {t0 + tlong + tedge} {vdd})
-* the kept wiring
+
+* controls at VDDA levels, each through about 2 kohm of the kit's poly
+.subckt drive in out
+xr in out 0 sky130_fd_pr__res_high_po w=0.35 l=2
+.ends
+Vpdb pdb_src 0 pwl(0 0 {t0} 0 {t0 + tedge} {vdd})
+Vth th_src 0 pwl(0 0 {t0 + twake} 0 {t0 + twake + tedge} {vdd})
+Vthl thl_src 0 pwl(0 0 {t0 + tlong} 0 {t0 + tlong + tedge} {vdd})
+xd1 pdb_src pdb drive
+xd2 th_src th drive
+xd3 pdb_src pdbl drive
+xd4 thl_src thl drive
+xd5 pdb_src pdbs drive
+xd6 th_src ths drive
+xd7 vdda pdbh drive
+xd8 vdda thh drive
+
+* the kept wiring, converting
 xdut vdda 0 pdb th vs wts_sense
 * the same cell tracking for 10 us before it holds
-xlong vdda 0 pdb thl vsl wts_sense
-* the other wiring, for F1 only: wts_sense's devices with the four stack devices each diode-connected
-xsep vdda 0 pdb th vsep sense_separate
-* load of the vcobias input gate and the wire on vs (as in wts_core)
+xlong vdda 0 pdbl thl vsl wts_sense
+* the other wiring (finding F1): wts_sense's devices, each stack device diode-connected
+xsep vdda 0 pdbs ths vsep sense_separate
+* held at the close and at 0 V, switch off, for the stray current
+xhc vdda 0 pdbh thh vsc wts_sense
+xh0 vdda 0 pdbh thh vs0 wts_sense
+Vhc vsc 0 0
+Vh0 vs0 0 0
+
+* vcobias input gate and the wire on vs, as in wts_core
 Cvs vs 0 3f
 Cvsl vsl 0 3f
 Cvsep vsep 0 3f
+
 .subckt sense_separate VDDA VSSA pdb th vs
 xmn1 va1 pdb VSSA VSSA sky130_fd_pr__nfet_01v8 L=20 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp1 va1 va1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 it va1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3 vs th it VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn4 vs vs s1 VSSA sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn5 s1 s1 s2 VSSA sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn6 s2 s2 s3 VSSA sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn7 s3 s3 sf VSSA sky130_fd_pr__nfet_01v8 L=4 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn4 vs vs s1 VSSA sky130_fd_pr__nfet_01v8 L=8 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn5 s1 s1 s2 VSSA sky130_fd_pr__nfet_01v8 L=8 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn6 s2 s2 s3 VSSA sky130_fd_pr__nfet_01v8 L=8 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn7 s3 s3 sf VSSA sky130_fd_pr__nfet_01v8 L=8 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn8 sf pdb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmim vs VSSA sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3
 .ends
+
 .control
-save all @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmn4.msky130_fd_pr__nfet_01v8[id]
-tran 50p $&tstop 0 1n
-write sense_here v(vs) v(th) v(vsep) @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmn4.msky130_fd_pr__nfet_01v8[id]
+set num_threads=1
+save v(vs) v(th) v(vsep)
+tran 10p $&tstop 0 1n
+write sense_here v(vs) v(th) v(vsep)
+
+* hold a copy at the close's vs, another at 0 V
+meas tran vs_at_close find v(vs) at=$&tclose
+if vs_at_close < 0.01
+  echo "sense: no vs at the close"
+  quit 1
+end
+let vheld = vs_at_close
+alter vhc dc = $&vheld
+save v(vsc) vhc#branch vh0#branch
+op
+write sense_hold v(vsc) vhc#branch vh0#branch
 destroy all
+
+save v(vsl) v(thl)
 tran 1n $&tstop_long 0 10n
 write sense_long v(vsl) v(thl)
 destroy all
+
 foreach tc -40 27 125
   option temp = $tc
+  save v(vs) v(th) v(vsep)
   tran 1n $&tstop 0 10n
   write sense_t$tc v(vs) v(th) v(vsep)
   destroy all

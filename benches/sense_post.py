@@ -1,8 +1,4 @@
-"""Post of the sense bench (findings F1, F2, F8, F10); prints `name = number`.
-
-Reads the raw files that benches/sense.sp wrote in $SIGNOFF_DIR. Windows follow the logic's
-constants (rtl/wts_timing.svh): the window closes HOLDOFF_CYC + WINDOW_CYC cycles after th rises.
-"""
+"""Sense bench post."""
 
 import os
 import sys
@@ -17,9 +13,9 @@ from westhermsense.measure import read_raw, rising_edges  # noqa: E402
 from westhermsense.timing import read_timing  # noqa: E402
 
 TEMPS = (-40, 27, 125)
+
+# Read vs this long before th's edge, clear of the switch's feedthrough
 BEFORE_EDGE_S = 2e-9
-MP3 = "i(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id])"
-STACK = "i(@m.xdut.xmn4.msky130_fd_pr__nfet_01v8[id])"  # vs is read this long before th's edge, clear of the switch's feedthrough
 
 
 def th_rise(t, th):
@@ -33,18 +29,23 @@ def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     timing = read_timing(TIMING_FILE)
     hold_s = (timing["HOLDOFF_CYC"] + timing["WINDOW_CYC"]) * timing["CLK_PERIOD_PS"] * 1e-12
+    print("sense post: reading the runs in", folder, file=sys.stderr)
 
-    here = read_raw(folder / "sense_here", ["v(vs)", "v(th)", MP3, STACK])
+    # Stray current into vs against the stack's current at the close
+    held = read_raw(folder / "sense_hold", ["v(vsc)", "i(vhc)", "i(vh0)"])
+    i_stray = float(held["i(vh0)"][0])
+    i_stack = float(held["i(vh0)"][0] - held["i(vhc)"][0])
+    if i_stack <= 0:
+        raise ValueError("the held stack carries no current at the close's vs")
+    print(f"vs_held_v = {float(held['v(vsc)'][0]):.5f}")
+    print(f"i_stray_pa = {i_stray * 1e12:.4f}")
+    print(f"i_stack_close_pa = {i_stack * 1e12:.4f}")
+    print(f"stray_pct = {100 * i_stray / i_stack:.5f}")
+
+    # Tracking: vs at th rise after the wake against vs after 10 us
+    here = read_raw(folder / "sense_here", ["v(vs)", "v(th)"])
     t_th = th_rise(here["time"], here["v(th)"])
     vs_wake = float(np.interp(t_th - BEFORE_EDGE_S, here["time"], here["v(vs)"]))
-    t_close = t_th + hold_s
-    i_mp3 = abs(float(np.interp(t_close, here["time"], here[MP3])))
-    i_stack = abs(float(np.interp(t_close, here["time"], here[STACK])))
-    if i_stack <= 0:
-        raise ValueError("the stack carries no current at the window's close")
-    print(f"i_mp3_off_pa = {i_mp3 * 1e12:.4f}")
-    print(f"i_stack_close_pa = {i_stack * 1e12:.4f}")
-    print(f"stray_pct = {100 * i_mp3 / i_stack:.5f}")
     long = read_raw(folder / "sense_long", ["v(vsl)", "v(thl)"])
     t_thl = th_rise(long["time"], long["v(thl)"])
     vs_settled = float(np.interp(t_thl - BEFORE_EDGE_S, long["time"], long["v(vsl)"]))
@@ -52,6 +53,7 @@ def main() -> int:
     print(f"vs_settled_v = {vs_settled:.5f}")
     print(f"track_err_mv = {abs(vs_wake - vs_settled) * 1e3:.4f}")
 
+    # vs at the close for both wirings at three temperatures
     kept, other = [], []
     for temp in TEMPS:
         wave = read_raw(folder / f"sense_t{temp}", ["v(vs)", "v(vsep)", "v(th)"])

@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {wts_sense: temperature sense node. th=0: I_T from mp2 through mp3 holds vs on the stack's own curve;
-th=1: the stack discharges vs, vs(t) ~ Vth(T) - n*Vt*ln(Is*t/(C*n*Vt)). pdb, th at VDDA level (from wts_lshift).} -400 -900 0 0 0.3 0.3 {}
+T {wts_sense: sampled sub-threshold stack} -400 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -660 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -400 -620 0 0 {name=p3 lab=pdb}
@@ -41,7 +40,14 @@ C {lab_pin.sym} 560 -300 0 0 {name=l8 sig_type=std_logic lab=va1}
 C {lab_pin.sym} 620 -300 0 1 {name=l9 sig_type=std_logic lab=VDDA}
 N 620 -330 620 -350 {lab=VDDA}
 C {lab_pin.sym} 620 -350 0 1 {name=l10 sig_type=std_logic lab=VDDA}
-T {tracking source I_T: same W/L as mp1 (1:1)} 730 -325 0 0 0.25 0.25 {}
+T {tracking source I_T, half 1 of 2: mp1's size;
+2:1 so vs settles within the wake at fast_hot} 730 -325 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=mp2b L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 -300 0 0 {name=l32 sig_type=std_logic lab=va1}
+C {lab_pin.sym} 1120 -300 0 1 {name=l33 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1120 -330 0 1 {name=l34 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1120 -270 0 1 {name=l35 sig_type=std_logic lab=it}
+T {tracking source, half 2 of 2: a separate instance} 1230 -325 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -180 0 0 {name=mp3 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8 spiceprefix=X mult=1}
 N 580 -180 560 -180 {lab=th}
 C {lab_pin.sym} 560 -180 0 0 {name=l11 sig_type=std_logic lab=th}
@@ -51,7 +57,7 @@ keeps its off current and junction on vs small
 (F8); L=0.5 lowers its off leakage at fast_hot} 730 -205 0 0 0.25 0.25 {}
 N 620 -210 620 -270 {lab=it}
 C {lab_pin.sym} 620 -240 0 1 {name=l13 sig_type=std_logic lab=it}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=mn4 L=8 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=mn4 L=8 W=4 nf=2 ad=0.92 as=0.92 pd=4.92 ps=4.92 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 -60 560 -60 {lab=vs}
 C {lab_pin.sym} 560 -60 0 0 {name=l14 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 -60 0 1 {name=l15 sig_type=std_logic lab=VSSA}
@@ -60,7 +66,7 @@ L=8 keeps vs above 0.35 V at the close, fast_hot;
 W=3 with cmim: I_s/C as with W=1 and no cap} 730 -85 0 0 0.25 0.25 {}
 N 620 -90 620 -150 {lab=vs}
 C {lab_pin.sym} 620 -120 0 1 {name=l16 sig_type=std_logic lab=vs}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=mn5 L=8 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=mn5 L=8 W=4 nf=2 ad=0.92 as=0.92 pd=4.92 ps=4.92 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 60 560 60 {lab=vs}
 C {lab_pin.sym} 560 60 0 0 {name=l17 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 60 0 1 {name=l18 sig_type=std_logic lab=VSSA}
@@ -68,7 +74,7 @@ T {stack 2 of 4: as mn4; a separate instance
 so mismatch averages (not m copies)} 730 35 0 0 0.25 0.25 {}
 N 620 30 620 -30 {lab=s1}
 C {lab_pin.sym} 620 0 0 1 {name=l19 sig_type=std_logic lab=s1}
-C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=mn6 L=8 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=mn6 L=8 W=4 nf=2 ad=0.92 as=0.92 pd=4.92 ps=4.92 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 180 560 180 {lab=vs}
 C {lab_pin.sym} 560 180 0 0 {name=l20 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 180 0 1 {name=l21 sig_type=std_logic lab=VSSA}
@@ -76,7 +82,7 @@ T {stack 3 of 4: as mn4; a separate instance
 so mismatch averages (not m copies)} 730 155 0 0 0.25 0.25 {}
 N 620 150 620 90 {lab=s2}
 C {lab_pin.sym} 620 120 0 1 {name=l22 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=mn7 L=8 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=mn7 L=8 W=4 nf=2 ad=0.92 as=0.92 pd=4.92 ps=4.92 model=nfet_01v8 spiceprefix=X mult=1}
 N 580 300 560 300 {lab=vs}
 C {lab_pin.sym} 560 300 0 0 {name=l23 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 620 300 0 1 {name=l24 sig_type=std_logic lab=VSSA}
