@@ -15,7 +15,7 @@ CONFIG := signoff/westhermsense.toml
 all: conversion
 
 # The views every bench needs: leaf netlists and the logic's co-simulation library.
-views: netlist cosim
+views: netlist cosim layout
 
 # signoff sim prints a bench's figures on one line, `system tt: name=value, ...`.
 conversion: views
@@ -37,3 +37,5 @@ test: pytest signoff
 include tb/logic.mk
 # The leaf cells' netlists from xschem (xschem/netlist.mk).
 include xschem/netlist.mk
+# The drawn leaves (layout/layout.mk).
+include layout/layout.mk

@@ -48,11 +48,12 @@ Cvsep vsep 0 3f
 xmn1 va1 pdb VSSA VSSA sky130_fd_pr__nfet_01v8 L=20 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp1 va1 va1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 it va1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2b it va1 VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3 vs th it VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn4 vs vs s1 VSSA sky130_fd_pr__nfet_01v8 L=8 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn5 s1 s1 s2 VSSA sky130_fd_pr__nfet_01v8 L=8 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn6 s2 s2 s3 VSSA sky130_fd_pr__nfet_01v8 L=8 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn7 s3 s3 sf VSSA sky130_fd_pr__nfet_01v8 L=8 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn4 vs vs s1 VSSA sky130_fd_pr__nfet_01v8 L=8 W=4 nf=2 ad=0.92 as=0.92 pd=4.92 ps=4.92
+xmn5 s1 s1 s2 VSSA sky130_fd_pr__nfet_01v8 L=8 W=4 nf=2 ad=0.92 as=0.92 pd=4.92 ps=4.92
+xmn6 s2 s2 s3 VSSA sky130_fd_pr__nfet_01v8 L=8 W=4 nf=2 ad=0.92 as=0.92 pd=4.92 ps=4.92
+xmn7 s3 s3 sf VSSA sky130_fd_pr__nfet_01v8 L=8 W=4 nf=2 ad=0.92 as=0.92 pd=4.92 ps=4.92
 xmn8 sf pdb VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmim vs VSSA sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3
 .ends

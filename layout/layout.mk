@@ -1,0 +1,27 @@
+# Layout build
+MAGIC         ?= magic
+PYTHON_EXE    ?= python3
+LAYOUT_BUILD  := $(or $(BUILD),build)/layout
+LAYOUT_CELLS  := wts_sense
+LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
+LAYOUT_RC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+layout: $(LAYOUT_GDS)
+
+# Draw one cell; Magic leaves no GDS when the script stops on an error
+$(LAYOUT_BUILD)/%.gds: layout/core.tcl layout/layout.mk
+	@test -n "$$PDK_ROOT" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
+	@command -v $(MAGIC) >/dev/null || { echo "layout: $(MAGIC) not found" >&2; exit 1; }
+	@mkdir -p $(LAYOUT_BUILD)
+	@rm -f $@
+	LAYOUT_OUT=$(LAYOUT_BUILD) LAYOUT_CELLS=$* $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) layout/core.tcl \
+	  < /dev/null > $(LAYOUT_BUILD)/$*.log 2>&1
+	@grep '^layout:' $(LAYOUT_BUILD)/$*.log
+	@test -s $@ || { echo "layout: no $@; see $(LAYOUT_BUILD)/$*.log" >&2; exit 1; }
+
+# Picture of the sense cell for the design document
+layout-png: doc/wts_sense_layout.png
+
+doc/wts_sense_layout.png: $(LAYOUT_BUILD)/wts_sense.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@

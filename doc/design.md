@@ -2,6 +2,72 @@
 
 ## Sensing core
 
+wts_sense turns temperature into a voltage on the sampled node vs. While th is low, the tracking
+current I_T flows from mp2 and mp2b through the switch mp3 into the stack, so vs sits on the
+stack's own I-V curve. When th rises, mp3 opens and the stack discharges vs. The four stack
+devices are in series with every gate on vs, so they act as one diode-connected device of length
+4L. Once I_T*t/(C*n*Vt) is large, vs follows Vth(T) - n*Vt*ln(I_s(T)*t/(C*n*Vt)), which forgets
+its start, I_T and VDDA. The converter reads vs at the window's close.
+
+| port | direction | function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply and ground |
+| pdb | in | 1 powers the reference and the footer, at VDDA levels from wts_lshift |
+| th | in | 0 tracks, 1 holds, at VDDA levels from wts_lshift |
+| vs | out | sampled node, read by the vcobias input gate |
+
+| device | type | W/L (um) | purpose |
+|---|---|---|---|
+| mn1 | nfet_01v8 | 0.5/20 | reference current and power-down switch |
+| mp1 | pfet_01v8 | 1/2 | diode load of the reference |
+| mp2, mp2b | pfet_01v8 | 1/2 each | tracking source, twice the reference |
+| mp3 | pfet_01v8 | 0.42/0.5 | track/hold switch on the source side |
+| mn4 to mn7 | nfet_01v8 | 4/8 each, two fingers | the stack |
+| mn8 | nfet_01v8 | 2/0.5 | footer, cuts the stack in power-down |
+| cmim | cap_mim_m3_1 | 6.3 x 6.3 | noise capacitor on vs, bottom plate on VSSA |
+
+Nothing else touches vs. The vcobias input gate is the only load that the core adds.
+
+### Noise capacitor and stack width
+
+In the log regime the stack's shot noise settles on vs at n*kT/(2C). The budget of 0.25 degC rms
+needs at least 70 fF on vs. A MIM capacitor gives it: at the low capacitance corner its model
+gives 1.78 fF/um^2 on 6.355 um square, which is 72 fF, and 83 fF at typical. A MOS capacitor
+would need less area, but near 0.4 V an NMOS gate sits between depletion and weak inversion, so
+its capacitance moves with vs and with temperature, and a PMOS in inversion would couple vs to
+VDDA. The MIM is linear, has no junction and therefore no leakage onto vs, and its bottom plate
+on VSSA screens the top plate from the substrate and from wires below.
+
+The level and slope of vs depend on I_s*t/C, so the stack was widened until the extracted cell
+discharged as deeply as the first cut did without the capacitor (W 1, about 35 fF). Drawn as two
+fingers of 2 um, each stack device has W = 4 um. The schematic gives them nf=2, because the
+kit's model bins a 2 um finger differently from a 4 um device: with nf=1 the schematic read
+6 mV lower than the extraction. The extraction adds 69 fF of wiring capacitance over all nets,
+37 fF of it on vs (28 fF of that to VSSA), which the width also covers.
+
+Because the capacitance on vs tripled, the tracking source was doubled to keep vs settled within
+the 0.4 us wake. I_T is smallest at fast_hot, where an extraction with W = 3 um and a 1:1 source
+still moved by 3.9 mV after the wake.
+
+### Results
+
+Extracted cell, `signoff sim signoff/westhermsense.toml sense --corner CORNER`, with 3 fF on vs
+for the vcobias input and the wire:
+
+| figure | tt | slow_cold | fast_hot | bound |
+|---|---|---|---|---|
+| vs at the close, -40 degC (V) | 0.522 | 0.541 | 0.504 | |
+| vs at the close, 27 degC (V) | 0.464 | 0.483 | 0.445 | |
+| vs at the close, 125 degC (V) | 0.385 | 0.404 | 0.366 | >= 0.35 |
+| vs at th rise after the wake (V) | 1.132 | 1.010 | 1.256 | |
+| tracking error after the wake (mV) | 0.12 | 0.16 | 0.75 | <= 5 |
+| stray current into vs (pA) | 2.2 | 1.8 | 13.6 | |
+| stack current at the close's vs (nA) | 5.76 | 4.80 | 7.43 | |
+| stray share (%) | 0.038 | 0.037 | 0.183 | <= 1 |
+
+The other wiring, four separately diode-connected devices, stays at 1.45 to 1.91 V at the close
+at every corner and temperature, so it never reaches the log regime.
+
 ## Converter
 
 ## Output stage and level shifters
@@ -12,10 +78,80 @@
 
 ## Layout
 
+One Magic Tcl script, `layout/core.tcl`, draws the core's leaves. It holds a few drawing helpers
+(a diffusion strip with its contacts, poly contacts, vias, tap bars and port labels) and one
+procedure for each cell. The cells are built into `build/layout/` by `make layout`, which the
+`views` target runs before sign-off. Magic writes `CELL.gds` and `CELL.mag` there and checks its
+own DRC as it goes. `make layout-png` renders `doc/wts_sense_layout.png` with KLayout.
+
+![wts_sense layout](wts_sense_layout.png)
+
+### wts_sense
+
+The stack fills the upper part of the cell. Each stack device is split into two fingers, placed
+in two rows of one diffusion each: A B C D in the lower row and D C B A in the upper row, so every
+device has one finger in each row and the four share a common centroid. Each row ends in a
+dummy device on both sides, with gate, source and drain on VSSA, and a p-tap guard ring on VSSA
+surrounds both rows and their dummies. The gate poly runs through the gap between the rows, where
+s2 crosses on metal1, s1 on metal2, s3 on local interconnect and sf on metal3. A metal4 sheet on
+VSSA covers the stack.
+
+The reference, footer and tracking devices sit below the ring, the PMOS devices in one n-well
+with their own tap. The MIM sits over them. vs leaves the stack at its lower left corner and runs
+on metal2 to mp3, between two metal2 lines on VSSA and under the MIM's bottom plate, which is on
+VSSA too. A neighbouring cell therefore sees only VSSA around vs. The top plate meets the vs run
+through a via stack just outside the bottom plate.
+
+Every port is labelled on metal in the top cell:
+
+| port | layer |
+|---|---|
+| VDDA | metal1, n-well tap bar |
+| VSSA | metal1, guard ring |
+| pdb | metal1 |
+| th | metal1, mp3's gate contact |
+| vs | metal2 |
+
+`signoff run signoff/wts_sense.toml` judges the drawn cell. It requires zero DRC errors in
+KLayout's kit deck and Magic's full rules, an LVS match against the schematic's netlist, and the
+row vs_close on the extraction at tt, slow_cold and fast_hot (the sense bench, vs at the close at
+-40, 27 and 125 degC at least 0.35 V). The cell measures 806 um^2. In
+`signoff/westhermsense.toml` the layout key of wts_sense makes every bench of the core simulate
+this extraction, with capacitance only.
+
 ## Benches
 
 ### Core benches (transfer, supply, spread, system, powerdown, startup)
 
 ### sense
+
+The sense bench drives wts_sense alone with 3 fF on vs. pdb and th come from PWL sources with
+100 ps edges through a 2 kohm poly resistor of the kit each, as a standard cell would drive them.
+Every figure is read at a port, so the bench runs on the extracted cell, whose devices are
+renumbered and keep no schematic names.
+
+| run | what it gives |
+|---|---|
+| wake 0.4 us, then hold | vs just before th rises; vs at the close (vs_at_close) |
+| 10 us of tracking, then hold | the settled tracked value |
+| two copies held by a source at vs, with th and pdb high | stray current and stack current |
+| -40, 27 and 125 degC | vs at the close for the kept wiring and for the other wiring |
+
+The stray current is the current that a copy pushes into a source holding its vs at 0 V, where
+the stack carries nothing. It holds mp3's off current and the reverse current of the junctions on
+vs. At 0 V mp3 sees all of VDDA across it, so the figure is an upper bound. The stack's current
+is the current that a second copy draws from a source at the close's vs, plus that stray current.
+Both include the simulator's gmin across the junctions (1 pA/V), which sets the floor of about
+2 pA at tt.
+
+The other wiring (finding F1) cannot be drawn in the same cell, so the deck types it in as
+sense_separate with the schematic's devices. Its figures therefore come from schematic devices.
+
+| figure | meaning | row |
+|---|---|---|
+| vs_close_min_v | lowest vs at the close over the three temperatures | stack_wiring, vs_close |
+| track_err_mv | vs after the wake minus vs after 10 us of tracking | track_settled |
+| stray_pct | stray current as a share of the stack's current at the close | stray_share |
+| vs_close_separate_min_v | the same for the other wiring | |
 
 ### vcoblock

@@ -116,3 +116,26 @@ Counts at -40, 0, 27, 50, 85, 100, 125 degC; trimmed error after the trim at 0 a
     frequency) did not lower it. Quieting one group's mismatch through its `mult` parameter changed
     nothing for the nfet_01v8 and pfet_01v8 groups, whose models do not scale their mismatch by
     `mult` as the native's does, so that experiment does not tell which devices dominate. Open.
+
+## Sensing core (wts_sense)
+
+18. **The schematic and the drawn stack disagreed by 6 mV.** With the noise capacitor added
+    (cap_mim_m3_1, 6.3 x 6.3 um) and the stack at W 3, nf=1, the schematic gave vs at the close
+    0.381 V at 125 degC (tt), the extraction of the same stack drawn as two 1.5 um fingers 0.393 V
+    (`signoff sim signoff/westhermsense.toml sense --corner tt`, schematic, then
+    `signoff run signoff/wts_sense.toml`). Cause: the kit's model bins a narrow finger
+    differently (nf=2 in the schematic gave 0.387 V), and the extraction adds 37 fF of wiring on
+    vs. Fix: nf=2 in the schematic, and W 4 (two 2 um fingers), which brought the extracted vs at
+    the close to within 4 to 9 mV of the first cut at every corner (0.385 V at tt, 0.366 V at
+    fast_hot, 125 degC).
+19. **vs did not settle within the wake at fast_hot.** With three times the capacitance on vs,
+    the extracted cell (W 3, 1:1 tracking source) still moved 3.86 mV after the 0.4 us wake at
+    fast_hot (`signoff run signoff/wts_sense.toml`, row track_settled's figure, limit 5 mV): the
+    reference current is smallest there, and vs was still ramping at 0.3 us. Fix: a second
+    tracking device (mp2b, a separate instance), 0.75 mV at fast_hot with W 4.
+20. **The stray and stack currents were probed by device names.** The sense bench read
+    @m.xdut.xmp3 and @m.xdut.xmn4, which the extracted netlist renumbers. Fix: two copies held
+    by a source at vs (at 0 V and at the close's value, mp3 off) give the stray and stack currents
+    at the vs port, so stray_share now comes from the drawn cell.
+21. **A metal1 bar for `it` crossed the VDDA contact of the new tracking device** in the first
+    draft of the layout (Magic's DRC does not see a short). Fix: `it` runs on metal2; LVS matched.
