@@ -199,20 +199,20 @@ proc wts_sense {} {
     set mn8 [strip n 33.0 -5.5 2.0 {0.5}]
     poly_contact 33.54 -6.06 33.88 -5.89
     rect poly 33.46 -6.14 33.96 -5.5
-    rect nwell -0.5 -10.3 11.0 -7.5
-    set mp12 [strip p 0.0 -9.0 1.0 {2.0 2.0 2.0}]
-    poly_contact 0.54 -7.72 7.30 -7.55
-    rect poly 0.46 -7.87 7.38 -7.78
-    set mp3 [strip p 9.0 -8.42 0.42 {0.5}]
-    poly_contact 9.54 -8.85 9.88 -8.68
-    rect poly 9.46 -8.93 9.96 -8.42
+    rect nwell -0.5 -10.3 16.0 -7.5
+    set mp12 [strip p 0.0 -9.0 1.0 {2.0 2.0 2.0 2.0 2.0}]
+    poly_contact 0.54 -7.72 12.22 -7.55
+    rect poly 0.46 -7.87 12.30 -7.78
+    set mp3 [strip p 14.0 -8.42 0.42 {0.5}]
+    poly_contact 14.54 -8.85 14.88 -8.68
+    rect poly 14.46 -8.93 14.96 -8.42
 
     # Tap the wells: VDDA bar in the nwell, VSSA bar between the rows
-    rect nsubdiff 0.0 -9.9 10.42 -9.5
-    rect nsubdiffcont 0.2 -9.785 10.22 -9.615
-    rect locali 0.12 -9.865 10.3 -9.535
-    rect viali 0.2 -9.785 10.22 -9.615
-    rect metal1 0.14 -9.875 10.28 -9.525
+    rect nsubdiff 0.0 -9.9 15.42 -9.5
+    rect nsubdiffcont 0.2 -9.785 15.22 -9.615
+    rect locali 0.12 -9.865 15.3 -9.535
+    rect viali 0.2 -9.785 15.22 -9.615
+    rect metal1 0.14 -9.875 15.28 -9.525
     tap_bar -0.5 -7.0 36.8 -6.6 0
     mcon 36.5 -6.8
     via1 36.5 -6.8
@@ -225,12 +225,13 @@ proc wts_sense {} {
     rect metal1 [expr {$xv - 0.115}] -7.78 0.6 -7.49
 
     # Wire VDDA and it
-    foreach xs [list [lindex $mp12 1] [lindex $mp12 3]] {
+    foreach xs [list [lindex $mp12 1] [lindex $mp12 3] [lindex $mp12 5]] {
         rect metal1 [expr {$xs - 0.115}] -9.875 [expr {$xs + 0.115}] -8.0
     }
     set xi [lindex $mp12 2]
     set xm [lindex $mp3 0]
     via1 $xi -8.5
+    via1 [lindex $mp12 4] -8.5
     via1 $xm -8.21
     rect metal2 [expr {$xi - 0.16}] -8.65 [expr {$xm + 0.16}] -8.35
     rect metal2 [expr {$xm - 0.16}] -8.65 [expr {$xm + 0.16}] -8.05
@@ -265,10 +266,10 @@ proc wts_sense {} {
     }
 
     # Place the MIM on vs with its bottom plate on VSSA over the vs run
-    rect metal3 4.5 -10.1 11.8 -2.4
-    rect mimcap 5.0 -9.6 11.3 -3.3
-    rect mimcapcontact 5.2 -9.4 11.1 -3.5
-    rect metal4 5.195 -9.405 11.105 -3.495
+    rect metal3 [expr {$xd - 5.7}] -10.1 [expr {$xd + 1.6}] -2.4
+    rect mimcap [expr {$xd - 5.2}] -9.6 [expr {$xd + 1.1}] -3.3
+    rect mimcapcontact [expr {$xd - 5.0}] -9.4 [expr {$xd + 0.9}] -3.5
+    rect metal4 [expr {$xd - 5.005}] -9.405 [expr {$xd + 0.905}] -3.495
     rect metal4 [expr {$xd - 0.3}] -3.6 [expr {$xd + 0.3}] -1.05
     rect metal3 [expr {$xd - 0.3}] -1.85 [expr {$xd + 0.3}] -1.05
     via2 $xd -1.45
@@ -287,7 +288,7 @@ proc wts_sense {} {
     port_label VDDA metal1 0.2 -9.8 1.0 -9.6 1
     port_label VSSA metal1 -3.6 -1.85 -3.3 -1.55 2
     port_label pdb metal1 21.0 -4.7 22.0 -4.45 3
-    port_label th metal1 9.5 -8.9 9.9 -8.63 4
+    port_label th metal1 14.5 -8.9 14.9 -8.63 4
     port_label vs metal2 [expr {$xd - 0.15}] -6.0 [expr {$xd + 0.15}] -5.0 5
 }
 

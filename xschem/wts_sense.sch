@@ -37,14 +37,26 @@ C {lab_pin.sym} 560 -300 0 0 {name=l8 sig_type=std_logic lab=va1}
 C {lab_pin.sym} 620 -300 0 1 {name=l9 sig_type=std_logic lab=VDDA}
 N 620 -330 620 -350 {lab=VDDA}
 C {lab_pin.sym} 620 -350 0 1 {name=l10 sig_type=std_logic lab=VDDA}
-T {tracking source, half 1 of 2; 2:1 so vs
-settles within the wake at fast_hot} 730 -325 0 0 0.25 0.25 {}
+T {tracking source, 1 of 4; 4:1 so vs settles
+within the wake at ff, 125 degC, 1.62 V} 730 -325 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=mp2b L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 -300 0 0 {name=l32 sig_type=std_logic lab=va1}
 C {lab_pin.sym} 1120 -300 0 1 {name=l33 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1120 -330 0 1 {name=l34 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1120 -270 0 1 {name=l35 sig_type=std_logic lab=it}
-T {tracking source, half 2 of 2} 1230 -325 0 0 0.25 0.25 {}
+T {tracking source, 2 of 4} 1230 -325 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -180 0 0 {name=mp2c L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 -180 0 0 {name=l36 sig_type=std_logic lab=va1}
+C {lab_pin.sym} 1120 -180 0 1 {name=l37 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1120 -210 0 1 {name=l38 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1120 -150 0 1 {name=l39 sig_type=std_logic lab=it}
+T {tracking source, 3 of 4} 1230 -205 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -60 0 0 {name=mp2d L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 -60 0 0 {name=l40 sig_type=std_logic lab=va1}
+C {lab_pin.sym} 1120 -60 0 1 {name=l41 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1120 -90 0 1 {name=l42 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1120 -30 0 1 {name=l43 sig_type=std_logic lab=it}
+T {tracking source, 4 of 4} 1230 -85 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -180 0 0 {name=mp3 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8 spiceprefix=X mult=1}
 N 580 -180 560 -180 {lab=th}
 C {lab_pin.sym} 560 -180 0 0 {name=l11 sig_type=std_logic lab=th}
