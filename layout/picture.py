@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 WIDTH_PX = 900
-HEIGHT_PX = 420
+HEIGHT_PX = 440
 
 
 def main() -> int:

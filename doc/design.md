@@ -3,7 +3,7 @@
 ## Sensing core
 
 wts_sense turns temperature into a voltage on the sampled node vs. While th is low, the tracking
-current I_T flows from mp2 and mp2b through the switch mp3 into the stack, so vs sits on the
+current I_T flows from mp2 to mp2d through the switch mp3 into the stack, so vs sits on the
 stack's own I-V curve. When th rises, mp3 opens and the stack discharges vs. The four stack
 devices are in series with every gate on vs, so they act as one diode-connected device of length
 4L. Once I_T*t/(C*n*Vt) is large, vs follows Vth(T) - n*Vt*ln(I_s(T)*t/(C*n*Vt)), which forgets
@@ -20,7 +20,7 @@ its start, I_T and VDDA. The converter reads vs at the window's close.
 |---|---|---|---|
 | mn1 | nfet_01v8 | 0.5/20 | reference current and power-down switch |
 | mp1 | pfet_01v8 | 1/2 | diode load of the reference |
-| mp2, mp2b | pfet_01v8 | 1/2 each | tracking source, twice the reference |
+| mp2, mp2b, mp2c, mp2d | pfet_01v8 | 1/2 each | tracking source, four times the reference |
 | mp3 | pfet_01v8 | 0.42/0.5 | track/hold switch on the source side |
 | mn4 to mn7 | nfet_01v8 | 4/8 each, two fingers | the stack |
 | mn8 | nfet_01v8 | 2/0.5 | footer, cuts the stack in power-down |
@@ -45,9 +45,11 @@ kit's model bins a 2 um finger differently from a 4 um device: with nf=1 the sch
 6 mV lower than the extraction. The extraction adds 69 fF of wiring capacitance over all nets,
 37 fF of it on vs (28 fF of that to VSSA), which the width also covers.
 
-Because the capacitance on vs tripled, the tracking source was doubled to keep vs settled within
-the 0.4 us wake. I_T is smallest at fast_hot, where an extraction with W = 3 um and a 1:1 source
-still moved by 3.9 mV after the wake.
+While tracking, the stack is in strong inversion and its channel charge loads vs far more than
+the MIM does, so the wider stack needs more tracking current to settle within the 0.4 us wake.
+The tracking source is four times the reference. I_T is smallest at high temperature and low
+VDDA, where a 2:1 source left vs 5.2 mV short of its settled value after the wake (ff, 125 degC,
+1.62 V).
 
 ### Results
 
@@ -57,16 +59,34 @@ for the vcobias input and the wire:
 | figure | tt | slow_cold | fast_hot | bound |
 |---|---|---|---|---|
 | vs at the close, -40 degC (V) | 0.522 | 0.541 | 0.504 | |
-| vs at the close, 27 degC (V) | 0.464 | 0.483 | 0.445 | |
-| vs at the close, 125 degC (V) | 0.385 | 0.404 | 0.366 | >= 0.35 |
-| vs at th rise after the wake (V) | 1.132 | 1.010 | 1.256 | |
-| tracking error after the wake (mV) | 0.12 | 0.16 | 0.75 | <= 5 |
+| vs at the close, 27 degC (V) | 0.464 | 0.483 | 0.446 | |
+| vs at the close, 125 degC (V) | 0.385 | 0.405 | 0.366 | >= 0.35 |
+| vs at th rise after the wake (V) | 1.317 | 1.131 | 1.506 | |
+| tracking error after the wake (mV) | 0.001 | 0.005 | 0.001 | <= 5 |
 | stray current into vs (pA) | 2.2 | 1.8 | 13.6 | |
-| stack current at the close's vs (nA) | 5.76 | 4.80 | 7.43 | |
-| stray share (%) | 0.038 | 0.037 | 0.183 | <= 1 |
+| stack current at the close's vs (nA) | 5.80 | 4.83 | 7.47 | |
+| stray share (%) | 0.038 | 0.037 | 0.182 | <= 1 |
 
-The other wiring, four separately diode-connected devices, stays at 1.45 to 1.91 V at the close
-at every corner and temperature, so it never reaches the log regime.
+The other wiring, four separately diode-connected devices, stays above 1.46 V at the close at
+every corner and temperature, so it never reaches the log regime.
+
+The same bench was run once at the crossings of the specification's ranges. The first two rows
+come from `signoff sim ... --corner fast_hot --at vdd=1.62` and `--corner slow_cold --at
+vdd=1.98`. The skewed rows are ngspice runs of the same deck and extracted netlist with the
+kit's sf and fs models included in place of ss. vs at the close is always taken at -40, 27 and
+125 degC. The other figures are at the temperature named.
+
+| case | lowest vs at the close (V) | tracking error (mV) | stray share (%) |
+|---|---|---|---|
+| ff, 1.62 V, 125 degC, passives low | 0.366 | 0.092 | 0.166 |
+| ss, 1.98 V, -40 degC, passives high | 0.405 | 0.0003 | 0.074 |
+| sf, 1.62 V, 125 degC, passives low | 0.354 | 0.375 | 0.156 |
+| fs, 1.62 V, 125 degC, passives low | 0.413 | 0.206 | 0.204 |
+| sf, 1.62 V, -40 degC, passives high | 0.357 | 0.007 | 0.036 |
+| fs, 1.62 V, -40 degC, passives high | 0.416 | 0.002 | 0.036 |
+
+The sf process gives the lowest vs, 4 mV above the 0.35 V target, because the fast NMOS stack
+discharges furthest.
 
 ## Converter
 

@@ -131,11 +131,18 @@ Counts at -40, 0, 27, 50, 85, 100, 125 degC; trimmed error after the trim at 0 a
 19. **vs did not settle within the wake at fast_hot.** With three times the capacitance on vs,
     the extracted cell (W 3, 1:1 tracking source) still moved 3.86 mV after the 0.4 us wake at
     fast_hot (`signoff run signoff/wts_sense.toml`, row track_settled's figure, limit 5 mV): the
-    reference current is smallest there, and vs was still ramping at 0.3 us. Fix: a second
+    reference current is smallest there, and vs was still ramping at 0.3 us. First fix: a second
     tracking device (mp2b, a separate instance), 0.75 mV at fast_hot with W 4.
-20. **The stray and stack currents were probed by device names.** The sense bench read
+20. **The 2:1 source still missed at ff, 125 degC, 1.62 V.** The crossing run
+    (`signoff sim signoff/westhermsense.toml sense --corner fast_hot --at vdd=1.62`, extracted)
+    gave 5.17 mV against 5 mV. Cause: while tracking, the strongly inverted stack's channel charge
+    loads vs, and at low VDDA the reference current falls further. In a plain deck at that case
+    (schematic devices, 40 fF added on vs) 2:1, 3:1, 4:1 and 5:1 sources left 9.8, 4.2, 2.0 and
+    0.7 mV, and wider mirror devices or a wider mp3 barely helped. Fix: 4:1 (mp2 to mp2d, separate
+    instances), 0.09 mV at that crossing and under 0.01 mV at the three corners.
+21. **The stray and stack currents were probed by device names.** The sense bench read
     @m.xdut.xmp3 and @m.xdut.xmn4, which the extracted netlist renumbers. Fix: two copies held
     by a source at vs (at 0 V and at the close's value, mp3 off) give the stray and stack currents
     at the vs port, so stray_share now comes from the drawn cell.
-21. **A metal1 bar for `it` crossed the VDDA contact of the new tracking device** in the first
+22. **A metal1 bar for `it` crossed the VDDA contact of the new tracking device** in the first
     draft of the layout (Magic's DRC does not see a short). Fix: `it` runs on metal2; LVS matched.
