@@ -67,6 +67,10 @@ for the vcobias input and the wire:
 | stack current at the close's vs (nA) | 5.80 | 4.83 | 7.47 | |
 | stray share (%) | 0.038 | 0.037 | 0.182 | <= 1 |
 
+In the core, the transfer bench at tt with this extraction (`signoff sim
+signoff/westhermsense.toml transfer --corner tt`) read vs at the close from 0.523 V at -40 degC
+to 0.386 V at 125 degC.
+
 The other wiring, four separately diode-connected devices, stays above 1.46 V at the close at
 every corner and temperature, so it never reaches the log regime.
 
