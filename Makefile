@@ -10,7 +10,7 @@ CONFIG := signoff/westhermsense.toml
 all: conversion
 
 # Views every bench needs
-views: netlist cosim
+views: netlist cosim layout
 
 # Whole-circuit conversion at tt
 conversion: views
@@ -23,6 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 signoff: views
+	signoff run signoff/wts_sense.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff
@@ -30,3 +31,4 @@ test: pytest signoff
 
 include tb/logic.mk
 include xschem/netlist.mk
+include layout/layout.mk
