@@ -37,3 +37,6 @@ test: pytest signoff
 include tb/logic.mk
 # The leaf cells' netlists from xschem (xschem/netlist.mk).
 include xschem/netlist.mk
+
+# The converter's record tables (benches/records.mk).
+include benches/records.mk

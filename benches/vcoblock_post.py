@@ -1,7 +1,6 @@
-"""Post of the vcoblock bench (findings F3, F9); prints `name = number`.
+"""vcoblock post
 
-Reads the raw files that benches/vcoblock.sp wrote in $SIGNOFF_DIR; f is the mean frequency of
-the VCO's rising edges (at half VDDA) over 0.3-0.8 us.
+Frequency is the mean of the output stage's rising edges at half VDDD over 0.3-0.8 us.
 """
 
 import os
@@ -20,8 +19,8 @@ SPAN_S = (0.3e-6, 0.8e-6)
 
 
 def frequency(path) -> float:
-    wave = read_raw(path, ["v(vco)", "v(vdda)"])
-    half = 0.5 * float(np.median(wave["v(vdda)"]))
+    wave = read_raw(path, ["v(vco)", "v(vddd)"])
+    half = 0.5 * float(np.median(wave["v(vddd)"]))
     return mean_frequency(wave["time"], wave["v(vco)"], *SPAN_S, half)
 
 

@@ -1,0 +1,70 @@
+"""Converter supply shift by block
+
+Record for the design notes, run by `make records-converter-supply` outside CI. With vs held by
+a source at 27 degC, the VDDA of wts_vcobias alone, of wts_vco alone, and of both moves to 1.71,
+1.80 and 1.89 V at each corner's process. The count's slope, to refer the shift to degC, comes
+from the core at 0, 27 and 100 degC with VDDA at 1.8 V, as the supply bench trims it.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from records_kit import CORNERS, ROOT, converter_deck, converter_frequency, core_deck, run_all  # noqa: E402
+from westhermsense.conversion import convert  # noqa: E402
+
+VS = 0.43
+SUPPLIES = (1.71, 1.80, 1.89)
+BLOCKS = ("wts_vcobias", "wts_vco", "both")
+FOLDER = ROOT / "build" / "records" / "converter_supply"
+
+
+def count(raw: Path) -> int:
+    conversions = convert(raw)
+    if len(conversions) != 1:
+        raise ValueError(f"{raw} holds {len(conversions)} conversions, not one")
+    return conversions[0].count
+
+
+def main() -> int:
+    # Build the decks
+    decks = {}
+    for corner in CORNERS:
+        for temp in (0, 27, 100):
+            name = f"{corner}_core_t{temp}"
+            decks[name] = core_deck(f"converter_supply: core, {corner}, {temp} degC, 1.8 V", name,
+                                    corner, temp, vdd=1.8)
+        for block in BLOCKS:
+            for supply in SUPPLIES:
+                name = f"{corner}_{block}_{supply:.2f}"
+                bias = supply if block in ("wts_vcobias", "both") else 1.8
+                ring = supply if block in ("wts_vco", "both") else 1.8
+                decks[name] = converter_deck(f"converter_supply: {block} at {supply} V, {corner}", name,
+                                             corner, 27, VS, vdd_bias=bias, vdd_vco=ring)
+
+    # Run them
+    print(f"converter_supply: {len(decks)} runs in {FOLDER}", flush=True)
+    raws = run_all(FOLDER, decks)
+
+    # Reduce
+    print()
+    print("| corner | count slope (%/K) | VDDA moved | f at 1.71 / 1.80 / 1.89 V (MHz) | "
+          "shift (%/100 mV) | shift (degC/100 mV) |")
+    print("|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        c0, c27, c100 = (count(raws[f"{corner}_core_t{t}"]) for t in (0, 27, 100))
+        slope = (c100 - c0) / 100 / c27 * 100
+        for block in BLOCKS:
+            f = [converter_frequency(raws[f"{corner}_{block}_{s:.2f}"]) / 1e6 for s in SUPPLIES]
+            steps = (f[1] - f[0], f[2] - f[1])
+            worst = max(steps, key=abs)
+            pct = worst / f[1] * 100 / 0.9
+            print(f"| {corner} | {slope:+.3f} | {block} | {f[0]:.2f} / {f[1]:.2f} / {f[2]:.2f} | "
+                  f"{pct:+.3f} | {abs(pct / slope):.2f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
