@@ -116,3 +116,28 @@ Counts at -40, 0, 27, 50, 85, 100, 125 degC; trimmed error after the trim at 0 a
     frequency) did not lower it. Quieting one group's mismatch through its `mult` parameter changed
     nothing for the nfet_01v8 and pfet_01v8 groups, whose models do not scale their mismatch by
     `mult` as the native's does, so that experiment does not tell which devices dominate. Open.
+
+## Converter
+
+18. **The vcoblock testbench no longer ran.** When the ring's output stage became its own leaf on
+    VDDD (wts_vcoout), wts_vco gained the ports tap and tapb, but the testbench still placed it with
+    seven nodes and read vco at half VDDA. Fix: the testbench places wts_vco with its taps and loads
+    them with wts_vcoout on its own VDDD source at the corner's logic supply, and the post counts
+    edges at half VDDD.
+19. **The converter's mismatch is 14.8 degC of reading (record, `make records-contributors`, tt,
+    27 degC, 10 seeds, commit bed4756).** Budget 3 degC. The nfet_01v8 group gives 13.0 degC
+    (ring switches at minimum length, the nbias diode and its copies), the native input 6.2 degC
+    (7.4 degC for one sigma, 10.7 mV), the lvt PMOS group 3.3 degC. Cause: the current-setting
+    devices and switches are small (W*L of 0.1-4 um^2) and the PMOS starving current passes three
+    mirrors. Fix proposed, not built: converter record, section "Proposed change".
+20. **The converter's own curve at fixed vs is concave at every corner (record,
+    `make records-converter-tc`, vs = 0.43 V, commit bed4756).** The bend about the 0/100 degC
+    line is -3.49, -3.22 and -2.46 % of f at tt, slow_cold and fast_hot, and the coefficient is
+    -0.05 %/K below 27 degC against -0.16 %/K above at tt. Cause: the input current and the ring's
+    MHz per uA both fall faster at the hot end, and the mirrors copy it (finding G4). Fix
+    proposed, not built.
+21. **The converter moves 0.52-0.80 %/100 mV with VDDA, 1.6-3.7 degC/100 mV at the count's slope
+    (record, `make records-converter-supply`, 27 degC, commit bed4756).** Budget 0.7 degC/100 mV.
+    wts_vcobias gives about 0.22 %/100 mV at every process, wts_vco 0.29-0.58 (most at ss). A
+    likely cause in wts_vco is the unstarved gated stage, whose pull-down gates sit at VDDA level
+    (run, pdb), and the rail follower's drain on VDDA. Fix proposed, not built.

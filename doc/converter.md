@@ -1,0 +1,211 @@
+# Converter record
+
+The converter is wts_vcobias and wts_vco, loaded by the output stage wts_vcoout. Its design is
+described in the design notes (westhermsense design, section "Converter"). This record holds three
+measurements of it that you can repeat with make, and the change proposed for the next cut.
+
+Each table is printed by a make target that runs outside CI. The targets write their decks and
+waveforms under build/records/ and run two ngspice processes at a time. Every figure below was
+made on the schematics (nothing is drawn yet) at the commit named with its table.
+
+## First cut
+
+### Spread contributors by device group
+
+Ten seeds (1 to 10) of the core converting at tt, 27 degC, each run once with every matching
+constant on and once a group with only that group's constant kept (the others set to zero by
+`.param` lines after the kit's header, so the draws stay the same). The input device gets its own
+line: mismatch off, a DC source of one sigma (from its matching constant and the model's size
+factors) in series with its gate. Counts are read as the spread testbench reads them. The slope
+comes from the same core at 0 and 100 degC with mismatch off, and the input-referred column
+divides each count sigma by the input line's count change per mV.
+
+Made by `make records-contributors` at commit bed4756:
+
+| group | count sigma (LSB) | sigma (%) | sigma (degC) | input-referred (mV) | mean shift (LSB) |
+|---|---|---|---|---|---|
+| all groups | 29.96 | 3.98 | 14.76 | 21.35 | +11.3 |
+| nfet_01v8 | 26.37 | 3.51 | 12.99 | 18.80 | +1.8 |
+| native (nfet_03v3_nvt) | 12.66 | 1.68 | 6.24 | 9.02 | +7.6 |
+| pfet_01v8_lvt | 6.72 | 0.89 | 3.31 | 4.79 | +3.0 |
+| pfet_01v8 | 0.99 | 0.13 | 0.49 | 0.71 | -0.9 |
+| res_high_po | 3.09 | 0.41 | 1.52 | 2.20 | -0.3 |
+| Xmi1 alone, one sigma (10.69 mV) | 15.00 | 1.99 | 7.39 | 10.69 | |
+
+The nominal counts were 808, 752 and 605 at 0, 27 and 100 degC, a slope of -2.03 LSB/degC
+(-0.27 %/degC). One sigma at the input moved the count by -15 LSB, so 1 mV at vs is 1.40 LSB or
+0.69 degC. The root-sum-square of the groups is 30.19 LSB (14.87 degC) against 29.96 LSB for all
+groups together, so the parts add up to the whole.
+
+The nfet_01v8 group dominates. It holds the ring's minimum-length switches, the nbias diode and
+its copies, the cascode and the stack. The stack's share is small: vs at the window's close moved
+by about 1 mV in the nfet_01v8 runs against about 30 LSB of count. The native input comes second
+and the lvt mirrors and starving devices third.
+
+
+### Temperature coefficient at fixed vs
+
+wts_vcobias and wts_vco, loaded by wts_vcoout, run with vs held at 0.43 V by a source, at each
+corner's process and supply, over the seven temperatures of the transfer testbench. The
+frequency is the mean of the output's rising edges over 0.3-0.8 us. The bend is the largest
+departure from the straight line through 0 and 100 degC, in % of the frequency at 27 degC.
+
+Made by `make records-converter-tc` at commit bed4756:
+
+| corner | -40 degC (MHz) | 0 degC | 27 degC | 50 degC | 85 degC | 100 degC | 125 degC | TC 0-100 (%/K) | TC -40-27 (%/K) | TC 27-125 (%/K) | bend (% of f) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 197.16 | 194.34 | 190.43 | 185.67 | 175.84 | 170.71 | 161.09 | -0.124 | -0.053 | -0.157 | -3.49 |
+| slow_cold | 149.14 | 151.01 | 150.89 | 149.82 | 146.07 | 143.53 | 138.05 | -0.050 | +0.017 | -0.087 | -3.22 |
+| fast_hot | 245.88 | 234.14 | 224.10 | 214.55 | 198.41 | 191.01 | 178.27 | -0.192 | -0.145 | -0.209 | -2.46 |
+
+At every corner the converter's own coefficient is steeper above 27 degC than below, so its curve
+at fixed vs is concave and falls below the 0/100 degC line at both ends. At tt its linear part
+(-0.124 %/K) is almost half of the count's slope (-0.27 %/K), and its bend of 3.5 % of f would be
+about 13 degC of reading on its own. The transfer's trimmed error is much smaller (3.35 degC at tt
+in the CI run of 91200c6) because f(vs) is convex and bends the other way, so the two partly
+cancel. That cancellation depends on the corner, which is why fast_hot is the worst corner of the
+transfer. At slow_cold the converter's coefficient even changes sign below 27 degC.
+
+
+### Supply shift by block
+
+With vs held at 0.43 V by a source and both cells at 27 degC, the VDDA of wts_vcobias alone, of
+wts_vco alone, and of both together was set to 1.71, 1.80 and 1.89 V, at each corner's process
+(VDDD at the corner's logic supply). The shift is the larger of the two 90 mV steps, per 100 mV.
+It is referred to degC by the count's slope at that process, from the core at 0, 27 and 100 degC
+with VDDA at 1.8 V, as the supply testbench trims it.
+
+Made by `make records-converter-supply` at commit bed4756:
+
+| corner | count slope (%/K) | VDDA moved | f at 1.71 / 1.80 / 1.89 V (MHz) | shift (%/100 mV) | shift (degC/100 mV) |
+|---|---|---|---|---|---|
+| tt | -0.270 | wts_vcobias | 190.04 / 190.43 / 190.77 | +0.223 | 0.82 |
+| tt | -0.270 | wts_vco | 189.68 / 190.43 / 191.10 | +0.433 | 1.60 |
+| tt | -0.270 | both | 189.30 / 190.43 / 191.45 | +0.655 | 2.42 |
+| slow_cold | -0.215 | wts_vcobias | 152.92 / 153.23 / 153.51 | +0.226 | 1.05 |
+| slow_cold | -0.215 | wts_vco | 152.43 / 153.23 / 153.95 | +0.575 | 2.68 |
+| slow_cold | -0.215 | both | 152.13 / 153.23 / 154.24 | +0.799 | 3.72 |
+| fast_hot | -0.324 | wts_vcobias | 221.88 / 222.33 / 222.73 | +0.227 | 0.70 |
+| fast_hot | -0.324 | wts_vco | 221.75 / 222.33 / 222.86 | +0.292 | 0.90 |
+| fast_hot | -0.324 | both | 221.30 / 222.33 / 223.26 | +0.517 | 1.60 |
+
+The two blocks' shifts add up to the shift of both. wts_vcobias gives about 0.22 %/100 mV at
+every process, and wts_vco gives 0.29-0.58 %/100 mV, most at ss. The ring, not the bias, is the
+larger part, so the rail follower (a native of L 0.9 with its drain on VDDA) and the ring's own
+coupling to VDDA come first. At the budget of 0.7 degC/100 mV for the whole converter, the first
+cut is 2.3 to 5.3 times over.
+
+
+## Proposed change
+
+The records above point at the next cut. This section proposes it for review before it is built,
+because it changes the topology of both cells. No figure in it comes from the next cut itself:
+the estimates are worked from the first cut's measured sensitivities and the kit's matching
+constants, and each is marked as an estimate.
+
+### What the records show
+
+- Mismatch: the converter alone spreads the reading by 14.8 degC (10 seeds, tt), against a
+  budget of 3 degC. The nfet_01v8 group (ring switches, nbias diode and copies) gives 13.0 degC,
+  the native input 6.2 to 7.4 degC, and the lvt PMOS group 3.3 degC.
+- Temperature: at fixed vs the converter's own curve is concave at every corner, with a bend of
+  2.5-3.5 % of f about the 0/100 degC line. Its linear part is about half the count's slope at
+  tt.
+- Supply: the converter moves 0.52-0.80 %/100 mV with VDDA, 1.6-3.7 degC/100 mV at the count's
+  slope, against a budget of 0.7. wts_vco is the larger share at tt and slow_cold.
+
+None of these is reached by sizes alone. The input cannot be both well matched and affordable as
+a native, the ring's gated stage is unstarved (its drive, with gates at VDDA level, sets part of
+the period and moves with VDDA), and a mirror cannot remove a bend that its input carries
+(finding G4 of the design review).
+
+### What changes
+
+1. **The input reads vs with a long nfet_01v8 behind a level shift.** A pfet_01v8 source
+   follower (W 4, L 4, gate on vs, in its own n-well tied to its source) lifts vs by |Vgs|, and a
+   degenerated nfet_01v8 reader (W 2, L 8) converts the shifted voltage into the input current.
+   The follower gets a fixed bias of its own that the input current does not feed, because a
+   follower biased from the input current is a positive loop, which latched in the first cut's
+   trials (design failures, item 3).
+   The native input goes. A native cannot meet the input budget at an affordable current: W*L of
+   11 um^2 needs W >= 12.2 at its longest L of 0.9, which at the first cut's current density is
+   about 195 uA (350 uW), and at a lower density the native nears weak inversion, where its own
+   Vgs cancels most of the signal (design failures, item 2).
+2. **Every current-setting device is long, and each current passes fewer mirrors.** The nbias
+   diode and its copies become nfet_01v8 W 4, L 8. The PMOS starving devices are fed from a
+   pfet_01v8 diode on vring through one copy from pbias, in place of the two-step chain through
+   mnb and the lvt diode mpb. The compensation-branch mirrors become pfet_01v8 (lvt only where
+   slow_cold headroom demands it, checked on the transfer testbench), all as separate instances.
+3. **The ring's delay is set by its starving currents.** The gated NAND3 stage gets its own
+   starving pair like the four other stages, and the switches grow to NMOS W 1, L 0.5 and lvt PMOS W 2,
+   L 0.5, so that the NMOS threshold sigma falls from 24 to about 7 mV. Larger switches would
+   match better, but their gate capacitance is paid with ring current (see the power estimate).
+4. **The bend is cancelled in the input branch.** The degeneration becomes two resistors in
+   series, res_high_po (TC1 +0.05 %/K in the kit's model) and res_generic_nd (TC1 +0.14 %/K). Their
+   share sets the input branch's own coefficient, chosen on the converter_tc record so that the
+   whole transfer, not the converter alone, is straight within the curvature budget (the first
+   cut shows that f(vs) and the converter's own curve bend in opposite directions). The linear
+   part stays as signal. If a resistor's coefficient only tilts the curve, the fallback is a PTAT
+   share summed at the pbias diode node.
+5. **VDDA reaches the converter through cascodes only.** The up-converter and rail-reference
+   mirrors get cascodes, so that their Vds no longer follows VDDA, and the rail follower's drain
+   is cascoded by a second native device.
+
+The ports of both cells stay as they are.
+
+### Budget arithmetic (estimates)
+
+The estimates assume a count of about 800 at 27 degC and a slope of 3.5 LSB/degC (0.44 %/K). With
+the converter's linear coefficient kept at about -0.12 %/K, vs must supply 0.32 %/K, so the
+converter's gain must be about 0.38 %/mV at its input, twice the first cut's 0.19 %/mV. Then 1 mV
+at the input is about 0.86 degC.
+
+| contributor | first cut (record) | next cut (estimate) | how |
+|---|---|---|---|
+| input device | 10.7 mV, 7.4 degC | 1.7 mV (follower 1.46, reader 0.92), 1.5 degC | pfet_01v8 W 4 L 4 and nfet_01v8 W 2 L 8, constants and size factors of the kit |
+| current-setting mirrors and diodes | nfet_01v8 and lvt groups, 3.5 % and 0.9 % | about 0.3 % each for five devices, 0.67 % in all, 1.5 degC | nfet_01v8 W 4 L 8 (0.61 mV) and pfet_01v8 W 8 L 8 (0.73 mV) at gm/I of about 5/V |
+| ring switches | about 0.6-1.0 % each (review of the first cut) | 0.17-0.30 % each, 0.5 % for five, 1.1 degC | NMOS sigma 24 mV to 7 mV, sensitivity per mV kept |
+| converter total | 14.8 degC (10 seeds) | about 2.4 degC | root-sum-square; budget 3 degC |
+
+Power at tt (estimate): sense 30 uW; follower 5 uA, reader and compensation branch 10 uA, the two
+copies 5 uA each, rail reference 2.5 uA, and the ring about 24 uA (200 MHz, five stages of about
+20 fF, 1.2 V of swing). That is about 62 uA or 110 uW for the converter, inside its 170 uW. With
+NMOS switches of W 2, L 1 the ring alone would need about 72 uA and the core would exceed 200 uW.
+
+Slope: at slow_cold the first cut's flattest step was 1.22 LSB/degC and its ring ran at 139-200
+MHz. Doubling the gain gives about 2.5 LSB/degC there, still short of 3.5. Counting both edges of
+the ring (a second toggle stage on the falling edge) doubles every count at no cost in the
+analog blocks and would reach the slope target at every corner. A longer window helps less,
+because the first result may only move from 5.05 us towards 5.6 us (about 10 % more counts). The
+proposal therefore asks for both edges to be counted. It is a change in the logic, and count_match
+and the logic's testbench then follow the new count.
+
+Supply (estimate of what is needed, not of what the change gives): at 0.44 %/K the budget of
+0.7 degC/100 mV allows 0.31 %/100 mV for the converter. The first cut has 0.22 %/100 mV from
+wts_vcobias and 0.29-0.58 from wts_vco. The cascodes of item 5 must bring the bias share under
+0.1, and the starved gated stage of item 3 with a cascoded rail follower must bring the ring's
+under 0.2. Both are checked on the converter_supply record before the core is run.
+
+
+### Risks at the corners
+
+- Headroom at slow_cold (1.62 V, ss, -40 degC): the follower's source sits at vs + |Vgs|, about
+  1.1-1.2 V, which leaves about 0.4 V for its bias device. The follower may need an lvt device or
+  a smaller current there, and the reader's cascode may not fit. This is the first thing to check,
+  on the vcoblock testbench at slow_cold.
+- The follower's bias must not follow VDDA, or the level shift carries the supply into vs's
+  reading. A bias that VDDA moves by 1 %/100 mV shifts |Vgs| by about Vov/2 times that, a few
+  tenths of a mV per 100 mV, which is within the converter's supply share only if Vov is small.
+- The follower's |Vgs| carries its own temperature coefficient. A PMOS follower biased from the
+  input current made the count concave at the cold end in the first cut's trials (design failures, item 15). Its
+  bias here is fixed by its own branch, and its curve must be measured before the degeneration's
+  share is chosen.
+- Start-up: a separate follower bias is one more self-biased branch. The start-up device must
+  reach it from power-down at every corner, and the transfer testbench must count edges at every
+  corner before the startup row is run.
+- Larger switches and long mirrors slow the ring. The frequency must stay within 25-350 MHz over
+  the seven temperatures at every corner, which sets the ring current and so the power.
+- The stray current into vs stays as it is (the follower's gate replaces the native's), but the
+  follower's gate capacitance to its source adds a few fF to vs, which the sense block must
+  allow for.
+
