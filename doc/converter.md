@@ -95,7 +95,6 @@ larger part, so the rail follower (a native of L 0.9 with its drain on VDDA) and
 coupling to VDDA come first. At the budget of 0.7 degC/100 mV for the whole converter, the first
 cut is 2.3 to 5.3 times over.
 
-
 ## Proposed change
 
 The records above point at the next cut. This section proposes it for review before it is built,
@@ -137,8 +136,8 @@ the period and moves with VDDA), and a mirror cannot remove a bend that its inpu
    mnb and the lvt diode mpb. The compensation-branch mirrors become pfet_01v8 (lvt only where
    slow_cold headroom demands it, checked on the transfer testbench), all as separate instances.
 3. **The ring's delay is set by its starving currents.** The gated NAND3 stage gets its own
-   starving pair like the four other stages, and the switches grow to NMOS W 1, L 0.5 and lvt PMOS W 2,
-   L 0.5, so that the NMOS threshold sigma falls from 24 to about 7 mV. Larger switches would
+   starving pair like the four other stages, and the switches grow to NMOS W 1, L 0.5 and lvt
+   PMOS W 2, L 0.5, so that the NMOS threshold sigma falls from 24 to about 7 mV. Larger switches would
    match better, but their gate capacitance is paid with ring current (see the power estimate).
 4. **The bend is cancelled in the input branch.** The degeneration becomes two resistors in
    series, res_high_po (TC1 +0.05 %/K in the kit's model) and res_generic_nd (TC1 +0.14 %/K). Their
@@ -173,7 +172,7 @@ copies 5 uA each, rail reference 2.5 uA, and the ring about 24 uA (200 MHz, five
 NMOS switches of W 2, L 1 the ring alone would need about 72 uA and the core would exceed 200 uW.
 
 Slope: at slow_cold the first cut's flattest step was 1.22 LSB/degC and its ring ran at 139-200
-MHz. Doubling the gain gives about 2.5 LSB/degC there, still short of 3.5. Counting both edges of
+MHz. Doubling the gain gives about 2.2 LSB/degC there, still short of 3.5. Counting both edges of
 the ring (a second toggle stage on the falling edge) doubles every count at no cost in the
 analog blocks and would reach the slope target at every corner. A longer window helps less,
 because the first result may only move from 5.05 us towards 5.6 us (about 10 % more counts). The
@@ -186,19 +185,19 @@ wts_vcobias and 0.29-0.58 from wts_vco. The cascodes of item 5 must bring the bi
 0.1, and the starved gated stage of item 3 with a cascoded rail follower must bring the ring's
 under 0.2. Both are checked on the converter_supply record before the core is run.
 
-
 ### Risks at the corners
 
 - Headroom at slow_cold (1.62 V, ss, -40 degC): the follower's source sits at vs + |Vgs|, about
   1.1-1.2 V, which leaves about 0.4 V for its bias device. The follower may need an lvt device or
   a smaller current there, and the reader's cascode may not fit. This is the first thing to check,
   on the vcoblock testbench at slow_cold.
-- The follower's bias must not follow VDDA, or the level shift carries the supply into vs's
-  reading. A bias that VDDA moves by 1 %/100 mV shifts |Vgs| by about Vov/2 times that, a few
-  tenths of a mV per 100 mV, which is within the converter's supply share only if Vov is small.
+- The follower's bias must not follow VDDA, or the level shift carries the supply into the
+  reading. A bias that VDDA moves by 1 %/100 mV shifts |Vgs| by Vov/2 times that, 1.5 mV per
+  100 mV at a Vov of 0.3 V, or about 1.3 degC/100 mV. The bias must therefore hold within about
+  0.2 %/100 mV, or the follower must run near weak inversion, where its own coefficient grows.
 - The follower's |Vgs| carries its own temperature coefficient. A PMOS follower biased from the
-  input current made the count concave at the cold end in the first cut's trials (design failures, item 15). Its
-  bias here is fixed by its own branch, and its curve must be measured before the degeneration's
+  input current made the count concave at the cold end in the first cut's trials
+  (design failures, item 15). Its bias here is fixed by its own branch, and its curve must be measured before the degeneration's
   share is chosen.
 - Start-up: a separate follower bias is one more self-biased branch. The start-up device must
   reach it from power-down at every corner, and the transfer testbench must count edges at every

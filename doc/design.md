@@ -63,3 +63,11 @@ VDDD over 0.3 to 0.8 us.
 | dfdvs_min_mhz_per_v | smallest slope between those points | vcobias_monotonic (>= 0) |
 | f_mhz_va1v71, f_mhz_va1v80, f_mhz_va1v89 | vs = 0.43 V, VDDA of both cells moved | |
 | f_supply_pct_per_100mv | larger of the two 90 mV steps, per 100 mV | vco_supply (<= 0.6 %/100 mV) |
+
+On the first cut (`signoff sim signoff/westhermsense.toml vcoblock --corner CORNER`, schematics,
+commit b5e980c) the rows gave:
+
+| row | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| vcobias_monotonic (MHz/V) | 327.7 | 337.6 | 207.8 |
+| vco_supply (%/100 mV) | 0.655 (missed) | 0.855 (missed) | 0.575 |

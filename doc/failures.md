@@ -141,3 +141,6 @@ Counts at -40, 0, 27, 50, 85, 100, 125 degC; trimmed error after the trim at 0 a
     wts_vcobias gives about 0.22 %/100 mV at every process, wts_vco 0.29-0.58 (most at ss). A
     likely cause in wts_vco is the unstarved gated stage, whose pull-down gates sit at VDDA level
     (run, pdb), and the rail follower's drain on VDDA. Fix proposed, not built.
+22. **vco_supply is still missed with the ring loaded by wts_vcoout (vcoblock, `signoff sim`,
+    commit b5e980c).** 0.655 %/100 mV at tt and 0.855 at slow_cold against 0.6; 0.575 at fast_hot
+    meets it. The split by block is failure 21. Fix proposed, not built.
