@@ -1,11 +1,4 @@
-"""Spread contributors by device group
-
-Record for the design notes, run by `make records-contributors` outside CI. The core converts
-at tt, 27 degC, once a seed with every matching constant on and once with one device group's
-constant kept and the others zero. The input device gets its own line: mismatch off, a DC
-source of one sigma in series with its gate. Counts are read as in the spread bench, and the
-slope comes from the same core at 0 and 100 degC with mismatch off.
-"""
+"""Spread contributors by device group"""
 
 import re
 import sys

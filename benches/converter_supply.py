@@ -1,10 +1,4 @@
-"""Converter supply shift by block
-
-Record for the design notes, run by `make records-converter-supply` outside CI. With vs held by
-a source at 27 degC, the VDDA of wts_vcobias alone, of wts_vco alone, and of both moves to 1.71,
-1.80 and 1.89 V at each corner's process. The count's slope, to refer the shift to degC, comes
-from the core at 0, 27 and 100 degC with VDDA at 1.8 V, as the supply bench trims it.
-"""
+"""Converter supply shift by block"""
 
 import sys
 from pathlib import Path

@@ -1,9 +1,4 @@
-"""Converter temperature coefficient at fixed vs
-
-Record for the design notes, run by `make records-converter-tc` outside CI. wts_vcobias and
-wts_vco, loaded by wts_vcoout, run with vs held by a source at every corner's supply, over the
-seven temperatures of the transfer bench.
-"""
+"""Converter temperature coefficient at fixed vs"""
 
 import sys
 from pathlib import Path

@@ -1,8 +1,4 @@
-"""Record decks on the kit
-
-Shared by the converter's record scripts (benches/records.mk), which run outside CI. Each script
-writes its own decks under build/records/, runs ngspice on them and prints its own table.
-"""
+"""Record decks on the kit"""
 
 from __future__ import annotations
 

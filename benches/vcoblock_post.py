@@ -1,7 +1,4 @@
-"""vcoblock post
-
-Frequency is the mean of the output stage's rising edges at half VDDD over 0.3-0.8 us.
-"""
+"""vcoblock post"""
 
 import os
 import sys
