@@ -32,3 +32,4 @@ test: pytest signoff
 include tb/logic.mk
 include xschem/netlist.mk
 include layout/layout.mk
+include benches/records.mk
