@@ -4,7 +4,7 @@ Design review
 Every finding of the reviews held on this design, with its failing case, how severe it is, the fix
 (or why there is none), and the test or run that covers it. The reviews are the review of the
 architecture (F1-F10), the second review of the plan (S1), the review of the first cut (R1-R8) and
-the review of the revised plan (G1-G5); the findings are described in full in the project's design
+the review of the revised plan (G1-G5), and the review of the converter's proposed change (V1-V8, held on the specification, the plan and the change alone, with single-device ngspice checks of the kit); the findings are described in full in the project's design
 review document (westhermsense: design review of the architecture). Severity is high where a
 binding row of the specification fails, medium where a design budget or margin fails, and low
 where a check or record was missing.
@@ -184,5 +184,53 @@ The figures in the last column come from the run named under the table.
      - the model's noise estimate from .noise of the discharge comes with the model; the
        capacitor is in the sense schematic
      - FIG_G5
+   * - V1
+     - the proposed pfet_01v8 follower needs |Vgs| of 1.3-1.5 V, so vs + |Vgs| lies above VDDA (1.85 V at tt, 2.0 V at slow_cold); an lvt follower at slow_cold leaves its bias device 0.12 V, in triode, with a gain of 0.52
+     - high
+     - read vs directly with an input in moderate inversion, or shift it by a small drop; the headroom checked at slow_cold and sf, -40 degC, 1.62 V first
+     - the next cut's vcoblock and transfer benches at slow_cold; the crossing runs
+     - FIG_V1
+   * - V2
+     - the follower's bias follows VDDA (7.3 mV per 100 mV at ss), 3.0 degC/100 mV at ss
+     - high
+     - as V1, with room for the bias device above its Vdsat at ss, 1.71 V
+     - the supply table by block (``make records``); row ``supply_sensitivity``
+     - FIG_V2
+   * - V3
+     - pfet_01v8 diodes of W 8, L 8 need 1.42-1.67 V, leaving the reader in triode at slow_cold, and the vring diode runs in weak inversion
+     - high
+     - lvt PMOS for every diode and starving device hung off vring or VDDA
+     - vcoblock at slow_cold; transfer at every corner
+     - FIG_V3
+   * - V4
+     - the reader's gm/I at 10 uA is 2.4 /V at 125 degC against the 3.8 /V the gain budget needs; a chain run gives 0.19 %/mV, the first cut's gain
+     - medium
+     - the reader's current density chosen for gm/I of at least 3.8 /V at 125 degC before its degeneration
+     - a chain run of the input branch; the converter's temperature table
+     - FIG_V4
+   * - V5
+     - the mismatch estimate prices pfet_01v8 where lvt is forced and leaves out the follower's bias: about 4.0 degC against 3
+     - medium
+     - larger lvt areas, fewer PMOS devices in the current path
+     - the contributor table of the next cut; row ``untrimmed_sigma``
+     - FIG_V5
+   * - V6
+     - res_generic_nd and res_high_po bend the current by at most 0.2 % about the 0/100 degC line against a 2.5-3.5 % bend, and the new branch bends the same way
+     - high
+     - a PTAT share summed at the pbias node as the main remedy, sized with every branch's curve included
+     - the converter's temperature table at every corner; row ``trimmed_error``
+     - FIG_V6
+   * - V7
+     - in power-down the follower's source and well float and the reader conducts
+     - medium
+     - a pd-driven pull-down on that node and a footer on the reader, none on vs
+     - bench ``powerdown``; row ``powerdown_current``
+     - FIG_V7
+   * - V8
+     - the slope case for counting both edges rests on the missed gain; the 5.6 us window adds 15.7 % counts, not 10 %
+     - low
+     - both edges are not counted, because the specification's limits define a count as the ring's rising edges in the window; the slope comes from the converter's gain
+     - rows ``resolution`` and ``trimmed_error``
+     - FIG_V8
 
 FIGURES_RUN
