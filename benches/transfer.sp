@@ -1,6 +1,4 @@
-* transfer: wts_core converting at -40, 0, 27, 50, 85, 100, 125 degC (rows trimmed_error, resolution)
-* One conversion a temperature; benches/transfer_post.py counts the VCO's rising edges in the window
-* and prints the trimmed error, the resolution and the project's figures f_min, f_max and vs_min.
+* transfer: one conversion at seven temperatures
 .include ../spice/wts_core.spice
 .param vdd = 1.8
 .param vddd = 1.8
@@ -9,8 +7,10 @@
 VA vdda 0 {vdd}
 VD vddd 0 {vddd}
 xdut vdda 0 vddd 0 pd th vco_en vco wts_core
-* input load of the logic's VCO pin and its wire
+
+* logic's vco pin and its wire
 Cvco vco 0 5f
+
 .control
 save v(vco) v(th) v(xdut.vs) v(vddd)
 foreach tc -40 0 27 50 85 100 125
