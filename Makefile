@@ -37,3 +37,5 @@ test: pytest signoff
 include tb/logic.mk
 # The leaf cells' netlists from xschem (xschem/netlist.mk).
 include xschem/netlist.mk
+
+include benches/crossings.mk

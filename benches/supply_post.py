@@ -1,7 +1,4 @@
-"""Post of the supply bench: reading change per 100 mV of VDDA at 27 degC after a trim at 1.8 V.
-
-Reads the raw files that benches/supply.sp wrote in $SIGNOFF_DIR; prints `name = number`.
-"""
+"""Supply bench post: reading shift per 100 mV."""
 
 import os
 import sys

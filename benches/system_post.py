@@ -1,15 +1,4 @@
-"""Post of the system bench: the whole circuit's conversions; prints `name = number`.
-
-Reads the raw file that benches/system.sp wrote in $SIGNOFF_DIR. Each conversion is one rising
-edge of th. Its window opens HOLDOFF_CYC clk cycles after the clk edge that raised th and closes
-WINDOW_CYC cycles later (rtl/wts_timing.svh); the waveform's VCO rising edges in it are counted
-at half VDDA. The logic's result is read on the result bus when th falls, LOAD_HOLD_CYC cycles
-after the load; for the first conversion the load is also where valid rises.
-Figures: t_valid_us (power-down release to the first result within 1 LSB of the third, the row
-first_result_time), t_wake_us (release to th rise, the sampling switch opening), p_conv_mw (mean
-VDDA power from the release to the first load), count_err_lsb (largest |result - waveform count|).
-A run with fewer than three conversions, a missing edge or an unreadable bus is an error.
-"""
+"""System bench post: the whole circuit's conversions."""
 
 import os
 import sys

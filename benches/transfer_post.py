@@ -1,8 +1,4 @@
-"""Post of the transfer bench: counts at the seven temperatures, trim, resolution, VCO range.
-
-Reads the raw files that benches/transfer.sp wrote in $SIGNOFF_DIR and prints figures as
-`name = number`. Any file missing, truncated, or without a whole window is an error (exit 1).
-"""
+"""Transfer bench post: trim, resolution and VCO range."""
 
 import os
 import sys

@@ -116,3 +116,40 @@ Counts at -40, 0, 27, 50, 85, 100, 125 degC; trimmed error after the trim at 0 a
     frequency) did not lower it. Quieting one group's mismatch through its `mult` parameter changed
     nothing for the nfet_01v8 and pfet_01v8 groups, whose models do not scale their mismatch by
     `mult` as the native's does, so that experiment does not tell which devices dominate. Open.
+
+## Output stage, control drive and start-up
+
+Plain decks of the output stage alone are scratch copies of the vcoout bench's circuit on the
+kit's corner files (models from libs.tech/combined, as signoff's header includes them).
+
+18. **The ratioed DCVS output stage fails at a skewed corner (finding R4).** Moved onto VDDD and
+    resized (NMOS W 2, PMOS loads W 0.42 L 0.5), it still missed at fs, -40 degC with VDDD at
+    1.98 V and a 0.9 V tap: vco reached only 1.13 V at 350 MHz (plain deck, taps from pulses
+    behind 5 kohm). It also did not switch at all at ss,
+    -40 degC with a 0.7 V tap. Cause: its NMOS must overpower a PMOS that sees the full VDDD, and
+    the ratio moves with every skew of process, supply and tap level. Fix: a current-mirror level
+    shifter, whose pull-up is the mirror of the tap's own NMOS current, so nothing fights it.
+19. **A mirror stage with PMOS keepers only let its low node drift to mid-rail.** With both taps
+    parked at VSSA after running, the low one of q and qb had nothing holding it, rose on
+    leakage, and the output inverters drew 31.8 uA from VDDD at ff, 125 degC, 1.98 V (plain deck,
+    200 ns after parking). Fix: a full keeper latch (NMOS halves added); 0.63 uA of leakage
+    remains there (vcoout bench, fast_hot).
+20. **The keeper's length is a trade.** With L = 1 the keeper held against a 0.7 V tap at ss,
+    -40 degC and no edge came out; with L = 16 its gates loaded q and qb so much that the same
+    case lost edges at both VDDD levels and the duty cycle spread to 0.14-0.73. L = 4 passes
+    every case of the vcoout bench (duty 0.21-0.56 at slow_cold, 0.47-0.55 at tt).
+21. **The ring's tap inverters cannot make a 0.7 V tap at ss, -40 degC.** In the first stage bench
+    the taps came from copies of the ring's tap inverters (lvt PMOS W 0.84 L 0.35) on a 0.8 V
+    rail, and they swung only 0.20-0.53 V at ss, -40 degC. The vcoout bench therefore drives its
+    taps from pulses behind 5 kohm. The stage's own limit at that corner is below what the ring
+    can deliver.
+22. **The ring leaves its taps at mid-level in power-down.** Its rail falls to 0.28-0.36 V and
+    both taps sit at that level, not at VSSA (plain runs of wts_core with pd high at tt, ss
+    -40 degC and ff 125 degC). At that level the tap NMOS conduct, and the output stage draws
+    6.14 uA from VDDD in power-down at fast_hot (powerdown bench, i_vddd_ua, VDDD 1.62 V) and
+    10.5 uA at VDDD 1.98 V (vcoout bench, i_pd_mid_na, fast_hot). The analog supply is not
+    affected (i_vdda_ua 0.050 uA). Not mended in the output stage: the taps need holding at VSSA
+    in power-down in the ring itself.
+23. **The start-up probes named in the plan do not exist.** pbias, nbias and vref are ports of
+    wts_vcobias, so ngspice names them after the core's nets (v(xdut.pbias)); v(xdut.xbias.pbias)
+    is not a vector. The startup bench probes the core-level names.
