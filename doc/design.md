@@ -62,6 +62,14 @@ crossings` runs. The lowest duty cycle belongs to the 0.7 V tap at 50 MHz with V
 where the high phase still lasts about 4 ns. The 629 nA at fast_hot is the leakage of the stage's
 devices at ff and 125 degC with VDDD at 1.98 V.
 
+Each tap sees about 1.2 um^2 of gate, eight times the first cut's buffer, and the ring's tap
+inverters draw that charge from the ring's rail. At tt this lowered the ring's mean frequency at
+1.8 V from 214.9 to 214.1 MHz and raised its VDDA shift from 0.755 and 0.676 to 0.777 and
+0.692 %/100 mV (1.71-1.80 and 1.80-1.89 V). These come from the supply bench's waveforms at tt,
+run once with the first cut's stage on VDDD and once with this one. The supply figure itself moved
+from 2.19 to 3.35 degC/100 mV, mostly through the rounding of whole-edge counts (744, 750, 754
+against 748, 752, 756).
+
 Note that in power-down the ring does not pull its taps to VSSA. Its rail collapses to about
 0.28 to 0.36 V and both taps sit at that level (tt, slow_cold and fast_hot, plain runs of wts_core
 with pd high). At fast_hot that level is close to the tap NMOS threshold, and the stage then draws
