@@ -38,10 +38,9 @@ both sides the same load.
 | mpo, mno | 1, 0.5 / 0.15 | output inverter on qb, drives about 10 fF |
 | mpt, mnt | 1, 0.5 / 0.15 | twin inverter on q |
 
-The sizes are set by the worst corner for each job. At ss, -40 degC with a 0.7 V tap, one
-nfet_01v8 of W 4 still sinks about 2 uA, which flips the keeper latch against VDDD at 1.98 V. At
-the other end, ff and 125 degC with a tap at VDDA, the mirror's static current while tap is high
-is the stage's largest draw.
+The tap NMOS are sized for ss at -40 degC with a 0.7 V tap, where one nfet_01v8 of W 4 still
+sinks about 2 uA and flips the keeper latch against VDDD at 1.98 V. Half that width missed the
+0.7 V case there and at fs, -40 degC (plain runs of the vcoout deck with every width halved).
 
 The vcoout bench runs the stage alone. Complementary taps come from pulse sources with 100 ps
 edges behind 5 kohm, which is about the output impedance of the ring's tap inverters, and vco is
@@ -73,7 +72,7 @@ against 748, 752, 756).
 Note that in power-down the ring does not pull its taps to VSSA. Its rail collapses to about
 0.28 to 0.36 V and both taps sit at that level (tt, slow_cold and fast_hot, plain runs of wts_core
 with pd high). At fast_hot that level is close to the tap NMOS threshold, and the stage then draws
-several uA from VDDD (the powerdown bench prints it as i_vddd_ua). The analog supply current is not
+6.1 uA from VDDD (i_vddd_ua of the powerdown bench at fast_hot, VDDD at 1.62 V). The analog supply current is not
 affected, but the stage only draws leakage in power-down when the ring holds its taps at VSSA.
 
 ### Control level shifters (wts_lshift)
