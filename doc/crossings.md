@@ -112,8 +112,8 @@ in conversion, and count_err_lsb within 1 LSB in system.
 | fs_m40_1v98 | 584, 584, 584 | 584, 584, 584 | 5.05 | 0 | pass | `signoff sim benches/crossings.toml system --corner fs_m40_1v98` |
 | fs_125_1v62 | 324, 324, 324 | 324, 324, 324 | 5.05 | 0 | pass | `signoff sim benches/crossings.toml system --corner fs_125_1v62` |
 | fs_125_1v98 | 335, 335, 335 | 335, 335, 335 | 5.05 | 0 | pass | `signoff sim benches/crossings.toml system --corner fs_125_1v98` |
-
-Not run: ff_rc_high, ss_rc_low (the runs did not finish in the time given to them).
+| ff_rc_high | 584, 584, 584 | 584, 584, 584 | 5.05 | 0 | pass | `signoff sim benches/crossings.toml system --corner ff_rc_high` |
+| ss_rc_low | 718, 718, 718 | 718, 718, 718 | 5.05 | 0 | pass | `signoff sim benches/crossings.toml system --corner ss_rc_low` |
 
 ## What the crossings found
 
