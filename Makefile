@@ -33,3 +33,4 @@ include tb/logic.mk
 include xschem/netlist.mk
 include layout/layout.mk
 include benches/records.mk
+include benches/crossings.mk
