@@ -122,9 +122,9 @@ The figures in the last column come from the run named under the table.
    * - R4
      - the ring's ratioed output buffer never flips at fs, cold: no count
      - high
-     - FIX_R4
-     - the crossing runs (``make crossings``, table in the crossings record); the output stage's
-       own bench
+     - wts_vcoout, a current-mirror level shifter on VDDD with a weak keeper latch in place of the ratioed DCVS, in which no pull-up fights a pull-down
+     - bench ``vcoout`` at twelve crossings, taps of 0.7 V, 1.0 V and VDDA with VDDD at 1.62 and
+       1.98 V (``make crossings``); bench ``system`` at the crossings (``make crossings-system``)
      - FIG_R4
    * - R5
      - an ideal bridge at half VDDA stands between the ring and the logic
@@ -136,7 +136,7 @@ The figures in the last column come from the run named under the table.
    * - R6
      - the self-biased bias network has no start-up row
      - medium
-     - FIX_R6
+     - bench ``startup``: wts_core from power-down with both supplies up, the bias network's outputs against their values 10 us later
      - bench ``startup``: row ``bias_startup`` at every corner
      - FIG_R6
    * - R7

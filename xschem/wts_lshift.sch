@@ -4,10 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {wts_lshift: pd, th, vco_en from VDDD to VDDA. Each: an input inverter on VDDD, a DCVS latch on VDDA (static current
-leakage only), an output inverter. pd wins when VDDD is low (F7): mpw_* (gate on VDDD, source on VDDA) turns on as VDDD
-collapses and pulls the latch node that sets pd_a=1, th_a=0, run_a=0. While VDDD is up its |Vgs| <= VDDA - VDDD; in
-power-down (pd=1, th=0, vco_en=0) its node is already high, so it carries nothing there.} -400 -1300 0 0 0.3 0.3 {}
+T {wts_lshift: control level shifters} -400 -1300 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -1100 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -1060 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -400 -1020 0 0 {name=p3 lab=VDDD}

@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {wts_vcobias: vs -> native, source-degenerated, cascoded input -> pbias (diode-connected branch); pbias -> nbias (1:2)
-and pbias -> vref (PMOS diode to VSSA, the ring-rail reference). pd, pdb at VDDA level (from wts_lshift).} -400 -900 0 0 0.3 0.3 {}
+T {wts_vcobias: ring bias from vs} -400 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -660 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -400 -620 0 0 {name=p3 lab=pd}
