@@ -13,7 +13,7 @@ from records_kit import ROOT, core_deck, netlist, run_all  # noqa: E402
 from westhermsense.conversion import convert  # noqa: E402
 
 SEEDS = range(1, 11)
-GROUPS = ("nfet_01v8", "native", "pfet_01v8_lvt", "pfet_01v8", "res_high_po")
+GROUPS = ("nfet_01v8", "nfet_01v8_lvt", "native", "pfet_01v8_lvt", "pfet_01v8", "res_high_po")
 INPUT = "Xmi1"
 FOLDER = ROOT / "build" / "records" / "contributors"
 
@@ -22,6 +22,8 @@ def vth_sigma(line: str) -> float:
     """One sigma of the input device's Vth draw, volts, with the model's size factors."""
     w = float(re.search(r"\bW=([0-9.eE+-]+)", line).group(1))
     l = float(re.search(r"\bL=([0-9.eE+-]+)", line).group(1))
+    if "nfet_01v8_lvt " in line:
+        return 5.456e-3 / np.sqrt(w * l)
     if "nfet_03v3_nvt" in line:
         return 6.0e-3 / np.sqrt(w * l) * 1.37 * (0.026 * 10 / w + 0.974)
     if "nfet_01v8 " in line:

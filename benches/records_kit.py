@@ -23,8 +23,9 @@ MATCHING = {
     "native": ["sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat"],
     "pfet_01v8_lvt": ["sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt"],
     "pfet_01v8": ["sw_mm_vth0_sky130_fd_pr__pfet_01v8"],
+    "nfet_01v8_lvt": ["sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt"],
     "res_high_po": ["sw_mm_sky130_fd_pr__res_high_po", "sw_mm_sky130_fd_pr__res_generic_po_head"],
-    "other": ["sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt", "sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt"],
+    "other": ["sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt"],
 }
 
 PARALLEL = 2

@@ -18,7 +18,7 @@ Cvco vco 0 5f
 save v(vco) v(vddd)
 
 * sweep vs
-foreach v 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60
+foreach v 0.30 0.35 0.40 0.45 0.50 0.55 0.60
   alter vvs dc = $v
   tran 20p 0.8u 0 20p
   write vcoblock_vs$v v(vco) v(vddd)
