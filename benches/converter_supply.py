@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from records_kit import CORNERS, ROOT, converter_deck, converter_frequency, core_deck, run_all  # noqa: E402
 from westhermsense.conversion import convert  # noqa: E402
 
-VS = 0.43
+# vs at the window's close at 27 degC in each corner's transfer
+VS = {"tt": 0.495, "slow_cold": 0.515, "fast_hot": 0.477}
 SUPPLIES = (1.71, 1.80, 1.89)
 BLOCKS = ("wts_vcobias", "wts_vco", "both")
 FOLDER = ROOT / "build" / "records" / "converter_supply"
@@ -36,7 +37,7 @@ def main() -> int:
                 bias = supply if block in ("wts_vcobias", "both") else 1.8
                 ring = supply if block in ("wts_vco", "both") else 1.8
                 decks[name] = converter_deck(f"converter_supply: {block} at {supply} V, {corner}", name,
-                                             corner, 27, VS, vdd_bias=bias, vdd_vco=ring)
+                                             corner, 27, VS[corner], vdd_bias=bias, vdd_vco=ring)
 
     # Run them
     print(f"converter_supply: {len(decks)} runs in {FOLDER}", flush=True)

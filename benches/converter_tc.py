@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from records_kit import CORNERS, ROOT, converter_deck, converter_frequency, run_all  # noqa: E402
 
-VS = 0.43
+# vs at the window's close at 27 degC in each corner's transfer
+VS = {"tt": 0.495, "slow_cold": 0.515, "fast_hot": 0.477}
 TEMPS = (-40, 0, 27, 50, 85, 100, 125)
 FOLDER = ROOT / "build" / "records" / "converter_tc"
 
@@ -21,18 +22,18 @@ def main() -> int:
     for corner in CORNERS:
         for temp in TEMPS:
             name = f"{corner}_t{temp}"
-            decks[name] = converter_deck(f"converter at vs = {VS} V, {corner}, {temp} degC", name,
-                                         corner, temp, VS)
+            decks[name] = converter_deck(f"converter at vs = {VS[corner]} V, {corner}, {temp} degC",
+                                         name, corner, temp, VS[corner])
 
     # Run them
-    print(f"converter_tc: {len(decks)} runs at vs = {VS} V in {FOLDER}", flush=True)
+    print(f"converter_tc: {len(decks)} runs at fixed vs in {FOLDER}", flush=True)
     raws = run_all(FOLDER, decks)
 
     # Reduce
     print()
-    print("| corner | " + " | ".join(f"f at {t} degC (MHz)" for t in TEMPS) + " | TC 0-100 (%/K) | "
+    print("| corner | vs (V) | " + " | ".join(f"f at {t} degC (MHz)" for t in TEMPS) + " | TC 0-100 (%/K) | "
           "TC -40-27 (%/K) | TC 27-125 (%/K) | bend after 0/100 line (% of f) |")
-    print("|---|" + "---|" * (len(TEMPS) + 4))
+    print("|---|---|" + "---|" * (len(TEMPS) + 4))
     for corner in CORNERS:
         f = np.array([converter_frequency(raws[f"{corner}_t{t}"]) for t in TEMPS]) / 1e6
         at = dict(zip(TEMPS, f))
@@ -40,7 +41,7 @@ def main() -> int:
         bend = (f - line) / at[27] * 100
         worst = bend[np.argmax(np.abs(bend))]
         cells = " | ".join(f"{v:.2f}" for v in f)
-        print(f"| {corner} | {cells} | {(at[100] - at[0]) / 100 / at[27] * 100:+.3f} | "
+        print(f"| {corner} | {VS[corner]:.3f} | {cells} | {(at[100] - at[0]) / 100 / at[27] * 100:+.3f} | "
               f"{(at[27] - at[-40]) / 67 / at[27] * 100:+.3f} | {(at[125] - at[27]) / 98 / at[27] * 100:+.3f} | "
               f"{worst:+.2f} |")
     return 0

@@ -18,15 +18,15 @@ Cvco vco 0 5f
 save v(vco) v(vddd)
 
 * sweep vs
-foreach v 0.30 0.35 0.40 0.45 0.50 0.55 0.60
+foreach v 0.40 0.45 0.50 0.55 0.60
   alter vvs dc = $v
   tran 20p 0.8u 0 20p
   write vcoblock_vs$v v(vco) v(vddd)
   destroy all
 end
 
-* step VDDA at vs = 0.43 V
-alter vvs dc = 0.43
+* step VDDA at vs = 0.48 V, mid-range of vs at the close
+alter vvs dc = 0.48
 foreach s 1.71 1.80 1.89
   alter va dc = $s
   alter vpdb dc = $s

@@ -208,3 +208,159 @@ under 0.2. Both are checked on the converter_supply record before the core is ru
   follower's gate capacitance to its source adds a few fF to vs, which the sense block must
   allow for.
 
+
+## Next cut
+
+The next cut follows the reviewed proposal as amended: vs is read directly by an nfet_01v8_lvt
+(W 20, L 4), the bias mirrors are long lvt devices of 128 to 256 um^2, and every ring stage,
+the gated one included, is starved on both sides, with switches at L 0.5. Its circuit is
+described in the design notes (westhermsense design, section "Converter"). Unless a table says
+otherwise, the figures below were made on the schematics at commit 195d747 (the sense cell is its
+extraction in the core benches).
+
+### Input device
+
+A chain run of the input device alone (plain ngspice deck, tt, gate on vs = 0.467 V - 0.84 mV/K,
+no degeneration) shows why the lvt input behaves differently from the native one of the first
+cut. vs lies below the lvt threshold, so the device is in weak inversion at every size, and its
+current follows the stack's own current.
+
+| W / L (um) | I at 27 degC (uA) | gm/I at -40 / 27 / 125 degC (/V) | own coefficient at fixed vs (%/K) | net slope (%/K) | degC per mV of offset | sigma Vth (mV) | sigma (degC) |
+|---|---|---|---|---|---|---|---|
+| 4 / 2 | 0.73 | 23.0 / 20.9 / 18.2 | +1.16 | -0.38 | 5.5 | 1.93 | 10.5 |
+| 8 / 8 | 0.64 | 20.6 / 18.8 / 17.2 | +0.99 | -0.40 | 4.7 | 0.68 | 3.2 |
+| 20 / 4 (kept) | 2.90 | 21.1 / 19.2 / 17.5 | +1.03 | -0.39 | 4.9 | 0.61 | 3.0 |
+| 40 / 4 | 5.83 | 21.1 / 19.2 / 17.5 | +1.03 | -0.39 | 4.9 | 0.43 | 2.1 |
+
+The reader's gm/I is far above the 3.8 /V that the gain needs, but its own coefficient takes back
+most of what vs brings, so an offset at the input costs about four times as much as the budget's
+1.2 degC/mV assumed. The input-referred budget of 2.5 mV is therefore not the right measure for
+this reader: 0.61 mV already costs 3 degC.
+
+### Transfer
+
+`signoff sim signoff/westhermsense.toml transfer --corner CORNER`, trimmed at 0 and 100 degC at
+1.8 V, resolution at the corner's own supply:
+
+| corner | counts at -40 / 0 / 27 / 50 / 85 / 100 / 125 degC | vs at the close (V) | f in the window (MHz) | trimmed error (degC) | resolution (LSB/degC) |
+|---|---|---|---|---|---|
+| tt | 923 / 850 / 810 / 777 / 730 / 711 / 679 | 0.426-0.548 | 194-264 | 12.52 (missed) | 1.27 |
+| slow_cold | 674 / 655 / 641 / 628 / 606 / 596 / 579 | 0.445-0.567 | 166-192 | 10.0 (missed) | 0.475 (missed) |
+| fast_hot | 1102 / 988 / 926 / 878 / 808 / 780 / 735 | 0.407-0.529 | 210-315 | 11.83 (missed) | 1.80 |
+
+The counts, vs and f are those at the corner's own supply. At every corner the count is convex
+in temperature, with its worst reading at -40 degC. The first cut gave 3.35, 3.51 and 6.81 degC
+and 2.00, 1.22 and 2.44 LSB/degC, so the next cut is worse on both rows. At slow_cold the count
+falls only 0.09 %/K, and a 1:1 up-converter, which keeps the ring further from its drive limit,
+left the flattest step where it was (design failures, item 28).
+
+### Supply
+
+`signoff sim signoff/westhermsense.toml supply --corner CORNER`, 27 degC, trimmed at 0 and
+100 degC at 1.8 V:
+
+| corner | counts at 1.71 / 1.80 / 1.89 V | supply sensitivity (degC/100 mV) |
+|---|---|---|
+| tt | 777 / 810 / 833 | 26.4 (missed) |
+| slow_cold | 682 / 715 / 739 | 39.0 (missed) |
+| fast_hot | 856 / 886 / 909 | 17.5 (missed) |
+
+Two core conversions at tt and 27 degC at 1.71 and 1.89 V (plain decks of the records' kit)
+put vs at the close at 0.4934 and 0.4931 V, so the shift is the converter's. The vcoblock
+testbench at fixed vs gives the converter alone:
+
+| corner | f at 1.71 / 1.80 / 1.89 V, vs = 0.48 V (MHz) | vco_supply (%/100 mV) | smallest df/dvs (MHz/V) |
+|---|---|---|---|
+| tt | 131.40 / 132.14 / 132.77 | 0.620 (missed) | 794.2 |
+| slow_cold | 35.73 / 35.86 / 35.98 | 0.404 | 254.7 |
+| fast_hot | 232.85 / 241.74 / 248.03 | 4.09 (missed) | 419.5 |
+
+At slow_cold the ring runs at only 36 MHz at that vs and moves 0.40 %/100 mV. At tt, where it runs
+at 132 MHz, the converter alone moves about as much as the first cut's (0.655 %/100 mV). At
+fast_hot the same vs puts the ring at 242 MHz, near its drive limit, and it moves 4.1 %/100 mV. In
+the core the count is made mostly early in the window, where the ring is nearer its limit, which is
+why the supply rows are so far off.
+
+### Spread
+
+The spread testbench (`signoff sim signoff/westhermsense.toml spread --corner tt --samples 30`)
+was not run: it is 90 conversions, about an hour on two processes. In its place six mismatch
+samples (seeds 1 to 6) of the core at tt and 27 degC were run as plain decks of the records'
+kit, with the sense cell as its schematic, and trimmed with the nominal counts at 0 and 100 degC
+(837 and 698, -1.39 LSB/degC). The counts were 805, 797, 786, 784, 791 and 792, a sigma of
+7.7 LSB or 5.5 degC. With six samples this is an estimate only (its own sigma is about 30 %),
+against 12.4 degC for the first cut's 30 samples and the specification's 5 degC.
+
+### Records not rerun
+
+The three record targets (`make records`) were brought up to the next cut but not run on it:
+the contributors table alone is 74 conversions, about 45 minutes on two processes. The group
+`nfet_01v8_lvt` now has a line of its own, and converter_tc and converter_supply hold vs at each
+corner's own value at the close at 27 degC (0.495, 0.515 and 0.477 V), because the fixed 0.43 V
+of the first cut leaves the weak-inversion input nearly off at slow_cold.
+
+## Amendment
+
+This section proposes a change outside the reviewed topology. It is not built, and it must be
+reviewed before it is.
+
+### What the next cut shows
+
+Every reader that the reviewed topology allows works in weak inversion, because vs at the close
+(0.41 to 0.58 V over the corners and temperatures) lies below the thresholds of nfet_01v8 and
+nfet_01v8_lvt. In weak inversion the reader's current is a copy of the stack's discharge current,
+about 1/t inside the window and exponential in the two thresholds. Three consequences follow, all
+measured above:
+
+- The count is convex in temperature. The input current on the transfer's own vs is about 21 degC
+  off the 0/100 degC line at -40 degC, and the ring's compression brings the transfer back only to
+  about 12 degC at tt and fast_hot.
+- An offset at the input costs about 5 degC/mV, because the reader's own coefficient
+  (+1.0 %/K at fixed vs) cancels most of the slope that vs brings.
+- Inside one window the current changes about 4.5 times, so the ring must stay linear over that
+  range. It does not near its drive limit of about 250 MHz.
+
+Degeneration straightens the current but removes its slope (design failures, item 26), and the
+native input that the first cut used draws hundreds of uA before it leaves the region where its
+own Vgs cancels the slope.
+
+### Proposed change
+
+Read vs with an nfet_01v8, the stack's own device type, in weak inversion, and make the count
+proportional to absolute temperature. Such a reader carries a scaled copy of the stack's
+discharge current, C*n*Vt/t, times exp(dVth/(n*Vt)), where dVth is only the threshold difference
+between two devices of one type. The count over the window is then close to C*n*(k*T/q)*ln(t2/t1)
+times the copy ratio: it rises with temperature by about 1/T (0.33 %/K at 27 degC) and is nearly
+straight. The lvt reader of the next cut differs from the stack by the lvt implant, whose
+threshold difference enters the exponent and bends the count.
+
+A chain run (input device alone, drain at 0.6 V, gate on the transfer's own vs at the close)
+compares the two readers:
+
+| corner | reader | I at -40 / 27 / 125 degC (uA) | slope (%/K) | off the 0/100 degC line at -40 / 27 / 50 / 85 / 125 degC (degC) |
+|---|---|---|---|---|
+| tt | nfet_01v8_lvt W 20, L 4 | 6.01 / 4.73 / 3.64 | -0.27 | -25.7 / +6.3 / +7.5 / +3.4 / -7.3 |
+| tt | nfet_01v8 W 20, L 4 | 0.32 / 0.40 / 0.52 | +0.32 | +4.5 / -1.2 / -1.4 / -0.5 / +0.4 |
+| slow_cold process (ss) | nfet_01v8_lvt W 20, L 4 | 5.98 / 4.72 / 3.64 | -0.27 | -25.3 / +6.2 / +7.1 / +3.4 / -7.2 |
+| slow_cold process (ss) | nfet_01v8 W 20, L 4 | 0.36 / 0.44 / 0.57 | +0.30 | +4.3 / -1.0 / -0.9 / -0.5 / +0.2 |
+
+The nfet_01v8 reader is about six times straighter. Its offset costs about the same as the lvt
+reader's (gm/I near 24 /V over a slope of 0.3 %/K, about 8 degC/mV), so its W*L stays near
+80 um^2 (0.37 mV of threshold sigma).
+
+This is outside the reviewed topology, which asked for an nfet_01v8 reader only where it stays out
+of weak inversion at slow_cold.
+
+### Risks to review
+
+- The reader's current is small (0.3 to 0.6 uA at W 20, L 4), so the up-converter needs a larger
+  ratio or the reader a larger W/L, and a shorter reader than the stack's L 8 adds a threshold
+  difference of its own.
+- Inside one window the current falls about 4.5 times (1/t), so the ring must stay linear over
+  that range. The next cut's ring reaches its drive limit near 250 MHz, which caps the mean
+  frequency near 100 MHz and the count near 350 at tt. At 0.3 %/K that is about 1 LSB/degC, so
+  the slope target needs the 80-cycle window or a faster ring.
+- The -40 degC reading is still 4.3 to 4.5 degC off the line in the chain run, which the ring's
+  own curve must not add to.
+- The supply shift of the next cut (failure 29) comes from the ring near its drive limit and
+  stays until the ring runs well below it.

@@ -95,36 +95,44 @@ discharges furthest.
 ## Converter
 
 The converter turns the sampled voltage vs into a ring frequency. It is two leaf cells,
-wts_vcobias and wts_vco, and its tap outputs reach the logic through wts_vcoout on VDDD.
+wts_vcobias and wts_vco, and its tap outputs reach the logic through wts_vcoout on VDDD. Both
+schematics are typed out by `xschem/converter_gen.py`, which holds every size with its reason;
+edit the script and rerun it rather than the schematics.
 
-In wts_vcobias a native input device (nfet_03v3_nvt, W 1, L 0.9) reads vs with source
-degeneration (res_high_po_0p35, L 2) and feeds the diode-connected compensation branch mpd
-(pfet_01v8_lvt, W 32, L 4) at pbias through a cascode (nfet_01v8, W 4, L 0.5) whose gate sits on
-vref. The NBias up-converter mpu (W 16, L 4) copies half the input current into the nbias diode
-mnu (nfet_01v8, W 2, L 1). A third mirror mpr (W 8, L 4) feeds a pfet_01v8 diode to VSSA, whose
-source is vref, the ring's rail reference. mst1 and mst2 start the loop from power-down.
+In wts_vcobias the input mi1 (nfet_01v8_lvt, W 20, L 4) reads vs directly. At the close vs lies
+between about 0.44 and 0.58 V, which keeps mi1 in weak inversion at every corner, so its current
+follows the stack's own discharge current and falls by about 0.3 %/K. Its W*L of 80 um^2 gives a
+threshold sigma of 0.61 mV. The cascode mcas (gate on vref) holds the input's drain, so VDDA does
+not reach it, and cuts the branch in power-down. The input current flows into the diode mpd at
+pbias (pfet_01v8_lvt, W 16, L 8). The up-converter mpu copies it 2:1 into the nbias diode mnu, and
+mpr copies it 1:1 into the PMOS diode mr1, whose source is vref, the ring's rail reference. mst1
+and mst2 start the loop from power-down.
 
 In wts_vco a native follower (W 28, L 0.9) sets the ring rail vring one Vgs below vref, so VDDA
-does not set the swing. The ring has a NAND3 gated stage (run, pdb, feedback), unstarved, and four
-starved stages. The NMOS starving devices mirror nbias, and the PMOS ones mirror the pr diode mpb,
-which mnb feeds from nbias. Two small inverters on vring buffer the taps n1 and n2 to tap and tapb.
+does not set the swing. Every stage of the ring is starved on both sides: the NMOS starving
+devices copy nbias, and the PMOS ones copy the pr diode mpb, which mnb feeds from nbias. The
+first stage is a NAND2 of run and n5, starved like the others, with an unstarved hold device g1h
+that holds n1 at vring while run is low. The switches are NMOS W 1, L 0.5 and lvt PMOS W 2, L 0.5.
+Two small inverters on vring buffer the taps n1 and n2 to tap and tapb.
 
 | port | cell | meaning |
 |---|---|---|
 | vs | wts_vcobias | sampled voltage, read by the input gate only |
 | pd, pdb | both | power-down at VDDA level, from wts_lshift |
-| pbias | wts_vcobias | diode node of the compensation branch |
+| pbias | wts_vcobias | diode node of the input branch |
 | nbias | wts_vcobias to wts_vco | gate of the ring's NMOS starving devices |
 | vref | wts_vcobias to wts_vco | gate of the rail follower |
 | run | wts_vco | ring enable at VDDA level (vco_en AND NOT pd) |
 | tap, tapb | wts_vco to wts_vcoout | buffered ring taps at the rail's swing |
 
-In power-down mpo pulls pbias to VDDA, mno and mro hold nbias and vref at VSSA, and the gated
-stage holds the ring in a fixed state, so no node floats.
+In power-down mpo pulls pbias to VDDA, mno and mro hold nbias and vref at VSSA, mph holds pr at
+vring so that the PMOS starving devices are off, and g1h holds the first stage. Nothing is placed
+on vs.
 
-The measured contributors of the first cut (mismatch, own temperature coefficient, supply shift)
-are kept in the converter record (section "First cut"), together with the change that is
-proposed for the next cut.
+Note that a weak-inversion input makes f(vs) exponential. The ring flattens it at high current,
+where the switches rather than the starving devices set the delay, and this flattening also
+shapes the transfer's curvature. The measured figures of both cuts (mismatch, own temperature
+coefficient, supply shift) are kept in the converter record.
 
 ## Output stage and level shifters
 
@@ -323,13 +331,16 @@ sense_separate with the schematic's devices. Its figures therefore come from sch
 The vcoblock testbench drives wts_vcobias and wts_vco with vs from a source and loads the taps
 with wts_vcoout, whose VDDD comes from its own source at the corner's logic supply. The ring is
 enabled through 2 kohm at 50 ns. The frequency is the mean of the output's rising edges at half
-VDDD over 0.3 to 0.8 us.
+VDDD over 0.3 to 0.8 us. The sweep covers 0.40 to 0.60 V, the range of vs at the close over
+every corner and temperature (0.41 to 0.57 V). Below it the weak-inversion input of the next
+cut leaves the ring too slow for the span: at slow_cold it gave no edge at 0.30 V. The supply step holds vs at 0.48 V, the middle of vs
+at the close over the corners.
 
 | figure | run | row |
 |---|---|---|
-| f_mhz_vs0v25 ... f_mhz_vs0v60 | vs at 0.25 to 0.60 V in 50 mV steps | |
+| f_mhz_vs0v40 ... f_mhz_vs0v60 | vs at 0.40 to 0.60 V in 50 mV steps | |
 | dfdvs_min_mhz_per_v | smallest slope between those points | vcobias_monotonic (>= 0) |
-| f_mhz_va1v71, f_mhz_va1v80, f_mhz_va1v89 | vs = 0.43 V, VDDA of both cells moved | |
+| f_mhz_va1v71, f_mhz_va1v80, f_mhz_va1v89 | vs = 0.48 V, VDDA of both cells moved | |
 | f_supply_pct_per_100mv | larger of the two 90 mV steps, per 100 mV | vco_supply (<= 0.6 %/100 mV) |
 
 On the first cut (`signoff sim signoff/westhermsense.toml vcoblock --corner CORNER`, schematics,
@@ -339,3 +350,11 @@ commit b5e980c) the rows gave:
 |---|---|---|---|
 | vcobias_monotonic (MHz/V) | 327.7 | 337.6 | 207.8 |
 | vco_supply (%/100 mV) | 0.655 (missed) | 0.855 (missed) | 0.575 |
+
+On the next cut (`signoff sim signoff/westhermsense.toml vcoblock --corner CORNER`, schematics,
+commit 195d747 with the sweep of 0.40 to 0.60 V) the rows gave:
+
+| row | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| vcobias_monotonic (MHz/V) | 794.2 | 254.7 | 419.5 |
+| vco_supply (%/100 mV) | 0.620 (missed) | 0.404 | 4.09 (missed) |

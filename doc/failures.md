@@ -174,3 +174,90 @@ Counts at -40, 0, 27, 50, 85, 100, 125 degC; trimmed error after the trim at 0 a
 22. **vco_supply is still missed with the ring loaded by wts_vcoout (vcoblock, `signoff sim`,
     commit b5e980c).** 0.655 %/100 mV at tt and 0.855 at slow_cold against 0.6; 0.575 at fast_hot
     meets it. The split by block is failure 21. Fix proposed, not built.
+
+## Converter, next cut
+
+Chain runs are plain ngspice decks on the kit (DC operating points of the input device alone,
+drain held at 0.6 to 1.0 V) at the process named. Scan runs place wts_vcobias and wts_vco, loaded
+by wts_vcoout, with vs held by a source at the value that the transfer testbench found at the
+window's close, and take the mean frequency over 0.3 to 0.8 us. Both are scratch decks outside
+the project; the transfers are `signoff sim signoff/westhermsense.toml transfer --corner CORNER`.
+
+23. **An lvt input reading vs directly sits in weak inversion (row untrimmed_sigma).** Chain run,
+    tt, nfet_01v8_lvt with its gate on vs = 0.467 V - 0.84 mV/K: gm/I was 17 to 23 /V at every
+    size, and at fixed vs its own coefficient was +1.0 to +1.4 %/K, which cancels most of the
+    -1.7 %/K that vs brings. The current's net slope was -0.35 to -0.42 %/K, so 1 mV of input
+    offset is 4.7 to 5.8 degC, not the 1.2 degC that a strong-inversion reader gives. At W*L of
+    5 um^2 (W 2.5, L 2) the input alone would be about 10 degC. Cause: vs lies below the lvt
+    threshold, so any reader of this type has a slope like the stack's own (item 2). Fix taken:
+    W 20, L 4 (80 um^2, 0.61 mV), estimated at 3.0 degC. An nfet_01v8 reader is worse (5.6 to
+    14.6 degC/mV, weak inversion deeper). A native of W 12, L 0.9 draws 344 uA undegenerated,
+    and with 1 to 4 kohm of degeneration its slope fell to -0.12 to -0.09 %/K (2.1 to 2.6
+    degC/mV).
+24. **Trimmed error, attempt 1: the lvt input with a 5:1 up-converter (transfer, tt).** 12.17
+    degC at -40 degC, 1.24 LSB/degC at the flattest step, counts 935 ... 694. vs at the close was
+    0.437 to 0.556 V, about 50 mV above the first cut, because the input's gate adds its
+    capacitance to vs. Cause: in weak inversion the input current follows the stack's discharge
+    current, about 1/t inside the window and exponential in the thresholds, so the count is
+    convex in temperature. On the transfer's vs at the close the input current alone is 21 degC
+    off the 0/100 degC line at -40 degC and 11.5 degC at 125 degC (chain run, tt). The ring, whose
+    switches limit it near 250 MHz (vcoblock, tt: 240 and 246 MHz at vs 0.55 and 0.60 V),
+    compresses the early, fast part of the window and takes back about half of that.
+25. **Trimmed error, attempt 2: less current into the ring, and a wider pbias diode.** Scan runs,
+    tt: the 3:1 and 2:1 up-converters left -6.1 and -6.2 degC at -40 degC and -3.3 and -4.5 degC
+    at 125 degC, with pbias at 0.385 V at -40 degC, where the diode mpd (W 4, L 16) starved the
+    cascode. mpd at W 16, L 8 put pbias at 0.87 V and left -9.0 and -5.9 degC. The committed 2:1
+    cut gave 12.52 degC in the transfer at tt (1.27 LSB/degC), against the scan's 9.0: the scan
+    reads f at the close, but the count is made mostly early in the window, where vs is higher
+    and the ring is nearer its limit.
+26. **Trimmed error, attempt 3: degenerating the weak-inversion input.** Chain run, tt, W 20, L 4
+    on the transfer's vs at the close: 10, 30 and 100 kohm in the source straighten the current but
+    cut its slope from -0.28 to -0.13, -0.06 and -0.01 %/K, because the input's own Vgs then
+    falls with temperature as fast as vs. An nfet_01v8 input (W 20, L 4) rises instead,
+    +0.27 %/K, and is 8.6 degC off the line at 125 degC. Neither is kept. What is left open: a
+    reader in strong inversion needs its gate above vs by several hundred mV, which the allowed
+    topology only reaches with the PMOS shift that the review rejected (converter record,
+    section "Amendment").
+27. **Resolution at slow_cold, attempt 1: the committed cut (transfer, slow_cold).** 0.475
+    LSB/degC at the flattest step against the specification's 1, counts 674 ... 579 at 1.62 V
+    (the first cut gave 1.22). The count falls only 0.09 %/K there. Cause: at ss and 1.62 V the
+    whole window runs at 166 to 192 MHz, and the count's slope is what is left of the input
+    current's after the ring's compression.
+28. **Resolution at slow_cold, attempt 2: a 1:1 up-converter, so that the ring leaves its drive
+    limit.** Core conversions at slow_cold (plain decks of the records' kit, sense cell as its
+    schematic): counts 524, 501, 488, 477, 459, 451 and 437 at the seven temperatures, 0.48
+    LSB/degC at the flattest step and 6.0 degC of trimmed error at -40 degC. The lower current
+    cost as many counts as it gained in fractional slope, so the step stayed the same. Cause:
+    the slope at slow_cold is set mainly by the input current itself, which the chain run at ss
+    on the transfer's vs at the close puts at -0.27 %/K with a 25 degC bend at -40 degC.
+29. **Supply sensitivity, attempt 1: the committed cut (supply, tt).** 26.4 degC/100 mV against 2,
+    counts 777, 810 and 833 at 1.71, 1.80 and 1.89 V, 27 degC (the first cut gave 2.74). Two
+    core conversions at 1.71 and 1.89 V (plain decks, tt) put vs at the close at 0.4934 and
+    0.4931 V, so the sense side moved 0.3 mV and the 51-count change (3.6 %/100 mV) is the
+    converter's. Cause: the count is made mostly while the ring runs near its drive limit, where
+    its delay is set by the switches on vring rather than by the starving currents, and vring
+    follows VDDA through the native follower's drain. The trim's small slope (1.4 LSB/degC)
+    turns that into 26 degC.
+30. **Trimmed error, attempt 4, and resolution, attempt 3: an nfet_01v8 input (W 40, L 1) in
+    place of the lvt one.** Core conversions at tt (plain decks of the records' kit, sense cell as
+    its schematic): counts 279, 325, 353, 414 and 428 at -40, 0, 27, 100 and 125 degC, rising with
+    temperature. After the trim at 0 and 100 degC the readings are 11.7 degC low at -40 degC and
+    9.3 degC low at 125 degC, and the smallest step is 0.56 LSB/degC (100 to 125 degC). The chain
+    run gives this input's current only 4.5 degC off the line, so the bend is the ring's: the
+    current falls about 4.5 times inside the window, and the early, fast part runs into the
+    ring's drive limit. Not kept; the reader is proposed for review (converter record, section
+    "Amendment"), with a ring that stays linear over that range.
+31. **Supply sensitivity at slow_cold and fast_hot (supply).** 39.0 and 17.5 degC/100 mV,
+    counts 682, 715, 739 and 856, 886, 909 at 1.71, 1.80 and 1.89 V, the same cause as item 29.
+    No second or third attempt on the supply rows was run in the time left. The change that
+    item 29 points at (a ring that runs well below its drive limit) is the one that items 27 to
+    30 need too.
+32. **Untrimmed spread, attempt 1 (six seeds, tt).** Core conversions with mismatch on (plain
+    decks of the records' kit, seeds 1 to 6, 27 degC, sense cell as its schematic): 5.5 degC of
+    sigma (7.7 LSB at -1.39 LSB/degC), against 12.4 degC for the first cut's 30 samples and the
+    specification's 5. Cause of what is left: the input's offset costs about 5 degC/mV
+    (item 23), and the count's slope is small. The 30-sample spread testbench was not run in
+    the time left, so the row has no figure on this cut.
+33. **vcoblock gave no edge at slow_cold with vs at 0.30 V** (`signoff sim ... vcoblock --corner
+    slow_cold`). The weak-inversion input leaves the ring nearly stopped there. Fix: the sweep
+    covers 0.40 to 0.60 V, the range of vs at the close over every corner and temperature.
