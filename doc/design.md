@@ -352,7 +352,7 @@ commit b5e980c) the rows gave:
 | vco_supply (%/100 mV) | 0.655 (missed) | 0.855 (missed) | 0.575 |
 
 On the next cut (`signoff sim signoff/westhermsense.toml vcoblock --corner CORNER`, schematics,
-commit 195d747 with the sweep of 0.40 to 0.60 V) the rows gave:
+schematics of commit 195d747, testbench of commit 7aab64c) the rows gave:
 
 | row | tt | slow_cold | fast_hot |
 |---|---|---|---|
