@@ -351,7 +351,7 @@ commit b5e980c) the rows gave:
 | vcobias_monotonic (MHz/V) | 327.7 | 337.6 | 207.8 |
 | vco_supply (%/100 mV) | 0.655 (missed) | 0.855 (missed) | 0.575 |
 
-On the next cut (`signoff sim signoff/westhermsense.toml vcoblock --corner CORNER`, schematics,
+On the next cut (`signoff sim signoff/westhermsense.toml vcoblock --corner CORNER`,
 schematics of commit 195d747, testbench of commit 7aab64c) the rows gave:
 
 | row | tt | slow_cold | fast_hot |
