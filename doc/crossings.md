@@ -134,4 +134,4 @@ mended, and no case was added as a project row.
 - With its taps parked at 0.36 V, the level that the ring leaves them at in power-down, the
   output stage draws up to 10.5 uA from VDDD at ff and 125 degC. With the taps at VSSA it draws
   only leakage (0.63 uA there). This is a matter for the ring's power-down state, and it is listed
-  in the design failures (item 22).
+  in the design failures (item 32).

@@ -123,8 +123,11 @@ In power-down mpo pulls pbias to VDDA, mno and mro hold nbias and vref at VSSA, 
 stage holds the ring in a fixed state, so no node floats.
 
 The measured contributors of the first cut (mismatch, own temperature coefficient, supply shift)
-are kept in the converter record (section "First cut"), together with the change that is
-proposed for the next cut.
+are kept in the converter record (section "First cut"). A next cut with an nfet_01v8_lvt input
+reading vs directly was built and measured (section "Next cut"). Its input runs in weak inversion
+at every corner, and it came out worse on the trimmed error, the resolution and the supply, so
+the first cut above stays in use. A further change, an nfet_01v8 input with a ring that stays
+linear over the window's current range, waits for its review (section "Amendment").
 
 ## Output stage and level shifters
 
