@@ -4,8 +4,10 @@ Design review
 Every finding of the reviews held on this design, with its failing case, how severe it is, the fix
 (or why there is none), and the test or run that covers it. The reviews are the review of the
 architecture (F1-F10), the second review of the plan (S1), the review of the first cut (R1-R8) and
-the review of the revised plan (G1-G5), and the review of the converter's proposed change (V1-V8, held on the specification, the plan and the change alone, with single-device ngspice checks of the kit); the findings are described in full in the project's design
-review document (westhermsense: design review of the architecture). Severity is high where a
+the review of the revised plan (G1-G5), and the reviews of the converter's proposed change (V1-V8) and of its amendment (W1-W7), each held
+on the specification, the plan and the change alone, with single-device ngspice checks of the
+kit. F, S, R and G are described in full in the project's design review document
+(westhermsense: design review of the architecture); V and W are given in full here. Severity is high where a
 binding row of the specification fails, medium where a design budget or margin fails, and low
 where a check or record was missing.
 
@@ -232,5 +234,47 @@ The figures in the last column come from the run named under the table.
      - both edges are not counted, because the specification's limits define a count as the ring's rising edges in the window; the slope comes from the converter's gain
      - rows ``resolution`` and ``trimmed_error``
      - FIG_V8
+   * - W1
+     - a count proportional to absolute temperature has a slope of N/T; with the ring under its 250 MHz drive limit and a current falling as 1/t in the window, the count at 125 degC is at most 376-414, 0.94-1.04 LSB/degC
+     - high
+     - none inside the amendment: the slope must grow beyond 1/T (a temperature-independent current subtracted before the ring, or a reader that multiplies the slope), or the amendment is dropped
+     - rows ``resolution`` and ``trimmed_error`` on any cut that adopts it
+     - not built
+   * - W2
+     - the stack's own threshold error enters with the reader's weight, about 7.5 degC/mV: the plan's 0.6 mV of vs sigma alone costs 4.4-4.6 degC, reader and stack 5.2-5.4 degC
+     - high
+     - stack sigma(vs) at most 0.13 mV (about 20 times its gate area), reader and downstream at most 0.4 mV input-referred
+     - the contributor table; row ``untrimmed_sigma``
+     - not built
+   * - W3
+     - the reader does not copy the stack (n 1.66 against 1.77, other model bins): its chain run is already 4.5 degC off the 0/100 degC line at -40 degC, and its 360 fF gate sets C on vs
+     - high
+     - build the reader from the stack's own unit, four in series as separate instances, and size C and the count from W1 and W2
+     - a chain run of that reader; row ``trimmed_error``
+     - not built
+   * - W4
+     - at 0.32 %/K the ring's 0.55-0.82 %/100 mV is 1.7-2.6 degC/100 mV, and running it at half its drive limit to cure that drops the slope to 0.47 LSB/degC
+     - high
+     - a ring rail that VDDA does not move, which does not remove W1
+     - the supply table by block; row ``supply_sensitivity``
+     - not built
+   * - W5
+     - the frequency spans about 8 times within one corner, leaving 1.2-1.35 times for process, supply and copy ratio inside 25-250 MHz
+     - medium
+     - the ring's gain shown at ss 1.62 V, ff 1.98 V, sf and fs at both ends before the copy ratio is fixed
+     - the crossing runs
+     - not built
+   * - W6
+     - in power-down vs drifts towards VDDA and a W 20, L 4 reader then draws 0.28-0.49 mA at fast_hot
+     - low (high if omitted)
+     - a pd footer on the reader's source and a mirror load that bounds the tracking current
+     - bench ``powerdown``
+     - not built
+   * - W7
+     - the amendment drops the compensation branch that the specification names and relies on the reader's own coefficient (25 times over the range at fixed vs)
+     - medium
+     - name the device that is the compensation branch, or take the deviation to the customer
+     - review of any cut that adopts it
+     - not built
 
 FIGURES_RUN

@@ -306,8 +306,10 @@ of the first cut leaves the weak-inversion input nearly off at slow_cold.
 
 ## Amendment
 
-This section proposes a change outside the reviewed topology. It is not built, and it must be
-reviewed before it is.
+This section proposes a change outside the reviewed topology. It is not built. Its review found
+that a count proportional to absolute temperature cannot reach 1 LSB/degC under the ring's drive
+limit, and that the stack's own offset then costs about 7.5 degC/mV (findings W1-W7 of the review
+table), so it is not to be built as written.
 
 ### What the next cut shows
 
