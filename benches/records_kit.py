@@ -150,7 +150,7 @@ Vvs vs 0 {vs}
 xbias vdda_bias 0 pd pdb vs pbias nbias vref wts_vcobias
 cw_nbias nbias 0 4f
 cw_vref vref 0 4f
-xvco vdda_vco 0 run pdbv nbias vref tap tapb wts_vco
+xvco vdda_vco 0 run pd pdbv nbias vref tap tapb wts_vco
 xvcoout vddd 0 tap tapb vco wts_vcoout
 Cvco vco 0 5f
 .control

@@ -11,7 +11,7 @@ Vvs vs 0 0.43
 xbias vdda 0 pd pdb vs pbias nbias vref wts_vcobias
 cw_nbias nbias 0 4f
 cw_vref vref 0 4f
-xvco vdda 0 run pdb nbias vref tap tapb wts_vco
+xvco vdda 0 run pd pdb nbias vref tap tapb wts_vco
 xvcoout vddd 0 tap tapb vco wts_vcoout
 Cvco vco 0 5f
 .control

@@ -8,7 +8,7 @@ xsense VDDA VSSA pdb_a th_a vs wts_sense
 * Ring bias from vs
 xbias VDDA VSSA pd_a pdb_a vs pbias nbias vref wts_vcobias
 * Current-starved ring
-xvco VDDA VSSA run_a pdb_a nbias vref tap tapb wts_vco
+xvco VDDA VSSA run_a pd_a pdb_a nbias vref tap tapb wts_vco
 * Output stage on VDDD
 xvcoout VDDD VSSD tap tapb vco wts_vcoout
 * Wire loads, estimated until drawn

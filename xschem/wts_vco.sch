@@ -8,11 +8,12 @@ T {wts_vco: current-starved ring} -400 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -900 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -860 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -400 -820 0 0 {name=p3 lab=run}
-C {ipin.sym} -400 -780 0 0 {name=p4 lab=pdb}
-C {ipin.sym} -400 -740 0 0 {name=p5 lab=nbias}
-C {ipin.sym} -400 -700 0 0 {name=p6 lab=vref}
-C {opin.sym} -400 -660 0 0 {name=p7 lab=tap}
-C {opin.sym} -400 -620 0 0 {name=p8 lab=tapb}
+C {ipin.sym} -400 -780 0 0 {name=p9 lab=pd}
+C {ipin.sym} -400 -740 0 0 {name=p4 lab=pdb}
+C {ipin.sym} -400 -700 0 0 {name=p5 lab=nbias}
+C {ipin.sym} -400 -660 0 0 {name=p6 lab=vref}
+C {opin.sym} -400 -620 0 0 {name=p7 lab=tap}
+C {opin.sym} -400 -580 0 0 {name=p8 lab=tapb}
 T {ring rail} -40 -840 0 0 0.35 0.35 {layer=8}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -700 0 0 {name=mf L=0.9 W=28 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 model=nfet_03v3_nvt spiceprefix=X mult=1}
 N -20 -700 -40 -700 {lab=vref}
@@ -227,7 +228,7 @@ C {lab_pin.sym} 1820 560 0 1 {name=l106 sig_type=std_logic lab=f5}
 T {tap buffers} 3360 -840 0 0 0.35 0.35 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -700 0 0 {name=t1p L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 3380 -700 0 0 {name=l200 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 3420 -730 0 1 {name=l201 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 3420 -730 0 1 {name=l201 sig_type=std_logic lab=vtb}
 C {lab_pin.sym} 3420 -700 0 1 {name=l202 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 3420 -670 0 1 {name=l203 sig_type=std_logic lab=tap}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -580 0 0 {name=t1n L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
@@ -241,7 +242,7 @@ VDDA and fed VDDA back into the ring through its gate-drain
 capacitance (F9); minimum lvt PMOS as in the ring} 3530 -705 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -400 0 0 {name=t2p L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 3380 -400 0 0 {name=l208 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 3420 -430 0 1 {name=l209 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 3420 -430 0 1 {name=l209 sig_type=std_logic lab=vtb}
 C {lab_pin.sym} 3420 -400 0 1 {name=l210 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 3420 -370 0 1 {name=l211 sig_type=std_logic lab=tapb}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -280 0 0 {name=t2n L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
@@ -250,3 +251,26 @@ C {lab_pin.sym} 3420 -310 0 1 {name=l213 sig_type=std_logic lab=tapb}
 C {lab_pin.sym} 3420 -280 0 1 {name=l214 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 3420 -250 0 1 {name=l215 sig_type=std_logic lab=VSSA}
 T {unstarved inverter on vring, n1 -> m2, as t1} 3530 -405 0 0 0.25 0.25 {}
+T {tap clamps} 3360 -160 0 0 0.35 0.35 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 200 0 0 {name=t0h L=0.35 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 3380 200 0 0 {name=l224 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3420 170 0 1 {name=l225 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 3420 200 0 1 {name=l226 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 3420 230 0 1 {name=l227 sig_type=std_logic lab=vtb}
+T {buffer rail switch: opens in power-down so the
+clamps do not fight t1p and t2p; four times their W,
+shared, since one buffer pulls up at a time} 3530 195 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -60 0 0 {name=t1c L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 3380 -60 0 0 {name=l216 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3420 -90 0 1 {name=l217 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 3420 -60 0 1 {name=l218 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 3420 -30 0 1 {name=l219 sig_type=std_logic lab=VSSA}
+T {pulls tap to VSSA in power-down, where the rail
+falls to about 0.3 V and t1 would leave tap there;
+minimum, as t1n: it only has to beat t1p at Vgs -0.3 V} 3530 -65 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 60 0 0 {name=t2c L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 3380 60 0 0 {name=l220 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3420 30 0 1 {name=l221 sig_type=std_logic lab=tapb}
+C {lab_pin.sym} 3420 60 0 1 {name=l222 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 3420 90 0 1 {name=l223 sig_type=std_logic lab=VSSA}
+T {tapb, as t1c} 3530 55 0 0 0.25 0.25 {}

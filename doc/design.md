@@ -107,7 +107,9 @@ source is vref, the ring's rail reference. mst1 and mst2 start the loop from pow
 In wts_vco a native follower (W 28, L 0.9) sets the ring rail vring one Vgs below vref, so VDDA
 does not set the swing. The ring has a NAND3 gated stage (run, pdb, feedback), unstarved, and four
 starved stages. The NMOS starving devices mirror nbias, and the PMOS ones mirror the pr diode mpb,
-which mnb feeds from nbias. Two small inverters on vring buffer the taps n1 and n2 to tap and tapb.
+which mnb feeds from nbias. Two small inverters buffer the taps n1 and n2 to tap and tapb. Their
+rail vtb comes from vring through a PMOS switch (t0h) that opens in power-down, and two small NMOS
+(t1c, t2c) then hold tap and tapb at VSSA, so the output stage on VDDD draws only leakage.
 
 | port | cell | meaning |
 |---|---|---|
@@ -194,11 +196,12 @@ run once with the first cut's stage on VDDD and once with this one. The supply f
 from 2.19 to 3.35 degC/100 mV, mostly through the rounding of whole-edge counts (744, 750, 754
 against 748, 752, 756).
 
-Note that in power-down the ring does not pull its taps to VSSA. Its rail collapses to about
-0.28 to 0.36 V and both taps sit at that level (tt, slow_cold and fast_hot, plain runs of wts_core
-with pd high). At fast_hot that level is close to the tap NMOS threshold, and the stage then draws
-6.1 uA from VDDD (i_vddd_ua of the powerdown bench at fast_hot, VDDD at 1.62 V). The analog supply current is not
-affected, but the stage only draws leakage in power-down when the ring holds its taps at VSSA.
+In power-down the ring's rail collapses to about 0.28 to 0.36 V (tt, slow_cold and fast_hot, plain
+runs of wts_core with pd high). The taps used to sit at that level, which at fast_hot is close to
+the tap NMOS threshold, and the stage then drew 6.1 uA from VDDD. The tap clamps and the buffers'
+rail switch of wts_vco now hold both taps at VSSA: the powerdown bench at fast_hot (VDDD 1.62 V)
+gives i_vddd_ua 0.319 and i_vdda_ua 0.0223 (design failures record, section "Power-down of the
+ring's taps").
 
 ### Control level shifters (wts_lshift)
 

@@ -298,3 +298,13 @@ the project; the transfers are `signoff sim signoff/westhermsense.toml transfer 
 44. **vcoblock gave no edge at slow_cold with vs at 0.30 V** (`signoff sim ... vcoblock --corner
     slow_cold`). The weak-inversion input leaves the ring nearly stopped there. Fix: the sweep
     covers 0.40 to 0.60 V, the range of vs at the close over every corner and temperature.
+
+## Power-down of the ring's taps
+
+45. **Holding the taps at VSSA in power-down, attempt 1: clamps alone.** Two NMOS (W 0.42,
+    L 0.15, gate pd) pulled tap and tapb to VSSA, but the tap buffers' PMOS still fed them from
+    the ring's rail, and VDDA then drew 0.594 uA in power-down (powerdown bench, fast_hot,
+    i_vdda_ua; the row was met at 0.050 uA before). Fix: a PMOS switch (pfet_01v8_lvt, W 3.36,
+    L 0.35, gate pd) now feeds the buffers' rail from the ring's rail and opens in power-down,
+    so the clamps hold the taps alone. Same bench and corner: i_vdda_ua 0.0223 uA, i_vddd_ua
+    0.319 uA (was 6.1 uA).
