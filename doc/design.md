@@ -479,3 +479,6 @@ commit b5e980c) the rows gave:
 |---|---|---|---|
 | vcobias_monotonic (MHz/V) | 327.7 | 337.6 | 207.8 |
 | vco_supply (%/100 mV) | 0.655 (missed) | 0.855 (missed) | 0.575 |
+
+With the switch in the tap buffers' rail (commit b5e68a1, the same command at tt only) the rows
+gave 324.3 MHz/V and 0.671 %/100 mV (missed). The other two corners were not rerun on that commit.

@@ -307,4 +307,5 @@ the project; the transfers are `signoff sim signoff/westhermsense.toml transfer 
     i_vdda_ua; the row was met at 0.050 uA before). Fix: a PMOS switch (pfet_01v8_lvt, W 3.36,
     L 0.35, gate pd) now feeds the buffers' rail from the ring's rail and opens in power-down,
     so the clamps hold the taps alone. Same bench and corner: i_vdda_ua 0.0223 uA, i_vddd_ua
-    0.319 uA (was 6.1 uA).
+    0.319 uA (was 6.1 uA). The switch's drop moves the taps' swing with VDDA a little more, and
+    vco_supply at tt went from 0.655 to 0.671 %/100 mV (vcoblock, tt); the row was already missed.
