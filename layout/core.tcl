@@ -19,12 +19,15 @@ proc diff_contact {contact cx y1 y2} {
 }
 
 # Draw one diffusion strip: contact, gate, contact, ... (gate lengths in order)
+# Kinds: n, p, plvt (pfet_01v8_lvt) and nvt (native nfet_03v3_nvt).
 # Returns the centres of the contact columns.
 proc strip {kind x0 y0 width lengths} {
-    if {$kind eq "n"} {
-        set diff ndiff; set contact ndiffc
-    } else {
-        set diff pdiff; set contact pdiffc
+    set gate ""
+    switch $kind {
+        n    { set diff ndiff; set contact ndiffc }
+        p    { set diff pdiff; set contact pdiffc }
+        plvt { set diff pdiff; set contact pdiffc; set gate pfetlvt }
+        nvt  { set diff mvndiff; set contact mvndiffc; set gate nnfet }
     }
     set pitch 0.46
     set x $x0
@@ -36,6 +39,13 @@ proc strip {kind x0 y0 width lengths} {
         lappend centres [expr {$x + $pitch / 2.0}]
     }
     rect $diff $x0 $y0 [expr {$x + $pitch}] [expr {$y0 + $width}]
+    if {$gate ne ""} {
+        set x [expr {$x0 + $pitch}]
+        foreach length $lengths {
+            rect $gate $x $y0 [expr {$x + $length}] [expr {$y0 + $width}]
+            set x [expr {$x + $length + $pitch}]
+        }
+    }
     foreach cx $centres {
         diff_contact $contact $cx $y0 [expr {$y0 + $width}]
     }
@@ -76,12 +86,16 @@ proc mcon {x y} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
-# Draw a substrate tap bar, with metal1 when asked
-proc tap_bar {x1 y1 x2 y2 {metal 1}} {
-    rect psubdiff $x1 $y1 $x2 $y2
+# Draw a substrate tap bar (or an n-well tap bar, kind n), with metal1 when asked
+proc tap_bar {x1 y1 x2 y2 {metal 1} {kind p}} {
+    set diff psubdiff; set contact psubdiffcont
+    if {$kind eq "n"} {
+        set diff nsubdiff; set contact nsubdiffcont
+    }
+    rect $diff $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} {
         set cy [expr {($y1 + $y2) / 2.0}]
-        rect psubdiffcont [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
+        rect $contact [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
         rect locali [expr {$x1 + 0.12}] [expr {$cy - 0.165}] [expr {$x2 - 0.12}] [expr {$cy + 0.165}]
         if {$metal} {
             rect viali [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
@@ -89,7 +103,7 @@ proc tap_bar {x1 y1 x2 y2 {metal 1}} {
         }
     } else {
         set cx [expr {($x1 + $x2) / 2.0}]
-        rect psubdiffcont [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
+        rect $contact [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
         rect locali [expr {$cx - 0.165}] [expr {$y1 + 0.12}] [expr {$cx + 0.165}] [expr {$y2 - 0.12}]
         if {$metal} {
             rect viali [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
@@ -290,6 +304,184 @@ proc wts_sense {} {
     port_label pdb metal1 21.0 -4.7 22.0 -4.45 3
     port_label th metal1 14.5 -8.9 14.9 -8.63 4
     port_label vs metal2 [expr {$xd - 0.15}] -6.0 [expr {$xd + 0.15}] -5.0 5
+}
+
+# Run a metal1 line along one contact column
+proc column {x y1 y2} {
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+proc wts_vcobias {} {
+    # Mirror row in the VDDA well: dummy, mpu, mpd, mpr, dummy, all sources on the left
+    set pitch 6.52
+    set lengths {4.0}
+    set dl  [strip plvt 0.0 -8.0 16.0 $lengths]
+    set mpu [strip plvt $pitch -8.0 16.0 $lengths]
+    set mpd [strip plvt [expr {2 * $pitch}] -16.0 32.0 $lengths]
+    set mpr [strip plvt [expr {3 * $pitch}] -4.0 8.0 $lengths]
+    set dr  [strip plvt [expr {4 * $pitch}] -4.0 8.0 $lengths]
+    set end [expr {4 * $pitch + 4.92}]
+    rect nwell -0.5 -18.2 [expr {$end + 0.5}] 17.6
+
+    # Tap the well above the row and in every gap, so each device sees the same neighbours
+    tap_bar 0.0 16.9 $end 17.3 1 n
+    foreach gap {1 2 3 4} {
+        tap_bar [expr {$gap * $pitch - 1.01}] -16.0 [expr {$gap * $pitch - 0.59}] 17.3 1 n
+    }
+
+    # Tie the dummies' gates, sources and drains to VDDA
+    foreach {x0 top} [list 0.0 8.0 [expr {4 * $pitch}] 4.0] {
+        rect poly [expr {$x0 + 0.46}] $top [expr {$x0 + 4.46}] [expr {$top + 0.75}]
+        poly_contact [expr {$x0 + 0.6}] [expr {$top + 0.5}] [expr {$x0 + 4.32}] [expr {$top + 0.67}]
+        rect metal1 [expr {$x0 + 0.115}] [expr {$top + 0.44}] [expr {$x0 + 4.805}] [expr {$top + 0.73}]
+        column [expr {$x0 + 0.23}] $top 17.0
+        column [expr {$x0 + 4.69}] $top 17.0
+    }
+
+    # Sources up to the VDDA bar
+    column [lindex $mpu 0] 8.0 17.0
+    column [lindex $mpd 0] 16.0 17.0
+    column [lindex $mpr 0] 4.0 17.0
+
+    # Join the three gates below the row; pbias from mpd's drain
+    set gate_mpu [expr {$pitch + 0.46}]
+    set gate_mpd [expr {2 * $pitch + 0.46}]
+    set gate_mpr [expr {3 * $pitch + 0.46}]
+    rect poly $gate_mpu -17.0 [expr {$gate_mpu + 4.0}] -8.0
+    rect poly $gate_mpd -17.0 [expr {$gate_mpd + 4.0}] -16.0
+    rect poly $gate_mpr -17.0 [expr {$gate_mpr + 4.0}] -4.0
+    rect poly $gate_mpu -17.0 [expr {$gate_mpr + 4.0}] -16.55
+    set xpbias [lindex $mpd 1]
+    poly_contact [expr {$xpbias - 0.83}] -16.9 [expr {$xpbias + 0.27}] -16.73
+    column $xpbias -18.16 -16.0
+
+    # Wiring channel: pbias, nbias and vref on metal2 out to the right edge
+    set right 38.8
+    set t_pbias -18.0
+    set t_nbias -18.8
+    set t_vref -19.6
+    set t_pdb -25.6
+    set t_pd -26.3
+    foreach y [list $t_pbias $t_nbias $t_vref] x1 {6.03 9.53 5.37} {
+        rect metal2 $x1 [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+    via1 $xpbias $t_pbias
+    set xnbias [lindex $mpu 1]
+    column $xnbias -18.96 -8.0
+    via1 $xnbias $t_nbias
+    set xvref [lindex $mpr 1]
+    column $xvref -19.76 -4.0
+    via1 $xvref $t_vref
+
+    # Power-down pull-up mpo below the right dummy, VDDA from the last gap tap
+    set xtap [expr {4 * $pitch - 0.8}]
+    set mpo [strip p 27.0 -12.0 0.42 {0.15}]
+    rect metal1 $xtap -11.5 [expr {[lindex $mpo 0] + 0.115}] -11.2
+    column [lindex $mpo 0] -12.0 -11.2
+    column [lindex $mpo 1] -18.16 -11.58
+    via1 [lindex $mpo 1] $t_pbias
+    rect poly 27.46 -12.83 27.61 -11.58
+    poly_contact 26.95 -12.75 27.4 -12.58
+    column 27.1 -25.76 -12.52
+    via1 27.1 $t_pdb
+
+    # Input: native mi1 with vs from the left edge, r1 to VSSA, cascode mcas
+    set mi1 [strip nvt 1.0 -24.5 1.0 {0.9}]
+    rect poly 1.46 -25.4 2.36 -24.5
+    poly_contact 1.5 -25.3 2.3 -25.13
+    rect metal1 -0.5 -25.36 2.36 -25.07
+    set xnd [lindex $mi1 0]
+    column $xnd -24.5 -22.44
+    via1 $xnd -22.6
+    set xns [lindex $mi1 1]
+    rect locali [expr {$xns - 0.085}] -23.5 [expr {$xns + 0.085}] -21.3
+    rect locali [expr {$xns - 0.085}] -21.5 4.1 -21.3
+
+    # r1: 1.84 um of body between the heads extracts as L 2
+    rect xpc 3.75 -22.4 4.1 -20.24
+    rect xhrpoly 3.75 -24.24 4.1 -22.4
+    rect xpc 3.75 -26.4 4.1 -24.24
+    rect locali 3.75 -22.4 4.1 -20.24
+    rect locali 3.75 -27.2 4.1 -24.24
+
+    set mcas [strip n 5.0 -25.0 4.0 {0.5}]
+    via1 [lindex $mcas 0] -22.6
+    rect metal2 [expr {$xnd - 0.16}] -22.75 [expr {[lindex $mcas 0] + 0.16}] -22.45
+    rect poly 5.46 -21.0 5.96 -20.35
+    poly_contact 5.45 -20.6 5.62 -20.43
+    column 5.535 -20.66 -19.44
+    via1 5.535 $t_vref
+    column [lindex $mcas 1] -21.0 -17.84
+    via1 [lindex $mcas 1] $t_pbias
+
+    # nbias diode mnu, switches mno and mro
+    set mnu [strip n 8.0 -24.0 2.0 {1.0}]
+    rect poly 8.46 -22.0 9.46 -21.4
+    poly_contact 8.8 -21.65 9.3 -21.48
+    rect metal1 8.74 -21.71 [lindex $mnu 1] -21.42
+    column [lindex $mnu 1] -24.0 -18.64
+    via1 [lindex $mnu 1] $t_nbias
+    set mno [strip n 11.0 -24.0 0.42 {0.15}]
+    column [lindex $mno 1] -23.58 -18.64
+    via1 [lindex $mno 1] $t_nbias
+    set mro [strip n 13.5 -24.0 0.42 {0.15}]
+    column [lindex $mro 1] -23.58 -19.44
+    via1 [lindex $mro 1] $t_vref
+    foreach x0 {11.0 13.5} {
+        rect poly [expr {$x0 + 0.46}] -24.9 [expr {$x0 + 0.61}] -24.0
+        poly_contact [expr {$x0 + 0.58}] -24.82 [expr {$x0 + 0.75}] -24.65
+        column [expr {$x0 + 0.665}] -26.46 -24.59
+        via1 [expr {$x0 + 0.665}] $t_pd
+    }
+
+    # Start-up: mst2 and mst1 share the xst diffusion
+    set mst [strip n 16.0 -24.0 0.42 {0.15 2.0}]
+    column [lindex $mst 0] -23.58 -19.44
+    via1 [lindex $mst 0] $t_vref
+    rect poly 16.46 -24.9 16.61 -24.0
+    poly_contact 16.58 -24.82 16.75 -24.65
+    column 16.665 -25.76 -24.59
+    via1 16.665 $t_pdb
+    rect poly 17.07 -23.58 19.07 -22.65
+    poly_contact 17.5 -22.9 18.6 -22.73
+    column 18.05 -22.96 -17.84
+    via1 18.05 $t_pbias
+    set xvdd [lindex $mst 2]
+    set xgap [expr {3 * $pitch - 0.8}]
+    column $xvdd -23.58 -15.5
+    rect metal1 [expr {$xgap - 0.175}] -15.86 [expr {$xvdd + 0.115}] -15.5
+
+    # pd and pdb out to the right edge
+    rect metal2 16.505 [expr {$t_pdb - 0.15}] $right [expr {$t_pdb + 0.15}]
+    rect metal2 11.505 [expr {$t_pd - 0.15}] $right [expr {$t_pd + 0.15}]
+
+    # vref diode mr1 in its own well on vref
+    set x0 [expr {$end + 2.3}]
+    set mr1 [strip p $x0 -6.0 12.0 $lengths]
+    rect nwell [expr {$x0 - 0.5}] -6.5 [expr {$x0 + 5.42}] 7.8
+    tap_bar $x0 6.9 [expr {$x0 + 4.92}] 7.3 1 n
+    column [lindex $mr1 0] -19.76 7.0
+    via1 [lindex $mr1 0] $t_vref
+    rect poly [expr {$x0 + 0.46}] -6.83 [expr {$x0 + 4.46}] -6.0
+    poly_contact [expr {$x0 + 0.9}] -6.75 [expr {$x0 + 4.2}] -6.58
+    rect metal1 [expr {$x0 + 0.84}] -6.81 [expr {[lindex $mr1 1] + 0.115}] -6.52
+    column [lindex $mr1 1] -27.2 -6.0
+
+    # VSSA bar under the NMOS row, sources down to it
+    tap_bar -0.5 -27.5 $right -26.9
+    foreach x [list [lindex $mnu 0] [lindex $mno 0] [lindex $mro 0]] {
+        column $x -27.2 -22.0
+    }
+
+    # Label the ports
+    port_label VDDA metal1 0.5 17.0 1.5 17.2 1
+    port_label VSSA metal1 0.5 -27.3 1.5 -27.1 2
+    port_label pd metal2 [expr {$right - 0.6}] [expr {$t_pd - 0.1}] $right [expr {$t_pd + 0.1}] 3
+    port_label pdb metal2 [expr {$right - 0.6}] [expr {$t_pdb - 0.1}] $right [expr {$t_pdb + 0.1}] 4
+    port_label vs metal1 -0.5 -25.3 0.0 -25.13 5
+    port_label pbias metal2 [expr {$right - 0.6}] [expr {$t_pbias - 0.1}] $right [expr {$t_pbias + 0.1}] 6
+    port_label nbias metal2 [expr {$right - 0.6}] [expr {$t_nbias - 0.1}] $right [expr {$t_nbias + 0.1}] 7
+    port_label vref metal2 [expr {$right - 0.6}] [expr {$t_vref - 0.1}] $right [expr {$t_vref + 0.1}] 8
 }
 
 # Build every cell in LAYOUT_CELLS into the folder LAYOUT_OUT

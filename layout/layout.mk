@@ -2,7 +2,7 @@
 MAGIC         ?= magic
 PYTHON_EXE    ?= python3
 LAYOUT_BUILD  := $(or $(BUILD),build)/layout
-LAYOUT_CELLS  := wts_sense
+LAYOUT_CELLS  := wts_sense wts_vcobias
 LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 LAYOUT_RC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -20,8 +20,8 @@ $(LAYOUT_BUILD)/%.gds: layout/core.tcl layout/layout.mk
 	@grep '^layout:' $(LAYOUT_BUILD)/$*.log
 	@test -s $@ || { echo "layout: no $@; see $(LAYOUT_BUILD)/$*.log" >&2; exit 1; }
 
-# Picture of the sense cell for the design document
-layout-png: doc/wts_sense_layout.png
+# Pictures of the drawn cells for the design document
+layout-png: doc/wts_sense_layout.png doc/wts_vcobias_layout.png
 
-doc/wts_sense_layout.png: $(LAYOUT_BUILD)/wts_sense.gds layout/picture.py
+doc/%_layout.png: $(LAYOUT_BUILD)/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
