@@ -336,7 +336,7 @@ One Magic Tcl script, `layout/core.tcl`, draws the core's leaves. It holds a few
 (a diffusion strip with its contacts, poly contacts, vias, tap bars and port labels) and one
 procedure for each cell. The cells are built into `build/layout/` by `make layout`, which the
 `views` target runs before sign-off. Magic writes `CELL.gds` and `CELL.mag` there and checks its
-own DRC as it goes. `make layout-png` renders `doc/wts_sense_layout.png` with KLayout.
+own DRC as it goes. `make layout-png` renders a picture of each drawn cell with KLayout.
 
 ![wts_sense layout](wts_sense_layout.png)
 
@@ -372,6 +372,62 @@ row vs_close on the extraction at tt, slow_cold and fast_hot (the sense bench, v
 -40, 27 and 125 degC at least 0.35 V). The cell measures 806 um^2. In
 `signoff/westhermsense.toml` the layout key of wts_sense makes every bench of the core simulate
 this extraction, with capacitance only.
+
+### wts_vcobias
+
+![wts_vcobias layout](wts_vcobias_layout.png)
+
+The three lvt mirror devices fill the upper part of the cell in one n-well on VDDA: a dummy, mpu
+(W 16), mpd (W 32), mpr (W 8) and a dummy, 6.52 um apart. Each is one device (nf=1) with its
+width upright and its 4 um gate across the row, all with the source on the left, so the current
+flows the same way in every device. The three are centred on one horizontal line, so their
+centroids lie on it, and mpd, the diode, sits in the middle with its two mirrors at equal
+distance on either side. A linear gradient across the row therefore moves mpu and mpr by equal
+amounts in opposite directions against mpd. The dummies are as tall as their neighbours (W 16 and
+W 8), with gate, source and drain on VDDA, and LVS drops them as shorted devices. An n-tap column
+sits in each of the four gaps and a tap bar above the row, so every mirror device has the same
+neighbours and every point of the row is within the kit's 15 um of a tap. The three gates meet in
+one poly bar under the row, which mpd's drain contacts for pbias.
+
+A true common centroid needs equal units, which the schematic does not have. It would need one
+unit of W 8, L 4, with mpd as four units, mpu as two and mpr as one, placed in one row as
+D U D R D U D between two dummies (D mpd, U mpu, R mpr), so that all three centroids fall on the
+row's centre. The units would be separate instances in the schematic, because copies made with
+`m` share one mismatch draw in ngspice, and LVS merges them as parallel devices.
+
+The input sits at the lower left, away from the controls. vs enters on metal1 at the left edge
+and reaches mi1's gate contact within 3 um. Its extracted wiring is 0.77 fF, almost all to VSSA
+and to mi1's own source and drain, with no coupling to pd or pdb. mi1 is the kit's native
+thick-oxide device (Magic's nnfet on mvndiff, extracted as sky130_fd_pr__nfet_03v3_nvt). r1 is a
+0.35 um xhrpoly body between two 2.16 um heads. Magic extracts its length as the drawn body plus
+0.16 um, so the body is drawn 1.84 um long for L 2. nd crosses r1 to the cascode on metal2.
+
+pbias, nbias and vref run on metal2 in a channel under the mirror row to the right edge. The nbias
+diode and the switches mno, mro, mst2 and mst1 sit in one row next to the cascode, with their
+sources on a VSSA tap bar along the bottom. mst2 and mst1 share the xst diffusion. pd and pdb run
+on metal2 between that row and the VSSA bar to the right edge. mpo sits in the VDDA well under the
+right dummy. mr1's body is vref, so it has its own well and tap to the right of the row, 1.3 um
+from the VDDA well.
+
+| port | layer, place |
+|---|---|
+| VDDA | metal1, n-tap bar at the top |
+| VSSA | metal1, p-tap bar at the bottom |
+| pd, pdb | metal2, right edge, bottom |
+| vs | metal1, left edge |
+| pbias, nbias, vref | metal2, right edge, channel |
+
+`signoff run signoff/wts_vcobias.toml` judges the drawn cell: DRC (KLayout's kit deck and Magic's
+full rules), LVS against the schematic's netlist, and the row vref_rail on the extraction at the
+three corners. On the run of this section it found no DRC error, matched 13 devices and 8 ports,
+and measured 1789 um^2 with 202 fF of wiring capacitance (pbias 34 fF, vref 23 fF, nbias 11 fF).
+The row's bench is described under Benches (vcobias).
+
+| vref (V), vs = 0.43 V | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| schematic | 1.2239 | 1.3008 | 1.0919 |
+| extracted | 1.2245 | 1.3012 | 1.0928 |
+| limit | >= 1.0 | >= 1.0 | >= 1.0 |
 
 ## Benches
 
@@ -457,6 +513,35 @@ sense_separate with the schematic's devices. Its figures therefore come from sch
 | track_err_mv | vs after the wake minus vs after 10 us of tracking | track_settled |
 | stray_pct | stray current as a share of the stack's current at the close | stray_share |
 | vs_close_separate_min_v | the same for the other wiring | |
+
+### vcobias
+
+The vcobias bench drives wts_vcobias alone with vs held at 0.43 V by a source, the value of the
+converter record's runs. pd and pdb come through a 2 kohm poly resistor of the kit each. nbias
+drives the gates of four nfet_01v8 (W 2, L 1) with their drains on VDDA, as the ring's starving
+devices load it, and vref carries 20 fF for the rail follower's gate. A transient first leaves
+power-down at 0.2 us with 100 ps edges and runs to 3 us. The operating point, with the controls
+at their running levels, must then lie within 5 mV of where the transient ended, or the deck
+stops with an error, because a failed operating point would otherwise go unnoticed. The deck
+prints vref_v from the operating point, and every figure is read at a port.
+
+The row vref_rail requires vref_v of at least 1.0 V at every corner. The ring's rail follows
+vref, and the ring slows as it falls. A copy of the vcoblock testbench with vref forced by a
+source (wts_vco and wts_vcoout on their schematics, the bias cell's own vref on 20 fF, vs at
+0.43 V) was run at slow_cold with `signoff sim` on a scratch configuration:
+
+| vref (V) | f (MHz) |
+|---|---|
+| 0.85 | 17.3 |
+| 0.90 | 27.3 |
+| 0.95 | 39.9 |
+| 1.00 | 54.8 |
+| 1.10 | 88.5 |
+
+The 25 MHz floor of the row vco_range_low is reached near 0.9 V. At 1.0 V the ring still runs at
+twice that floor, which leaves room for the smaller input current at the low end of vs. The need
+was taken at slow_cold, where the thresholds are highest, and the one limit holds for all three
+corners.
 
 ### vcoblock
 

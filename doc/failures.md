@@ -308,3 +308,19 @@ the project; the transfers are `signoff sim signoff/westhermsense.toml transfer 
     L 0.35, gate pd) now feeds the buffers' rail from the ring's rail and opens in power-down,
     so the clamps hold the taps alone. Same bench and corner: i_vdda_ua 0.0223 uA, i_vddd_ua
     0.319 uA (was 6.1 uA).
+
+## Converter bias drawn (wts_vcobias)
+
+46. **Two metal1 lines 0.13 um apart** in the first draft: mno's source column and the via that
+    takes its gate (pd) down to metal2 (Magic's DRC while `make layout` drew the cell, met1.2).
+    Fix: the gate contacts of mno, mro and mst2 moved 0.03 um away from the source columns.
+47. **The vref well sat 0.8 um from the VDDA well** (nwell.2a, 1.27 um). mr1's body is vref, so
+    its well cannot merge with the mirror row's. Fix: mr1 moved right, 1.3 um between the wells.
+48. **r1's precision-resistor layer was too close to mi1** in the kit's full rules (`signoff run
+    signoff/wts_vcobias.toml`, drc: rpm.3 with nsd.5a and hvntm.3, 0.525 and 0.585 um). The
+    resistor's implant extends beyond the drawn body and heads, so 0.78 um of drawn space was
+    not enough. Fix: r1 moved 0.15 um away from mi1.
+49. **P-diffusion more than 15 um from an n-tap** in the mirror row (same run, LU.3, 12 places).
+    mpd is 32 um tall, and the only tap was the bar above the row. Fix: an n-tap column in each
+    of the four gaps of the row, tied to VDDA at the top bar. Every mirror device then has the
+    same neighbours on both sides.
