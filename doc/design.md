@@ -419,15 +419,33 @@ from the VDDA well.
 
 `signoff run signoff/wts_vcobias.toml` judges the drawn cell: DRC (KLayout's kit deck and Magic's
 full rules), LVS against the schematic's netlist, and the row vref_rail on the extraction at the
-three corners. On the run of this section it found no DRC error, matched 13 devices and 8 ports,
-and measured 1789 um^2 with 202 fF of wiring capacitance (pbias 34 fF, vref 23 fF, nbias 11 fF).
-The row's bench is described under Benches (vcobias).
+three corners. It found no DRC error, matched 13 devices and 8 ports, and measured 1789 um^2 with
+202 fF of wiring capacitance (pbias 34 fF, vref 23 fF, nbias 11 fF). The row's bench is
+described under Benches (vcobias).
 
 | vref (V), vs = 0.43 V | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | schematic | 1.2239 | 1.3008 | 1.0919 |
 | extracted | 1.2245 | 1.3012 | 1.0928 |
 | limit | >= 1.0 | >= 1.0 | >= 1.0 |
+
+The schematic's figures come from `signoff sim signoff/wts_vcobias.toml vcobias --corner CORNER
+--schematic`. In `signoff/westhermsense.toml` the layout key of wts_vcobias makes every bench of
+the core simulate this extraction too. The inter-cell wire loads of wts_core stay, because no leaf
+draws the wires between cells. The transfer bench at tt (`signoff sim signoff/westhermsense.toml
+transfer --corner tt`, wts_sense extracted in both runs) gave:
+
+| figure | wts_vcobias schematic | wts_vcobias extracted |
+|---|---|---|
+| counts at -40, 0, 27, 50, 85, 100, 125 degC | 899, 812, 757, 711, 641, 611, 562 | 902, 814, 759, 713, 643, 613, 563 |
+| trim_err_max_c (degC, at -40 degC) | 3.28 | 3.78 |
+| lsb_per_c_min (LSB/degC) | 1.96 | 2.00 |
+| f_min_mhz, f_max_mhz | 160.45, 257.00 | 160.93, 257.60 |
+| vs_min_v (V) | 0.3855 | 0.3856 |
+
+The extraction raises the frequency by about 0.3 %, and the counts by 1 to 3. The trimmed error
+grows by one count at -40 degC (0.5 degC at 2.01 LSB/degC), within the count's quantization. The
+row trimmed_error (at most 3 degC) was already missed at tt with the schematic.
 
 ## Benches
 
