@@ -19,6 +19,7 @@ proc diff_contact {contact cx y1 y2} {
 }
 
 # Draw one diffusion strip: contact, gate, contact, ... (gate lengths in order)
+# Kind n, p or plvt (low-threshold PMOS).
 # Returns the centres of the contact columns.
 proc strip {kind x0 y0 width lengths} {
     if {$kind eq "n"} {
@@ -26,18 +27,27 @@ proc strip {kind x0 y0 width lengths} {
     } else {
         set diff pdiff; set contact pdiffc
     }
+    set gates {}
     set pitch 0.46
     set x $x0
     set centres [list [expr {$x + $pitch / 2.0}]]
     foreach length $lengths {
         set x [expr {$x + $pitch}]
         rect poly $x [expr {$y0 - 0.13}] [expr {$x + $length}] [expr {$y0 + $width + 0.13}]
+        lappend gates $x [expr {$x + $length}]
         set x [expr {$x + $length}]
         lappend centres [expr {$x + $pitch / 2.0}]
     }
     rect $diff $x0 $y0 [expr {$x + $pitch}] [expr {$y0 + $width}]
     foreach cx $centres {
         diff_contact $contact $cx $y0 [expr {$y0 + $width}]
+    }
+
+    # Mark low-threshold PMOS gates
+    if {$kind eq "plvt"} {
+        foreach {g1 g2} $gates {
+            rect pfetlvt $g1 $y0 $g2 [expr {$y0 + $width}]
+        }
     }
     return $centres
 }
@@ -290,6 +300,234 @@ proc wts_sense {} {
     port_label pdb metal1 21.0 -4.7 22.0 -4.45 3
     port_label th metal1 14.5 -8.9 14.9 -8.63 4
     port_label vs metal2 [expr {$xd - 0.15}] -6.0 [expr {$xd + 0.15}] -5.0 5
+}
+
+# Draw one starved stage as a column: starving PMOS, switch PMOS, switch NMOS, starving NMOS
+# The input line joins both switch gates through the gap and meets the track at in_y; the
+# output drain meets its own track at out_y.
+proc starved_stage {x0 in_y out_y} {
+    strip plvt $x0 10.3 4.0 {1.0}
+    strip plvt [expr {$x0 + 1.46}] 7.6 1.68 {0.35}
+    strip n [expr {$x0 + 1.66}] 3.0 0.84 {0.15}
+    strip n [expr {$x0 + 0.2}] 0.0 2.0 {1.0}
+
+    # Join the starving gates to the pr and nbias bars
+    rect poly [expr {$x0 + 0.46}] 9.62 [expr {$x0 + 1.46}] 10.3
+    rect poly [expr {$x0 + 0.66}] 2.0 [expr {$x0 + 1.66}] 2.55
+
+    # Run the input line and contact it on its track
+    rect poly [expr {$x0 + 2.12}] 3.84 [expr {$x0 + 2.27}] 7.6
+    rect poly [expr {$x0 + 1.92}] 7.0 [expr {$x0 + 2.27}] 7.6
+    poly_contact [expr {$x0 + 1.9}] [expr {$in_y - 0.085}] [expr {$x0 + 2.1}] [expr {$in_y + 0.085}]
+    via1 [expr {$x0 + 2.0}] $in_y
+
+    # Wire h, f and the output
+    rect metal1 [expr {$x0 + 1.575}] 9.28 [expr {$x0 + 1.805}] 10.3
+    rect metal1 [expr {$x0 + 1.775}] 2.0 [expr {$x0 + 2.005}] 3.0
+    rect metal1 [expr {$x0 + 2.385}] 3.84 [expr {$x0 + 2.615}] 7.6
+    via1 [expr {$x0 + 2.5}] $out_y
+
+    # Take the sources to the rails
+    rect metal1 [expr {$x0 + 0.115}] 14.3 [expr {$x0 + 0.345}] 14.9
+    rect metal1 [expr {$x0 + 0.315}] -1.0 [expr {$x0 + 0.545}] 0.0
+}
+
+proc wts_vco {} {
+    # Rows: NMOS starving 0-2, NMOS switches 3-3.84, ring tracks, PMOS switches 7.6-9.28,
+    # PMOS starving 10.3-14.3, vring rail, then the native follower.
+    # Neighbouring tracks carry nodes two stages apart, which never switch against each other.
+    set track(1) 4.35
+    set track(3) 5.05
+    set track(5) 5.75
+    set track(2) 6.45
+    set track(4) 7.15
+
+    # Place the starved stages in ring order from the inputs' side
+    set xbias 3.2
+    set k 5
+    foreach x0 {6.4 9.6 12.8 16.0} {
+        starved_stage $x0 $track([expr {$k - 1}]) $track($k)
+        incr k -1
+    }
+
+    # Add a dummy at each end of both starving rows: PMOS on vring, NMOS on VSSA
+    foreach x0 {0.0 19.2} {
+        strip plvt $x0 10.3 4.0 {1.0}
+        rect poly [expr {$x0 + 0.46}] 14.3 [expr {$x0 + 1.46}] 14.8
+        poly_contact [expr {$x0 + 0.55}] 14.55 [expr {$x0 + 1.37}] 14.72
+        rect metal1 [expr {$x0 + 0.115}] 14.3 [expr {$x0 + 1.805}] 14.9
+        strip n [expr {$x0 + 0.2}] 0.0 2.0 {1.0}
+        rect poly [expr {$x0 + 0.66}] -0.52 [expr {$x0 + 1.66}] 0.0
+        poly_contact [expr {$x0 + 0.75}] -0.44 [expr {$x0 + 1.57}] -0.27
+        rect metal1 [expr {$x0 + 0.315}] -1.0 [expr {$x0 + 2.005}] 0.0
+    }
+
+    # Place the bias pair mpb over mnb, matched to the starving rows
+    strip plvt $xbias 10.3 4.0 {1.0}
+    strip n [expr {$xbias + 0.2}] 0.0 2.0 {1.0}
+    rect poly [expr {$xbias + 0.46}] 9.62 [expr {$xbias + 1.46}] 10.3
+    rect poly [expr {$xbias + 0.66}] 2.0 [expr {$xbias + 1.66}] 2.55
+    rect metal1 [expr {$xbias + 0.115}] 14.3 [expr {$xbias + 0.345}] 14.9
+    rect metal1 [expr {$xbias + 0.315}] -1.0 [expr {$xbias + 0.545}] 0.0
+
+    # Draw the pr and nbias bars
+    rect poly [expr {$xbias + 0.46}] 9.62 17.46 9.98
+    rect poly [expr {$xbias + 0.2}] 2.23 17.66 2.57
+
+    # Wire pr: mpb drain to the bar and down to mnb drain
+    set xp [expr {$xbias + 1.69}]
+    poly_contact [expr {$xp - 0.1}] 9.715 [expr {$xp + 0.1}] 9.885
+    rect metal1 [expr {$xp - 0.115}] 9.65 [expr {$xp + 0.115}] 10.3
+    rect metal1 [expr {$xp - 0.115}] 1.5 [expr {$xp + 0.315}] 9.8
+
+    # Contact nbias at the bar's left end
+    set xn [expr {$xbias + 0.4}]
+    poly_contact [expr {$xn - 0.1}] 2.315 [expr {$xn + 0.1}] 2.485
+    via1 $xn 2.4
+    rect metal2 -2.4 2.25 $xn 2.55
+
+    # Draw the gated stage under the right dummies: three PMOS in parallel over three NMOS in series
+    set xg 19.2
+    strip plvt $xg 7.6 0.84 {0.35 0.35 0.35}
+    rect ndiff [expr {$xg + 0.1}] 3.0 [expr {$xg + 2.79}] 3.84
+    diff_contact ndiffc [expr {$xg + 0.33}] 3.0 3.84
+    diff_contact ndiffc [expr {$xg + 2.56}] 3.0 3.84
+    foreach ng {0.56 1.37 2.18} {
+        rect poly [expr {$xg + $ng}] 2.87 [expr {$xg + $ng + 0.15}] 7.6
+    }
+
+    # Wire n1 and n5 of the gated stage
+    rect metal1 [expr {$xg + 0.115}] 3.84 [expr {$xg + 0.445}] 7.6
+    rect metal1 [expr {$xg + 1.735}] 4.19 [expr {$xg + 1.965}] 7.6
+    via1 [expr {$xg + 0.28}] $track(1)
+    via1 [expr {$xg + 1.85}] $track(1)
+    poly_contact [expr {$xg + 0.7}] [expr {$track(5) - 0.085}] [expr {$xg + 0.9}] [expr {$track(5) + 0.085}]
+    via1 [expr {$xg + 0.8}] $track(5)
+
+    # Feed its PMOS from vring through the dummy's contacts, and its stack from VSSA
+    foreach cx {1.04 2.66} {
+        rect metal1 [expr {$xg + $cx - 0.115}] 8.44 [expr {$xg + $cx + 0.115}] 10.25
+    }
+    foreach cx {0.23 1.69} {
+        rect metal1 [expr {$xg + $cx - 0.115}] 9.95 [expr {$xg + $cx + 0.115}] 10.3
+    }
+    rect metal1 [expr {$xg + 0.115}] 9.95 [expr {$xg + 2.775}] 10.25
+    rect metal1 [expr {$xg + 2.445}] -1.0 [expr {$xg + 2.675}] 3.0
+
+    # Contact run and pdb above the PMOS and take them right on metal3
+    set xe 30.8
+    set xr [expr {$xg + 1.5}]
+    set xd [expr {$xg + 2.2}]
+    rect poly [expr {$xg + 1.27}] 8.44 [expr {$xg + 1.62}] 8.85
+    poly_contact [expr {$xr - 0.1}] 8.765 [expr {$xr + 0.1}] 8.935
+    via1 $xr 8.85
+    via2 $xr 8.85
+    rect metal3 $xr 8.7 $xe 9.0
+    rect poly [expr {$xg + 2.08}] 8.44 [expr {$xg + 2.43}] 9.55
+    poly_contact [expr {$xd - 0.1}] 9.465 [expr {$xd + 0.1}] 9.635
+    via1 $xd 9.55
+    via2 $xd 9.55
+    rect metal3 $xd 9.4 $xe 9.7
+
+    # Draw the tap buffers, their clamps and the rail switch t0h
+    set xt1 23.2
+    set xt2 25.7
+    strip n $xt1 3.0 0.42 {0.15 0.15}
+    strip plvt [expr {$xt1 + 0.61}] 7.6 0.84 {0.35}
+    strip n $xt2 3.0 0.42 {0.15 0.15}
+    strip plvt [expr {$xt2 - 0.2}] 7.6 0.84 {0.35}
+    strip plvt [expr {$xt1 + 1.06}] 10.3 3.36 {0.35}
+
+    # Join the buffer gates and contact them on n2 and n1
+    rect poly [expr {$xt1 + 1.07}] 3.42 [expr {$xt1 + 1.22}] 7.6
+    poly_contact [expr {$xt1 + 1.2}] [expr {$track(2) - 0.085}] [expr {$xt1 + 1.4}] [expr {$track(2) + 0.085}]
+    via1 [expr {$xt1 + 1.3}] $track(2)
+    rect poly [expr {$xt2 + 0.46}] 3.42 [expr {$xt2 + 0.61}] 7.6
+    poly_contact [expr {$xt2 + 0.3}] [expr {$track(1) - 0.085}] [expr {$xt2 + 0.5}] [expr {$track(1) + 0.085}]
+    via1 [expr {$xt2 + 0.4}] $track(1)
+
+    # Run the ring tracks, each 11.42 um long, so that every ring node carries the same wire
+    foreach {k x1} {1 14.84 2 13.24 3 11.44 4 8.24 5 8.74} {
+        rect metal2 $x1 [expr {$track($k) - 0.07}] [expr {$x1 + 11.42}] [expr {$track($k) + 0.07}]
+    }
+
+    # Wire tap, tapb and vtb
+    rect metal1 [expr {$xt1 + 0.725}] 3.42 [expr {$xt1 + 0.955}] 7.6
+    rect metal1 [expr {$xt2 + 0.725}] 3.42 [expr {$xt2 + 0.955}] 7.6
+    rect metal1 [expr {$xt1 + 1.535}] 8.44 [expr {$xt1 + 1.765}] 8.9
+    rect metal1 [expr {$xt2 - 0.085}] 8.44 [expr {$xt2 + 0.145}] 8.9
+    rect metal1 [expr {$xt1 + 1.535}] 8.6 [expr {$xt2 + 0.145}] 8.9
+    rect metal1 [expr {$xt1 + 1.985}] 8.6 [expr {$xt1 + 2.215}] 10.3
+    rect metal1 [expr {$xt1 + 1.175}] 13.66 [expr {$xt1 + 1.405}] 14.9
+    foreach x [list [expr {$xt1 + 0.23}] [expr {$xt1 + 1.45}] [expr {$xt2 + 0.23}] [expr {$xt2 + 1.45}]] {
+        rect metal1 [expr {$x - 0.115}] -1.0 [expr {$x + 0.115}] 3.0
+    }
+    via1 [expr {$xt1 + 0.84}] 8.0
+    via2 [expr {$xt1 + 0.84}] 8.0
+    rect metal3 [expr {$xt1 + 0.64}] 7.85 $xe 8.15
+    via1 [expr {$xt2 + 0.84}] 3.2
+    via2 [expr {$xt2 + 0.84}] 3.2
+    rect metal3 [expr {$xt2 + 0.64}] 3.05 $xe 3.35
+
+    # Join the pd gates: clamps on a bar below, t0h above, on metal2 along the right side
+    foreach xpg [list [expr {$xt1 + 0.46}] [expr {$xt2 + 1.07}]] {
+        rect poly $xpg 2.3 [expr {$xpg + 0.15}] 3.0
+    }
+    rect poly [expr {$xt1 + 0.46}] 2.3 [expr {$xt2 + 1.22}] 2.6
+    set xq [expr {$xt1 + 1.9}]
+    poly_contact [expr {$xq - 0.1}] 2.365 [expr {$xq + 0.1}] 2.535
+    via1 $xq 2.45
+    rect poly [expr {$xt1 + 1.52}] 13.66 [expr {$xt1 + 1.87}] 14.2
+    poly_contact [expr {$xq - 0.1}] 13.945 [expr {$xq + 0.1}] 14.115
+    via1 $xq 14.03
+    set xs [expr {$xt2 + 2.1}]
+    rect metal2 [expr {$xq - 0.16}] 2.3 [expr {$xs + 0.15}] 2.6
+    rect metal2 [expr {$xq - 0.16}] 13.88 [expr {$xs + 0.15}] 14.18
+    rect metal2 [expr {$xs - 0.15}] 2.3 [expr {$xs + 0.15}] 14.18
+
+    # Well, vring tap and rail
+    rect nwell -0.4 5.0 27.2 15.75
+    rect nsubdiff -0.2 15.0 27.0 15.4
+    rect nsubdiffcont 0.0 15.115 26.8 15.285
+    rect locali -0.08 15.035 26.88 15.365
+    rect viali 0.0 15.115 26.8 15.285
+
+    # Place the native follower mf as one gate along the top, source down to the vring sheet
+    set xm0 0.8
+    set xm1 28.8
+    rect mvndiff $xm0 16.9 $xm1 17.5
+    rect nnfet $xm0 17.5 $xm1 18.4
+    rect mvndiff $xm0 18.4 $xm1 19.0
+    rect poly -0.1 17.5 $xm0 18.4
+    rect poly $xm1 17.5 [expr {$xm1 + 0.4}] 18.4
+    foreach {y1 y2} {17.1 17.27 18.63 18.8} {
+        rect mvndiffc [expr {$xm0 + 0.2}] $y1 [expr {$xm1 - 0.2}] $y2
+        rect locali [expr {$xm0 + 0.1}] $y1 [expr {$xm1 - 0.1}] $y2
+        rect viali [expr {$xm0 + 0.2}] $y1 [expr {$xm1 - 0.2}] $y2
+        rect metal1 [expr {$xm0 + 0.14}] [expr {$y1 - 0.06}] [expr {$xm1 - 0.14}] [expr {$y2 + 0.06}]
+    }
+    rect metal1 -0.2 14.9 27.0 15.5
+    rect metal1 -0.2 15.5 [expr {$xm1 - 0.14}] 17.33
+    poly_contact 0.2 17.865 0.4 18.035
+    via1 0.3 17.95
+    rect metal2 -2.4 17.8 0.3 18.1
+
+    # Guard ring on VSSA
+    tap_bar -1.7 -1.4 30.4 -0.8
+    tap_bar -1.7 19.8 30.4 20.4
+    tap_bar -1.7 -1.4 -1.1 20.4
+    tap_bar 29.8 -1.4 30.4 20.4
+
+    # Label the ports
+    port_label VDDA metal1 1.0 18.6 2.0 18.83 1
+    port_label VSSA metal1 -1.0 -1.25 0.0 -0.95 2
+    port_label run metal3 30.4 8.7 $xe 9.0 3
+    port_label pd metal2 [expr {$xs - 0.15}] 6.0 [expr {$xs + 0.15}] 7.0 4
+    port_label pdb metal3 30.4 9.4 $xe 9.7 5
+    port_label nbias metal2 -2.4 2.25 -2.0 2.55 6
+    port_label vref metal2 -2.4 17.8 -2.0 18.1 7
+    port_label tap metal3 30.4 7.85 $xe 8.15 8
+    port_label tapb metal3 30.4 3.05 $xe 3.35 9
 }
 
 # Build every cell in LAYOUT_CELLS into the folder LAYOUT_OUT

@@ -2,7 +2,7 @@
 MAGIC         ?= magic
 PYTHON_EXE    ?= python3
 LAYOUT_BUILD  := $(or $(BUILD),build)/layout
-LAYOUT_CELLS  := wts_sense
+LAYOUT_CELLS  := wts_sense wts_vco
 LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 LAYOUT_RC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
