@@ -315,9 +315,13 @@ proc starved_stage {x0 in_y out_y} {
     rect poly [expr {$x0 + 0.46}] 9.62 [expr {$x0 + 1.46}] 10.3
     rect poly [expr {$x0 + 0.66}] 2.0 [expr {$x0 + 1.66}] 2.55
 
-    # Run the input line and contact it on its track
+    # Run the input line through the gap
     rect poly [expr {$x0 + 2.12}] 3.84 [expr {$x0 + 2.27}] 7.6
+
+    # Widen the line below the PMOS gate, where a pad on the top track would leave a poly notch
     rect poly [expr {$x0 + 1.92}] 7.0 [expr {$x0 + 2.27}] 7.6
+
+    # Contact the input on its track
     poly_contact [expr {$x0 + 1.9}] [expr {$in_y - 0.085}] [expr {$x0 + 2.1}] [expr {$in_y + 0.085}]
     via1 [expr {$x0 + 2.0}] $in_y
 
@@ -335,7 +339,7 @@ proc starved_stage {x0 in_y out_y} {
 proc wts_vco {} {
     # Rows: NMOS starving 0-2, NMOS switches 3-3.84, ring tracks, PMOS switches 7.6-9.28,
     # PMOS starving 10.3-14.3, vring rail, then the native follower.
-    # Neighbouring tracks carry nodes two stages apart, which never switch against each other.
+    # Neighbouring tracks carry nodes two stages apart, which mostly switch the same way.
     set track(1) 4.35
     set track(3) 5.05
     set track(5) 5.75
@@ -485,7 +489,7 @@ proc wts_vco {} {
     rect metal2 [expr {$xq - 0.16}] 13.88 [expr {$xs + 0.15}] 14.18
     rect metal2 [expr {$xs - 0.15}] 2.3 [expr {$xs + 0.15}] 14.18
 
-    # Well, vring tap and rail
+    # Tap the n-well to vring under its rail
     rect nwell -0.4 5.0 27.2 15.75
     rect nsubdiff -0.2 15.0 27.0 15.4
     rect nsubdiffcont 0.0 15.115 26.8 15.285
@@ -512,7 +516,7 @@ proc wts_vco {} {
     via1 0.3 17.95
     rect metal2 -2.4 17.8 0.3 18.1
 
-    # Guard ring on VSSA
+    # Surround the cell with a guard ring on VSSA
     tap_bar -1.7 -1.4 30.4 -0.8
     tap_bar -1.7 19.8 30.4 20.4
     tap_bar -1.7 -1.4 -1.1 20.4

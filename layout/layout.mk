@@ -20,8 +20,11 @@ $(LAYOUT_BUILD)/%.gds: layout/core.tcl layout/layout.mk
 	@grep '^layout:' $(LAYOUT_BUILD)/$*.log
 	@test -s $@ || { echo "layout: no $@; see $(LAYOUT_BUILD)/$*.log" >&2; exit 1; }
 
-# Picture of the sense cell for the design document
-layout-png: doc/wts_sense_layout.png
+# Pictures of the drawn cells for the design document
+layout-png: doc/wts_sense_layout.png doc/wts_vco_layout.png
 
 doc/wts_sense_layout.png: $(LAYOUT_BUILD)/wts_sense.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+doc/wts_vco_layout.png: $(LAYOUT_BUILD)/wts_vco.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@

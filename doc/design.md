@@ -336,7 +336,7 @@ One Magic Tcl script, `layout/core.tcl`, draws the core's leaves. It holds a few
 (a diffusion strip with its contacts, poly contacts, vias, tap bars and port labels) and one
 procedure for each cell. The cells are built into `build/layout/` by `make layout`, which the
 `views` target runs before sign-off. Magic writes `CELL.gds` and `CELL.mag` there and checks its
-own DRC as it goes. `make layout-png` renders `doc/wts_sense_layout.png` with KLayout.
+own DRC as it goes. `make layout-png` renders the pictures of the drawn cells with KLayout.
 
 ![wts_sense layout](wts_sense_layout.png)
 
@@ -372,6 +372,79 @@ row vs_close on the extraction at tt, slow_cold and fast_hot (the sense bench, v
 -40, 27 and 125 degC at least 0.35 V). The cell measures 806 um^2. In
 `signoff/westhermsense.toml` the layout key of wts_sense makes every bench of the core simulate
 this extraction, with capacitance only.
+
+### wts_vco
+
+![wts_vco layout](wts_vco_layout.png)
+
+Each starved stage is one column, and the four columns stand on a pitch of 3.2 um. From the
+bottom, a column holds the NMOS starving device (sNn), the NMOS switch (sNb), the PMOS switch (sNa)
+and the PMOS starving device (sNp), so that h and f are short metal1 links and the stage's output
+leaves on one metal1 stripe. The four starving PMOS therefore form one row in the n-well and the
+four starving NMOS one row below, in ring order (s5 to s2 from the inputs' side), all with the
+source on the left. mpb and mnb head these rows, so the mirrors' reference devices sit with their
+copies. Each row ends in a dummy of the same size on both sides, the PMOS dummies on vring and the
+NMOS dummies on VSSA. The gates of each starving row join on one poly bar, pr above the PMOS
+switches and nbias below the NMOS switches.
+
+The gated stage sits in the switch rows under the right-hand dummies, and its PMOS take vring
+through the dummies' contacts. The tap buffers, their clamps and t0h follow at the right-hand end.
+The native follower mf is one gate, 28 um long, along the top of the cell. It is drawn as Magic's
+nnfet type, which Magic writes with the thick-oxide layer (HVI) and the native device's markers
+(LVID, LVTN) and extracts as sky130_fd_pr__nfet_03v3_nvt. Its source row joins a metal1 sheet that is also the vring rail
+and covers the n-well tap, which is on vring because every PMOS body is. vref enters at mf's left
+end and nbias at the left end of its bar, so both inputs are at the edge opposite the taps. A
+p-tap guard ring on VSSA surrounds the cell.
+
+The five ring nodes cross the gap between the switch rows on metal2 tracks, 0.14 um wide and
+0.7 um apart. Every track is 11.42 um long, the span that the feedback node n5 needs from s5 to
+the gated stage, so that each ring node carries the same wire and no node skews the duty cycle.
+The tracks are ordered n1, n3, n5, n2, n4 from the bottom. Neighbours are then two stages apart
+and switch mostly in the same direction, which keeps their coupling from counting twice.
+
+| port | layer |
+|---|---|
+| VDDA | metal1, mf's drain row |
+| VSSA | metal1, guard ring |
+| run, pdb | metal3, right-hand edge |
+| pd | metal2, right-hand side |
+| nbias, vref | metal2, left-hand edge |
+| tap, tapb | metal3, right-hand edge |
+
+`signoff run signoff/wts_vco.toml` finds zero DRC errors in KLayout's kit deck and Magic's full
+rules, and LVS matches 32 devices and 9 ports. The cell measures 732 um^2 and its extraction holds
+83.7 fF of wiring. The row f_ring is described with the vco bench. Its figures:
+
+| corner | schematic (MHz) | extracted (MHz) |
+|---|---|---|
+| tt | 190.5 | 113.2 |
+| slow_cold | 104.6 | 57.3 |
+| fast_hot | 235.0 | 154.2 |
+
+The schematic figures come from `signoff sim signoff/wts_vco.toml vco --schematic`. The drawn
+ring runs at about 60 % of the schematic's frequency. The schematic has no wire, and a ring node
+carries only about 5 fF of gates and junctions, so the 3 to 4.5 fF of wire that the extraction
+adds to each node (about a third of it coupling to other ring nodes) slows the ring that much.
+The equal tracks cost 6 % of the frequency. With each track only as long as its own node needs,
+the same run gave 120.4 MHz at tt.
+
+In `signoff/westhermsense.toml` the layout key of wts_vco makes every core bench simulate this
+extraction, with capacitance only. The transfer bench at tt (`signoff sim
+signoff/westhermsense.toml transfer --corner tt`) gave the figures below with both drawn leaves
+in. The first column is the same run with wts_vco's schematic in place of its extraction, and the
+last one the run with each track only as long as its node needs.
+
+| figure | wts_vco schematic | wts_vco drawn | drawn, short tracks |
+|---|---|---|---|
+| counts at -40 / 27 / 125 degC | 899 / 757 / 562 | 520 / 452 / 355 | 555 / 480 / 375 |
+| f in the window (MHz) | 160.5-257.0 | 101.4-148.6 | 107.1-158.5 |
+| trimmed error (degC) | 3.28 | 2.86 | 4.76 |
+| resolution (LSB/degC) | 1.96 | 0.963 | 1.037 |
+
+The drawn ring halves the resolution, and at tt the row resolution (at least 1 LSB/degC) is
+missed by 4 %. Near 1 LSB/degC the trimmed error is set mostly by where the counts fall against
+their quantisation steps, so it moves by almost 2 degC between the two drawn versions, with its
+worst reading at -40 degC in every run.
 
 ## Benches
 
@@ -457,6 +530,19 @@ sense_separate with the schematic's devices. Its figures therefore come from sch
 | track_err_mv | vs after the wake minus vs after 10 us of tracking | track_settled |
 | stray_pct | stray current as a share of the stack's current at the close | stray_share |
 | vs_close_separate_min_v | the same for the other wiring | |
+
+### vco
+
+The vco bench drives wts_vco alone. nbias (0.7615 V) and vref (1.2239 V) come from ideal sources
+at wts_vcobias's operating point for vs at 0.43 V, tt and 27 degC, taken from an operating point
+of its schematic netlist. Each tap carries 5 fF for wts_vcoout's input. pd, pdb and run are
+released at 10 ns through 2 kohm with 100 ps edges, and the transient runs for 400 ns. f_mhz is
+ten periods over the time from the tenth-last to the last rising edge of tap at 0.5 V.
+
+The row f_ring asks 25 to 350 MHz at every corner. The counter takes 20 to 400 MHz, and the
+converter keeps the same margin to both ends (rows vco_range_low and vco_range_high). Note that
+the bias sources keep their tt values at every corner, so the slow_cold and fast_hot figures show
+the ring's own process and supply shift, not the converter's.
 
 ### vcoblock
 

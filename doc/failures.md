@@ -308,3 +308,35 @@ the project; the transfers are `signoff sim signoff/westhermsense.toml transfer 
     L 0.35, gate pd) now feeds the buffers' rail from the ring's rail and opens in power-down,
     so the clamps hold the taps alone. Same bench and corner: i_vdda_ua 0.0223 uA, i_vddd_ua
     0.319 uA (was 6.1 uA).
+
+## Ring layout (wts_vco)
+
+46. **The first drawn ring ran at 44 % of the schematic's frequency.** Every ring node ran on its
+    own metal2 track (0.3 um wide, 0.7 um apart) across the whole ring, from s5 to the far tap
+    buffer (21.2 um), with the gated stage in a column of its own and the tracks in ring order.
+    `signoff run signoff/wts_vco.toml` gave f_mhz 83.1 MHz at tt against 190.5 MHz on the
+    schematic, with 92.9 fF of wiring in the cell. Cause: a ring node carries only about 5 fF of
+    gates and junctions, and each track added about 5 fF, of which about 2 fF coupled it to the
+    neighbouring track. Those neighbours were adjacent stages, which switch against each other,
+    so that coupling counted twice. Fix: the gated stage moved under the right-hand dummies,
+    every track was cut to the span that the feedback node n5 needs (11.42 um), and the tracks
+    were reordered n1, n3, n5, n2, n4, so that neighbours are two stages apart. The same run
+    gave 110.4 MHz at tt.
+47. **Wider track spacing made the ring slower.** With the tracks 1.2 um apart (the PMOS rows
+    lifted by 2 um) the run gave 105.7 MHz, because the input poly lines and output stripes that
+    cross the gap grew by 2 um on every node. With the tracks on metal3 (0.3 um wide, a via2 at
+    every contact) it gave 106.2 MHz. Both were dropped.
+48. **Narrowing the input lines left a poly notch.** Tracks 0.14 um wide and the switch gates
+    joined by a line 0.15 um wide (the NMOS gate's length, in place of the PMOS gate's 0.35 um)
+    gave 113.2 MHz, but the pad on the top track then stood 0.155 um below the PMOS gate's
+    overhang (Magic's poly.2). Fix: the line is 0.35 um wide over its last 0.6 um under the
+    PMOS switch. The same kind of notch came up where the pr and nbias contacts stood 15 nm
+    proud of their bars, and the bars were widened to cover the pads.
+49. **The drawn ring halves the converter's resolution.** With both drawn leaves in, the
+    transfer bench at tt (`signoff sim signoff/westhermsense.toml transfer --corner tt`) counted
+    520 at -40 degC and 355 at 125 degC (101.4-148.6 MHz in the window), and the smallest step
+    was 0.963 LSB/degC against the resolution row's 1. The same run with wts_vco's schematic
+    gave 1.96 LSB/degC. Cause: item 46, the wire on five small ring nodes. Tracks cut to each
+    node's own span gave 1.037 LSB/degC but a trimmed error of 4.76 degC (2.86 with the equal
+    tracks), so that change alone does not meet both rows. Open: the ring's current or its
+    switch sizes must be chosen again with the drawn loads, which is a change of the schematic.
