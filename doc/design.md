@@ -391,10 +391,10 @@ The gated stage sits in the switch rows under the right-hand dummies, and its PM
 through the dummies' contacts. The tap buffers, their clamps and t0h follow at the right-hand end.
 The native follower mf is one gate, 28 um long, along the top of the cell. It is drawn as Magic's
 nnfet type, which Magic writes with the thick-oxide layer (HVI) and the native device's markers
-(LVID, LVTN) and extracts as sky130_fd_pr__nfet_03v3_nvt. Its source row joins a metal1 sheet that is also the vring rail
-and covers the n-well tap, which is on vring because every PMOS body is. vref enters at mf's left
-end and nbias at the left end of its bar, so both inputs are at the edge opposite the taps. A
-p-tap guard ring on VSSA surrounds the cell.
+(LVID, LVTN) and extracts as sky130_fd_pr__nfet_03v3_nvt. Its source row joins a metal1 sheet
+that is also the vring rail and covers the n-well tap, which is on vring because every PMOS body
+is. vref enters at mf's left end and nbias at the left end of its bar, so both inputs are at the
+edge opposite the taps. A p-tap guard ring on VSSA surrounds the cell.
 
 The five ring nodes cross the gap between the switch rows on metal2 tracks, 0.14 um wide and
 0.7 um apart. Every track is 11.42 um long, the span that the feedback node n5 needs from s5 to
