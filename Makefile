@@ -24,6 +24,7 @@ pytest:
 
 signoff: views
 	signoff run signoff/wts_sense.toml
+	signoff run signoff/wts_vco.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff
