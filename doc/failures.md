@@ -325,7 +325,8 @@ the project; the transfers are `signoff sim signoff/westhermsense.toml transfer 
 47. **Wider track spacing made the ring slower.** With the tracks 1.2 um apart (the PMOS rows
     lifted by 2 um) the run gave 105.7 MHz, because the input poly lines and output stripes that
     cross the gap grew by 2 um on every node. With the tracks on metal3 (0.3 um wide, a via2 at
-    every contact) it gave 106.2 MHz. Both were dropped.
+    every contact) it gave 106.2 MHz. Both were dropped. Closer tracks (0.5 um apart, the gap
+    0.8 um lower) gave 113.5 MHz against 113.2 MHz for the kept cut, too little to change it.
 48. **Narrowing the input lines left a poly notch.** Tracks 0.14 um wide and the switch gates
     joined by a line 0.15 um wide (the NMOS gate's length, in place of the PMOS gate's 0.35 um)
     gave 113.2 MHz, but the pad on the top track then stood 0.155 um below the PMOS gate's
