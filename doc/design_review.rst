@@ -103,21 +103,21 @@ The figures in the last column come from the run named under the table.
    * - R1
      - the converter's mismatch, not the stack's, sets the untrimmed spread (12.4 degC)
      - high
-     - FIX_R1
+     - not fixed. The contributor table separates the spread (all groups 14.8 degC, the nfet_01v8 group 13.0, the native input alone 7.4). A next cut with an lvt input reached an estimated 5.5 degC over six seeds and was kept as a record only. The row stays pending
      - the contributor table of the converter record (``make records``); row ``untrimmed_sigma``
      - FIG_R1
    * - R2
      - the converter's own temperature coefficient bends the transfer (trimmed error 6.8 degC at
        fast_hot)
      - high
-     - FIX_R2
+     - not fixed. The converter's curve at fixed vs is measured (concave at every corner, 2.5-3.5 % of f). Four attempts on the next cut's input branch left 9-12 degC at tt and were kept as records only. The row stays pending
      - the converter at fixed vs over seven temperatures at every corner (``make records``); row
        ``trimmed_error``
      - FIG_R2
    * - R3
      - the converter moves with VDDA, 2-3 degC/100 mV at the first cut's slope
      - high
-     - FIX_R3
+     - partly fixed: the ring on a rail that VDDA does not move, a cascoded input, L = 4 mirrors and the tap buffers' own rail switch. The converter still moves 0.59-0.88 %/100 mV, so the rows stay pending
      - the supply table by block (``make records``); bench ``vcoblock``, row ``vco_supply``; row
        ``supply_sensitivity``
      - FIG_R3
@@ -157,7 +157,7 @@ The figures in the last column come from the run named under the table.
    * - G1
      - the native input's offset adds to vs directly; at W*L = 0.9 um^2 it alone costs 6-7 degC
      - high
-     - FIX_G1
+     - not fixed: the native input stays at W 1, L 0.9, the native's longest length. Its own line in the contributor table is 7.4 degC. The row stays pending
      - the contributor table, the input's own line; row ``untrimmed_sigma``
      - FIG_G1
    * - G2
@@ -175,14 +175,14 @@ The figures in the last column come from the run named under the table.
    * - G4
      - a mirror copies its input's temperature coefficient, so it cannot flatten the converter's
      - high
-     - FIX_G4
+     - not fixed on the kept cut. The four attempts to cancel the bend in the next cut's input branch failed (design failures record, section "Converter, next cut"). The row stays pending
      - the converter at fixed vs over seven temperatures (``make records``); row
        ``trimmed_error``
      - FIG_G4
    * - G5
      - noise on vs settles at n*kT/(2C) in the log regime, 0.36 degC rms at 35 fF, with no budget
      - medium
-     - FIX_G5
+     - a MIM capacitor on vs (83 fF typical, 72 fF at the low corner), drawn, with the stack widened so that its discharge keeps its depth. The noise estimate comes with the model, which is not built yet
      - the model's noise estimate from .noise of the discharge comes with the model; the
        capacitor is in the sense schematic
      - FIG_G5

@@ -358,3 +358,15 @@ the project; the transfers are `signoff sim signoff/westhermsense.toml transfer 
     node's own span gave 1.037 LSB/degC but a trimmed error of 4.76 degC (2.86 with the equal
     tracks), so that change alone does not meet both rows. Open: the ring's current or its
     switch sizes must be chosen again with the drawn loads, which is a change of the schematic.
+54. **Resolution with the drawn ring, attempt 2: more current into the ring.** The nbias diode
+    mnu (W 2, L 1) was narrowed to W 1.2, 1.0 and 0.7, so that the ring's starving devices carry
+    1.7, 2 and 2.9 times the current, with wts_vcobias simulated from its schematic and the other
+    two leaves drawn (transfer, `signoff sim` in scratch worktrees). At tt the smallest step rose
+    to 1.22, 1.26 and 1.28 LSB/degC, but the trimmed error grew to 4.0, 3.41 and 4.27 degC (2.86
+    at W 2). At slow_cold, where the drawn ring is worst (0.52 LSB/degC and 4.07 degC at W 2), W 1.0
+    gave 0.575 LSB/degC and 5.67 degC, and W 0.7 gave 0.55 LSB/degC and 7.16 degC. At fast_hot,
+    W 1.0 gave 1.92 LSB/degC and 5.07 degC. Cause: the frequency grows only as about the square
+    root of the current (138-201 MHz at tt for twice the current, against 101-149 MHz), because
+    the ring runs near the drive limit of its switches, and at slow_cold the count's fractional
+    slope, not its size, is what is missing. Not kept: mnu stays at W 2. What is left is the
+    converter's slope at slow_cold (items 38 and 39), which the drawn loads make worse.
