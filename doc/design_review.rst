@@ -30,41 +30,41 @@ The figures in the last column come from the run named under the table.
      - four long nfet_01v8 in series with their gates on vs, one diode-connected device of length 4L
      - bench ``sense`` at every corner, vs at the window's close for both wirings at -40, 27 and
        125 degC; row ``stack_wiring``
-     - FIG_F1
+     - stack_wiring 0.385 / 0.405 / 0.366 V (met)
    * - F2
      - the PMOS switch cannot pass a low va, so vs never tracks
      - high
      - MP3 sits between the PMOS current source and vs
      - bench ``sense``: vs after the 0.4 us wake against vs after 10 us of tracking; row
        ``track_settled``
-     - FIG_F2
+     - track_settled 0.0012 / 0.0046 / 0.0014 mV (met)
    * - F3
      - the vcobias NMOS input cannot read vs below its threshold, and f(vs) turns exponential
      - high
      - an input in strong inversion over the whole vs range; vs at the close at least 0.3 V
      - bench ``vcoblock``: f against vs, row ``vcobias_monotonic``; bench ``transfer``: row
        ``vs_window_end``
-     - FIG_F3
+     - vcobias_monotonic 201 / 196 / 137 MHz/V; vs_window_end 0.366 V at the lowest (met)
    * - F4
      - the result register can load a counter that is still counting, or hang on a stalled ring
      - high
      - freeze on the synchronised close, acknowledge into clk, load on the acknowledge, 10-cycle
        timeout with err
      - logic bench (row ``logic_bench``); bench ``system``: row ``count_match``
-     - FIG_F4
+     - logic_bench 0 cases; count_match 0 LSB at every corner (met)
    * - F5
      - quantisation and curvature together exceed 3 degC at -40 degC
      - high
      - slope target 3.5 LSB/degC at every corner (see G3), curvature within 1.5 degC
      - bench ``transfer``: rows ``resolution`` and ``trimmed_error``
-     - FIG_F5
+     - resolution 0.943 / 0.522 / 1.33 LSB/degC and trimmed_error 4.33 / 4.07 / 5.58 degC (missed, pending)
    * - F6
      - VCO range, count range and counter timing disagree; the extremes fall off the corners
      - medium
      - VCO 25-350 MHz at every corner's supply; a toggle stage ahead of an 11-bit half-rate counter
      - bench ``transfer``: rows ``vco_range_low``, ``vco_range_high``; logic bench at 20-400 MHz;
        the flow's slack on the ring's clock is not built yet
-     - FIG_F6
+     - vco_range_low 84.5 MHz, vco_range_high 188.7 MHz over the three corners (met)
    * - F7
      - in power-down a ring node floats to mid-rail, and pd from a lower VDDD barely turns a
        header off
@@ -72,40 +72,40 @@ The figures in the last column come from the run named under the table.
      - the gated stage and buffer are unstarved and held; level shifters to VDDA in which pd wins
      - bench ``powerdown`` from a running conversion, VDDD 1.62 V against VDDA at the corner; row
        ``powerdown_current``
-     - FIG_F7
+     - powerdown_current 0.0219 uA at fast_hot (met)
    * - F8
      - leakage onto vs swamps the stack current at 125 degC
      - high
      - nothing on vs but MP3, the stack, its capacitor and the converter's input gate; the stack
        cut by a footer
      - bench ``sense``: MP3's off current against the stack's at the close; row ``stray_share``
-     - FIG_F8
+     - stray_share 0.038 / 0.037 / 0.182 % (met)
    * - F9
      - supply and mismatch budgets ignore the count's fractional slope
      - high
      - the ring on a rail that VDDA does not move; budgets referred to degC
      - bench ``vcoblock``: row ``vco_supply``; rows ``supply_sensitivity`` and
        ``untrimmed_sigma``; the converter's record tables
-     - FIG_F9
+     - vco_supply 0.671 / 0.871 / 0.570 %/100 mV, supply_sensitivity 3.44 / 5.65 / 2.27 degC/100 mV, untrimmed_sigma 17.0 degC (missed, pending)
    * - F10
      - a small tracking current cannot charge vs within the wake
      - medium
      - tracking current at least 0.5 uA at slow_cold
      - bench ``sense``: row ``track_settled`` at every corner
-     - FIG_F10
+     - track_settled 0.0046 mV at slow_cold (met)
    * - S1
      - the host raises en in power-down and still sees valid from the previous poll
      - high
      - valid is the stored valid AND NOT (en AND pd)
      - logic bench: a second wake-up at eight offsets across the clk period and a monitor over
        every case; row ``stale_valid``; planted fault ``tests/faults/stale_valid.patch``
-     - FIG_S1
+     - stale_valid 0 errors (met); its planted fault was caught
    * - R1
      - the converter's mismatch, not the stack's, sets the untrimmed spread (12.4 degC)
      - high
      - not fixed. The contributor table separates the spread (all groups 14.8 degC, the nfet_01v8 group 13.0, the native input alone 7.4). A next cut with an lvt input reached an estimated 5.5 degC over six seeds and was kept as a record only. The row stays pending
      - the contributor table of the converter record (``make records``); row ``untrimmed_sigma``
-     - FIG_R1
+     - untrimmed_sigma 17.0 degC at tt (missed, pending)
    * - R2
      - the converter's own temperature coefficient bends the transfer (trimmed error 6.8 degC at
        fast_hot)
@@ -113,127 +113,127 @@ The figures in the last column come from the run named under the table.
      - not fixed. The converter's curve at fixed vs is measured (concave at every corner, 2.5-3.5 % of f). Four attempts on the next cut's input branch left 9-12 degC at tt and were kept as records only. The row stays pending
      - the converter at fixed vs over seven temperatures at every corner (``make records``); row
        ``trimmed_error``
-     - FIG_R2
+     - trimmed_error 4.33 / 4.07 / 5.58 degC (missed, pending)
    * - R3
      - the converter moves with VDDA, 2-3 degC/100 mV at the first cut's slope
      - high
      - partly fixed: the ring on a rail that VDDA does not move, a cascoded input, L = 4 mirrors and the tap buffers' own rail switch. The converter still moves 0.59-0.88 %/100 mV, so the rows stay pending
      - the supply table by block (``make records``); bench ``vcoblock``, row ``vco_supply``; row
        ``supply_sensitivity``
-     - FIG_R3
+     - supply_sensitivity 3.44 / 5.65 / 2.27 degC/100 mV, vco_supply 0.671 / 0.871 / 0.570 %/100 mV (missed, pending)
    * - R4
      - the ring's ratioed output buffer never flips at fs, cold: no count
      - high
      - wts_vcoout, a current-mirror level shifter on VDDD with a weak keeper latch in place of the ratioed DCVS, in which no pull-up fights a pull-down
      - bench ``vcoout`` at twelve crossings, taps of 0.7 V, 1.0 V and VDDA with VDDD at 1.62 and
        1.98 V (``make crossings``); bench ``system`` at the crossings (``make crossings-system``)
-     - FIG_R4
+     - count_match 0 LSB at every corner; the crossing runs are in the crossing record (westhermsense crossing runs), outside CI
    * - R5
      - an ideal bridge at half VDDA stands between the ring and the logic
      - medium
      - the output stage on VDDD (wts_vcoout) in the core; the whole-circuit run reads a VDDD-level
        node
      - bench ``system``: row ``count_match`` at every corner
-     - FIG_R5
+     - count_match 0 LSB at every corner, read at the VDDD-level output (met)
    * - R6
      - the self-biased bias network has no start-up row
      - medium
      - bench ``startup``: wts_core from power-down with both supplies up, the bias network's outputs against their values 10 us later
      - bench ``startup``: row ``bias_startup`` at every corner
-     - FIG_R6
+     - bias_startup 0.117 / 0.280 / 0.139 us (met)
    * - R7
      - the core's controls are driven by ideal sources with 1 ns edges
      - low
      - every core bench drives pd, th and vco_en through 2 kohm with 100 ps edges
      - benches ``transfer``, ``supply``, ``spread``, ``powerdown``, ``startup``, ``system`` and
        ``sense``
-     - FIG_R7
+     - every core bench of the run drives the controls so; no figure of its own
    * - R8
      - the planted faults asked for are not on the pending list
      - low
      - one pending row for each until its patch exists
      - the pending list
-     - FIG_R8
+     - the pending list holds the faults not built (fault_circuit_model); the start-up fault, the stale_valid fault and the layout fault of wts_sense exist as patches
    * - G1
      - the native input's offset adds to vs directly; at W*L = 0.9 um^2 it alone costs 6-7 degC
      - high
      - not fixed: the native input stays at W 1, L 0.9, the native's longest length. Its own line in the contributor table is 7.4 degC. The row stays pending
      - the contributor table, the input's own line; row ``untrimmed_sigma``
-     - FIG_G1
+     - untrimmed_sigma 17.0 degC (missed, pending); the input alone 7.4 degC (converter record, commit bed4756)
    * - G2
      - the supply row compares two whole-edge counts, so quantisation enters it
      - medium
      - a budget line for two counts' quantisation (0.6 degC/100 mV at 3.5 LSB/degC)
      - row ``supply_sensitivity`` at every corner
-     - FIG_G2
+     - supply_sensitivity 3.44 / 5.65 / 2.27 degC/100 mV (missed, pending)
    * - G3
      - quantisation at -40 degC is 2.8 LSB over the slope, not 2
      - medium
      - slope target 3.5 LSB/degC at every corner
      - rows ``resolution`` and ``trimmed_error`` at every corner
-     - FIG_G3
+     - resolution 0.943 / 0.522 / 1.33 LSB/degC (missed, pending)
    * - G4
      - a mirror copies its input's temperature coefficient, so it cannot flatten the converter's
      - high
      - not fixed on the kept cut. The four attempts to cancel the bend in the next cut's input branch failed (design failures record, section "Converter, next cut"). The row stays pending
      - the converter at fixed vs over seven temperatures (``make records``); row
        ``trimmed_error``
-     - FIG_G4
+     - trimmed_error 4.33 / 4.07 / 5.58 degC (missed, pending)
    * - G5
      - noise on vs settles at n*kT/(2C) in the log regime, 0.36 degC rms at 35 fF, with no budget
      - medium
      - a MIM capacitor on vs (83 fF typical, 72 fF at the low corner), drawn, with the stack widened so that its discharge keeps its depth. The noise estimate comes with the model, which is not built yet
      - the model's noise estimate from .noise of the discharge comes with the model; the
        capacitor is in the sense schematic
-     - FIG_G5
+     - not built: the noise estimate comes with the model
    * - V1
      - the proposed pfet_01v8 follower needs |Vgs| of 1.3-1.5 V, so vs + |Vgs| lies above VDDA (1.85 V at tt, 2.0 V at slow_cold); an lvt follower at slow_cold leaves its bias device 0.12 V, in triode, with a gain of 0.52
      - high
      - read vs directly with an input in moderate inversion, or shift it by a small drop; the headroom checked at slow_cold and sf, -40 degC, 1.62 V first
      - the next cut's vcoblock and transfer benches at slow_cold; the crossing runs
-     - FIG_V1
+     - not built: the next cut is kept as a record only
    * - V2
      - the follower's bias follows VDDA (7.3 mV per 100 mV at ss), 3.0 degC/100 mV at ss
      - high
      - as V1, with room for the bias device above its Vdsat at ss, 1.71 V
      - the supply table by block (``make records``); row ``supply_sensitivity``
-     - FIG_V2
+     - not built: the next cut is kept as a record only
    * - V3
      - pfet_01v8 diodes of W 8, L 8 need 1.42-1.67 V, leaving the reader in triode at slow_cold, and the vring diode runs in weak inversion
      - high
      - lvt PMOS for every diode and starving device hung off vring or VDDA
      - vcoblock at slow_cold; transfer at every corner
-     - FIG_V3
+     - not built: the next cut is kept as a record only
    * - V4
      - the reader's gm/I at 10 uA is 2.4 /V at 125 degC against the 3.8 /V the gain budget needs; a chain run gives 0.19 %/mV, the first cut's gain
      - medium
      - the reader's current density chosen for gm/I of at least 3.8 /V at 125 degC before its degeneration
      - a chain run of the input branch; the converter's temperature table
-     - FIG_V4
+     - not built: the next cut is kept as a record only
    * - V5
      - the mismatch estimate prices pfet_01v8 where lvt is forced and leaves out the follower's bias: about 4.0 degC against 3
      - medium
      - larger lvt areas, fewer PMOS devices in the current path
      - the contributor table of the next cut; row ``untrimmed_sigma``
-     - FIG_V5
+     - not built: the next cut is kept as a record only
    * - V6
      - res_generic_nd and res_high_po bend the current by at most 0.2 % about the 0/100 degC line against a 2.5-3.5 % bend, and the new branch bends the same way
      - high
      - a PTAT share summed at the pbias node as the main remedy, sized with every branch's curve included
      - the converter's temperature table at every corner; row ``trimmed_error``
-     - FIG_V6
+     - not built: the next cut is kept as a record only
    * - V7
      - in power-down the follower's source and well float and the reader conducts
      - medium
      - a pd-driven pull-down on that node and a footer on the reader, none on vs
      - bench ``powerdown``; row ``powerdown_current``
-     - FIG_V7
+     - not built: the next cut is kept as a record only
    * - V8
      - the slope case for counting both edges rests on the missed gain; the 5.6 us window adds 15.7 % counts, not 10 %
      - low
      - both edges are not counted, because the specification's limits define a count as the ring's rising edges in the window; the slope comes from the converter's gain
      - rows ``resolution`` and ``trimmed_error``
-     - FIG_V8
+     - not built: the next cut is kept as a record only
    * - W1
      - a count proportional to absolute temperature has a slope of N/T; with the ring under its 250 MHz drive limit and a current falling as 1/t in the window, the count at 125 degC is at most 376-414, 0.94-1.04 LSB/degC
      - high
@@ -277,4 +277,7 @@ The figures in the last column come from the run named under the table.
      - review of any cut that adopts it
      - not built
 
-FIGURES_RUN
+Figures are given at tt / slow_cold / fast_hot. They come from `.ci/run` on a clean clone of commit
+e11ef48 (2026-12-24), with wts_sense, wts_vcobias and wts_vco simulated from their extracted
+layouts and the other leaves from their schematics. In that run the start-up fault was not caught
+(design failures record, section "Planted faults"); the stale_valid fault was.

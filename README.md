@@ -7,10 +7,11 @@ current-starved ring VCO. The control logic counts the ring's rising edges in a 
 the chip's 20 MHz clock and returns a 12-bit count, which the host trims with two points (0 and
 100 degC, F = mT + b).
 
-The sensing stack (wts_sense) is drawn in Magic and signed off as a drawn leaf; its extraction is
-simulated in every bench of the core. The converter, the level shifters and the output stage are
-still schematics. Several binding rows are not met yet. They stand in `signoff/pending` with
-their best figures and reasons.
+The sensing stack (wts_sense), the converter's bias (wts_vcobias) and the ring (wts_vco) are drawn
+in Magic, and each is signed off as a drawn leaf in its own configuration. Their extraction
+(capacitance only) is simulated in every bench of the core. The level shifters and the ring's
+output stage are still schematics. Several binding rows are not met yet. They stand in
+`signoff/pending` with their best figures and reasons.
 
 ## Block diagram
 
@@ -42,7 +43,7 @@ their best figures and reasons.
 |---|---|
 | `xschem/` | leaf cells, one schematic each, with the reason for each size beside the device |
 | `spice/` | the levels above the leaves: `wts_core.spice`, `westhermsense.spice` |
-| `layout/` | the Magic Tcl script that draws the core's leaves (wts_sense so far) |
+| `layout/` | the Magic Tcl script that draws the core's leaves (wts_sense, wts_vcobias, wts_vco) |
 | `rtl/`, `tb/` | the logic and its Verilator bench |
 | `benches/` | ngspice decks with their Python posts, the converter's record scripts and the crossing runs |
 | `westhermsense/`, `tests/` | the measurement code and its tests |
@@ -56,7 +57,47 @@ ranges, `doc/design_review.rst` every review finding with the run that covers it
 
 ## Results
 
-RESULTS
+Every figure below was made by one run: `.ci/run` on a clean clone of commit e11ef48 (2026-12-24,
+26 min 40 s on 8 cores), read from the `spec/values.csv` of each configuration under
+`build/signoff/`. In the core's rows wts_sense, wts_vcobias and wts_vco are simulated from their
+extracted layouts (capacitance only), and wts_lshift and wts_vcoout from their schematics (signoff
+labels every row of the core "schematic" because two leaves are not drawn). The leaf rows are on
+the extraction alone. That run ended SIGNOFF FAIL for one reason: the planted start-up fault
+patched only the schematic of wts_vcobias, which the benches no longer simulate. The patch now
+carries the slip into the drawn cell too (design failures record, section "Planted faults").
+
+| row | limit | tt | slow_cold | fast_hot | state |
+|---|---|---|---|---|---|
+| trimmed_error (degC) | <= 3 | 4.33 | 4.07 | 5.58 | missed, pending |
+| untrimmed_sigma (degC, 30 samples) | <= 5 | 17.0 | | | missed, pending |
+| resolution (LSB/degC) | >= 1 | 0.943 | 0.522 | 1.33 | missed, pending |
+| supply_sensitivity (degC/100 mV) | <= 2 | 3.44 | 5.65 | 2.27 | missed, pending |
+| first_result_time (us) | <= 6 | 5.05 | 5.05 | 5.05 | met |
+| conversion_power (mW) | <= 0.25 | 0.118 | | | met |
+| powerdown_current (uA) | <= 2 | | | 0.0219 | met |
+| wake_time (us, stretch) | <= 1 | 0.4 | 0.4 | 0.4 | met |
+| conversion_tt (us) | <= 6 | 5.05 | | | met |
+| count_match (LSB) | <= 1 | 0 | 0 | 0 | met |
+| bias_startup (us) | <= 1 | 0.117 | 0.280 | 0.139 | met |
+| logic_bench (cases) | 0 | 0 | | | met |
+| model_match, model_trimmed_error | | | | | not built, pending |
+| logic_reset, flow_setup_slack, flow_hold_slack, flow_drc | | | | | not built, pending |
+| vco_range_low (MHz) | >= 25 | 101.7 | 84.5 | 116.7 | met |
+| vco_range_high (MHz) | <= 350 | 149.0 | 111.9 | 188.7 | met |
+| vs_window_end (V) | >= 0.3 | 0.386 | 0.405 | 0.366 | met |
+| stack_wiring (V) | >= 0.3 | 0.385 | 0.405 | 0.366 | met |
+| track_settled (mV) | <= 5 | 0.0012 | 0.0046 | 0.0014 | met |
+| stray_share (%) | <= 1 | 0.038 | 0.037 | 0.182 | met |
+| vcobias_monotonic (MHz/V) | >= 0 | 201.3 | 196.0 | 137.3 | met |
+| vco_supply (%/100 mV) | <= 0.6 | 0.671 | 0.871 | 0.570 | missed, pending |
+| stale_valid (errors) | 0 | 0 | | | met |
+| wts_sense: vs_close (V) | >= 0.35 | 0.385 | 0.405 | 0.366 | met, extracted |
+| wts_vcobias: vref_rail (V) | >= 1.0 | 1.224 | 1.301 | 1.093 | met, extracted |
+| wts_vco: f_ring (MHz) | 25-350 | 113.2 | 57.3 | 154.2 | met, extracted |
+
+The three drawn leaves pass DRC and LVS in their own configurations (806, 1789 and 732 um^2).
+The drawn ring runs at about 60 % of its schematic's frequency, which is why resolution is now
+missed at tt and slow_cold (design failures record, section "Ring layout (wts_vco)").
 
 ## Commands
 
@@ -70,7 +111,7 @@ Longer runs are make targets outside CI, and their results are kept in `doc/`:
     make records     # the converter's record tables (doc/converter.md)
     make crossings   # the output stage, start-up and one conversion at every crossing
     make crossings-system   # the whole circuit at every crossing (doc/crossings.md)
-    make layout-png  # the picture of the drawn sense cell
+    make layout-png  # the pictures of the drawn cells
 
 `make test` needs `signoff`, the sign-off command installed on the project's machines. It is the
 project's sign-off, and this project writes no checks of its own in its place. Only a last line

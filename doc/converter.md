@@ -6,7 +6,7 @@ measurements of it that you can repeat with make, and the change proposed for th
 
 Each table is printed by a make target that runs outside CI. The targets write their decks and
 waveforms under build/records/ and run two ngspice processes at a time. Every figure below was
-made on the schematics (nothing is drawn yet) at the commit named with its table.
+made on the schematics (nothing was drawn at those commits) at the commit named with its table.
 
 ## First cut
 

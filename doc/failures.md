@@ -370,3 +370,12 @@ the project; the transfers are `signoff sim signoff/westhermsense.toml transfer 
     the ring runs near the drive limit of its switches, and at slow_cold the count's fractional
     slope, not its size, is what is missing. Not kept: mnu stays at W 2. What is left is the
     converter's slope at slow_cold (items 38 and 39), which the drawn loads make worse.
+
+## Planted faults
+
+55. **The start-up fault went uncaught once wts_vcobias was drawn** (CI run of e11ef48, faults:
+    no item of powerdown_current went from pass to fail). The patch moved mst2's gate from pdb to
+    pd in the schematic only, and every core bench now simulates the extracted cell. Fix: the
+    patch makes the same slip in the drawn cell (mst2's gate contact taken to the pd track) and
+    the fault's build draws the layout again. With the patch applied, the powerdown bench at
+    fast_hot gave 25.2 uA against the row's 2 uA.
