@@ -9,8 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from records_kit import ROOT, core_deck, netlist, run_all  # noqa: E402
-from westhermsense.conversion import convert  # noqa: E402
+from records_kit import ROOT, core_deck, count, netlist, run_all  # noqa: E402
 
 SEEDS = range(1, 11)
 GROUPS = ("nfet_01v8", "nfet_01v8_lvt", "native", "pfet_01v8_lvt", "pfet_01v8", "res_high_po")
@@ -39,13 +38,6 @@ def input_line() -> tuple[str, str, float]:
     pins = line.split()
     moved = " ".join(pins[:2] + ["vs_offset"] + pins[3:])
     return line, moved, vth_sigma(line)
-
-
-def count(raw: Path) -> int:
-    conversions = convert(raw)
-    if len(conversions) != 1:
-        raise ValueError(f"{raw} holds {len(conversions)} conversions, not one")
-    return conversions[0].count
 
 
 def main() -> int:

@@ -6,21 +6,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from records_kit import CORNERS, ROOT, converter_deck, converter_frequency, core_deck, run_all  # noqa: E402
-from westhermsense.conversion import convert  # noqa: E402
+from records_kit import CORNERS, ROOT, converter_deck, converter_frequency, core_deck, count, run_all  # noqa: E402
 
 # vs at the window's close at 27 degC in each corner's transfer
 VS = {"tt": 0.495, "slow_cold": 0.515, "fast_hot": 0.477}
 SUPPLIES = (1.71, 1.80, 1.89)
 BLOCKS = ("wts_vcobias", "wts_vco", "both")
 FOLDER = ROOT / "build" / "records" / "converter_supply"
-
-
-def count(raw: Path) -> int:
-    conversions = convert(raw)
-    if len(conversions) != 1:
-        raise ValueError(f"{raw} holds {len(conversions)} conversions, not one")
-    return conversions[0].count
 
 
 def main() -> int:

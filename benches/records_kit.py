@@ -184,3 +184,13 @@ def converter_frequency(raw: Path) -> float:
     wave = read_raw(raw, ["v(vco)", "v(vddd)"])
     half = 0.5 * float(np.median(wave["v(vddd)"]))
     return mean_frequency(wave["time"], wave["v(vco)"], *SPAN_S, half)
+
+
+def count(raw: Path) -> int:
+    """Count of the one conversion in a core run."""
+    from westhermsense.conversion import convert
+
+    conversions = convert(raw)
+    if len(conversions) != 1:
+        raise ValueError(f"{raw} holds {len(conversions)} conversions, not one")
+    return conversions[0].count
