@@ -64,7 +64,9 @@ extracted layouts (capacitance only), and wts_lshift and wts_vcoout from their s
 labels every row of the core "schematic" because two leaves are not drawn). The leaf rows are on
 the extraction alone. That run ended SIGNOFF FAIL for one reason: the planted start-up fault
 patched only the schematic of wts_vcobias, which the benches no longer simulate. The patch now
-carries the slip into the drawn cell too (design failures record, section "Planted faults").
+carries the slip into the drawn cell too (design failures record, section "Planted faults"). The same
+command on a clean clone of commit 596193b gave the same figures and ended SIGNOFF OPEN, with
+both planted faults caught, in 27 min 55 s.
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
