@@ -267,7 +267,7 @@ C {lab_pin.sym} 3420 -60 0 1 {name=l218 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 3420 -30 0 1 {name=l219 sig_type=std_logic lab=VSSA}
 T {pulls tap to VSSA in power-down, where the rail
 falls to about 0.3 V and t1 would leave tap there;
-minimum, as t1n: it only has to beat t1p at Vgs -0.3 V} 3530 -65 0 0 0.25 0.25 {}
+minimum, as t1n: with t0h open it only sinks leakage} 3530 -65 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 60 0 0 {name=t2c L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 3380 60 0 0 {name=l220 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3420 30 0 1 {name=l221 sig_type=std_logic lab=tapb}

@@ -504,8 +504,8 @@ the same run gave 120.4 MHz at tt.
 
 In `signoff/westhermsense.toml` the layout key of wts_vco makes every core bench simulate this
 extraction, with capacitance only. The transfer bench at tt (`signoff sim
-signoff/westhermsense.toml transfer --corner tt`) gave the figures below with both drawn leaves
-in. The first column is the same run with wts_vco's schematic in place of its extraction, and the
+signoff/westhermsense.toml transfer --corner tt`) gave the figures below with wts_sense and wts_vco
+drawn and wts_vcobias from its schematic. The first column is the same run with wts_vco's schematic in place of its extraction, and the
 last one the run with each track only as long as its node needs.
 
 | figure | wts_vco schematic | wts_vco drawn | drawn, short tracks |
@@ -519,6 +519,10 @@ The drawn ring halves the resolution, and at tt the row resolution (at least 1 L
 missed by 4 %. Near 1 LSB/degC the trimmed error is set mostly by where the counts fall against
 their quantisation steps, so it moves by almost 2 degC between the two drawn versions, with its
 worst reading at -40 degC in every run.
+
+With all three leaves drawn, the CI run of e11ef48 (README, Results) gave 4.33 degC of trimmed
+error and 0.943 LSB/degC at tt, and 0.522 LSB/degC at slow_cold, where the schematics had given
+1.22.
 
 ## Benches
 

@@ -350,9 +350,9 @@ the project; the transfers are `signoff sim signoff/westhermsense.toml transfer 
     overhang (Magic's poly.2). Fix: the line is 0.35 um wide over its last 0.6 um under the
     PMOS switch. The same kind of notch came up where the pr and nbias contacts stood 15 nm
     proud of their bars, and the bars were widened to cover the pads.
-53. **The drawn ring halves the converter's resolution.** With both drawn leaves in, the
-    transfer bench at tt (`signoff sim signoff/westhermsense.toml transfer --corner tt`) counted
-    520 at -40 degC and 355 at 125 degC (101.4-148.6 MHz in the window), and the smallest step
+53. **The drawn ring halves the converter's resolution.** With wts_sense and wts_vco drawn
+    (wts_vcobias from its schematic), the transfer bench at tt (`signoff sim
+    signoff/westhermsense.toml transfer --corner tt`) counted 520 at -40 degC and 355 at 125 degC (101.4-148.6 MHz in the window), and the smallest step
     was 0.963 LSB/degC against the resolution row's 1. The same run with wts_vco's schematic
     gave 1.96 LSB/degC. Cause: item 50, the wire on five small ring nodes. Tracks cut to each
     node's own span gave 1.037 LSB/degC but a trimmed error of 4.76 degC (2.86 with the equal
