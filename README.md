@@ -66,7 +66,9 @@ the extraction alone. That run ended SIGNOFF FAIL for one reason: the planted st
 patched only the schematic of wts_vcobias, which the benches no longer simulate. The patch now
 carries the slip into the drawn cell too (design failures record, section "Planted faults"). The same
 command on a clean clone of commit 596193b gave the same figures and ended SIGNOFF OPEN, with
-both planted faults caught, in 27 min 55 s.
+both planted faults caught, in 27 min 55 s. A second run, on commit 19e4feb, gave the
+same figures in 32 min 7 s with nothing else running. CI time therefore varies around the
+30 minutes that the project allows, and the spread bench is the largest cost.
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
