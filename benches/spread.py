@@ -1,12 +1,7 @@
-"""Command bench spread: the untrimmed reading of one mismatch sample at 27 degC (row untrimmed_sigma).
+"""Spread testbench"""
 
-signoff runs this once per sample, with $SIGNOFF_HEADER drawing that sample's mismatch
-(SIGNOFF_SEED) and $SIGNOFF_NETLIST holding the leaf cells. In the same run it simulates the
-mismatch-free sensor at 0 and 100 degC (the header with MC_MM_SWITCH=0) for the nominal trim
-m_nom, b_nom, and prints reading_c = (count - b_nom) / m_nom. Every simulation failure, missing
-file or missing window is an error (non-zero exit).
-"""
-
+import fcntl
+import hashlib
 import os
 import subprocess
 import sys
@@ -42,31 +37,79 @@ write {raw} v(vco) v(th) v(xdut.vs) v(vddd)
 """
 
 
-def simulate(folder: Path, name: str, temp: float, nominal: bool) -> int:
-    """Run one conversion and return its count."""
+def write_deck(folder: Path, name: str, temp: float, nominal: bool) -> Path:
+    """Write the deck of one conversion."""
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(
         temp=temp, what="mismatch off" if nominal else f"mismatch sample {os.environ.get('SIGNOFF_SEED', '')}",
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
         nominal=".param MC_MM_SWITCH = 0" if nominal else "", vdd=os.environ["SIGNOFF_VDD"],
         vddd=os.environ["SIGNOFF_VDDD"], raw=name))
+    return deck
+
+
+def start(folder: Path, name: str, temp: float, nominal: bool) -> subprocess.Popen:
+    """Start one conversion in ngspice."""
+    deck = write_deck(folder, name, temp, nominal)
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(folder: Path, name: str, run: subprocess.Popen) -> int:
+    """Wait for one conversion and return its count."""
+    run.wait()
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "rror" in text:
-        raise RuntimeError(f"ngspice failed on {deck}; see {log}")
+    if run.returncode != 0 or "rror" in text:
+        raise RuntimeError(f"ngspice failed on {folder / name}.sp; see {log}")
     conversions = convert(folder / name)
     if len(conversions) != 1:
         raise ValueError(f"{name} holds {len(conversions)} conversions, not one")
     return conversions[0].count
 
 
+def nominal_key() -> str:
+    """Hash of everything the mismatch-free conversions depend on."""
+    digest = hashlib.sha256()
+    for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines():
+        # sample number and seed: mismatch is off in these runs
+        if line.startswith("*") or line.startswith(".option seed"):
+            continue
+        digest.update(line.encode() + b"\n")
+    for path in (os.environ["SIGNOFF_NETLIST"], ROOT / "spice/wts_core.spice",
+                 ROOT / "benches/wts_timing.spice", ROOT / "benches/stimulus.spice", __file__):
+        digest.update(Path(path).read_bytes())
+    digest.update(f"{os.environ['SIGNOFF_VDD']} {os.environ['SIGNOFF_VDDD']}".encode())
+    return digest.hexdigest()[:16]
+
+
+def nominal_counts(folder: Path) -> tuple[int, int]:
+    """Counts of the mismatch-free sensor at 0 and 100 degC, once for all samples of this run."""
+    shared = folder.parent / f"nominal_{nominal_key()}"
+    with open(folder.parent / f"{shared.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = shared / "counts.txt"
+        if result.exists():
+            print(f"nominal trim read from {shared}")
+            c0, c100 = (int(word) for word in result.read_text().split())
+            return c0, c100
+
+        # simulate both trim points side by side
+        print(f"nominal trim simulated in {shared}")
+        shared.mkdir(exist_ok=True)
+        runs = {name: start(shared, name, temp, nominal=True)
+                for name, temp in (("nominal_t0", 0), ("nominal_t100", 100))}
+        c0 = finish(shared, "nominal_t0", runs["nominal_t0"])
+        c100 = finish(shared, "nominal_t100", runs["nominal_t100"])
+        result.with_suffix(".tmp").write_text(f"{c0} {c100}\n")
+        result.with_suffix(".tmp").rename(result)
+        return c0, c100
+
+
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
-    c0 = simulate(folder, "nominal_t0", 0, nominal=True)
-    c100 = simulate(folder, "nominal_t100", 100, nominal=True)
-    count = simulate(folder, "sample_t27", 27, nominal=False)
+    count = finish(folder, "sample_t27", start(folder, "sample_t27", 27, nominal=False))
+    c0, c100 = nominal_counts(folder)
     trim = two_point_trim((0.0, c0), (100.0, c100), direction((0, 100), (c0, c100)))
     print(f"count_nominal_0 = {c0}")
     print(f"count_nominal_100 = {c100}")

@@ -553,6 +553,14 @@ th falls. t_valid_us runs from the fall of pd to the load of the first result th
 1 LSB of the third. p_conv_mw is the mean VDDA power from the fall of pd to the first load. A run
 with fewer than three conversions, a missing edge or an unreadable bus fails.
 
+The spread bench runs once for each mismatch sample, and each sample simulates its own conversion
+at 27 degC. The two mismatch-free conversions at 0 and 100 degC that give the nominal trim are the
+same for every sample, so they are simulated once in each run of the bench, by the first sample
+to need them, in a folder beside the samples' folders. The other samples wait for that folder's
+lock and read its counts. The folder is named by a hash of the header (without its sample number
+and seed), the netlist and the decks, so a sample reads only counts made from the same circuit at
+the same corner. Nothing is shared with another bench or another run.
+
 The powerdown bench takes the mean VDDA current over the last 2 us of 10 us in power-down. VDDD
 is held at 1.62 V against VDDA at the corner's supply, so the level shifters see their weakest
 drive.
