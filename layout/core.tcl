@@ -312,78 +312,86 @@ proc column {x y1 y2} {
 }
 
 proc wts_vcobias {} {
-    # Mirror row in the VDDA well: dummy, mpu, mpd, mpr, dummy, all sources on the left
+    # Mirror row in the VDDA well: W 8 units as D U D R D U D between two dummies
     set pitch 6.52
     set lengths {4.0}
-    set dl  [strip plvt 0.0 -8.0 16.0 $lengths]
-    set mpu [strip plvt $pitch -8.0 16.0 $lengths]
-    set mpd [strip plvt [expr {2 * $pitch}] -16.0 32.0 $lengths]
-    set mpr [strip plvt [expr {3 * $pitch}] -4.0 8.0 $lengths]
-    set dr  [strip plvt [expr {4 * $pitch}] -4.0 8.0 $lengths]
-    set end [expr {4 * $pitch + 4.92}]
-    rect nwell -0.5 -18.2 [expr {$end + 0.5}] 17.6
+    set width 8.0
+    set row -16.0
+    set top [expr {$row + $width}]
+    set bar [expr {$top + 1.2}]
+    set order {dummy mpd mpu mpd mpr mpd mpu mpd dummy}
+    set units {}
+    foreach kind $order {
+        set x0 [expr {[llength $units] * $pitch}]
+        lappend units [list $kind $x0 [strip plvt $x0 $row $width $lengths]]
+    }
+    set end [expr {8 * $pitch + 4.92}]
 
-    # Tap the well above the row and in every gap, so each device sees the same neighbours
-    tap_bar 0.0 16.9 $end 17.3 1 n
-    foreach gap {1 2 3 4} {
-        tap_bar [expr {$gap * $pitch - 1.01}] -16.0 [expr {$gap * $pitch - 0.59}] 17.3 1 n
+    # Place the power-down pull-up mpo right of the row, in the same well
+    set xo [expr {$end + 0.6}]
+    set mpo [strip p $xo -12.0 0.42 {0.15}]
+    set well [expr {$xo + 1.57}]
+    rect nwell -0.5 [expr {$row - 0.5}] $well [expr {$bar + 0.7}]
+
+    # Tap the well above the row and in every gap, so each unit sees the same neighbours
+    tap_bar 0.0 $bar [expr {$xo + 1.07}] [expr {$bar + 0.4}] 1 n
+    foreach gap {1 2 3 4 5 6 7 8} {
+        tap_bar [expr {$gap * $pitch - 1.01}] $row [expr {$gap * $pitch - 0.59}] [expr {$bar + 0.4}] 1 n
     }
 
     # Tie the dummies' gates, sources and drains to VDDA
-    foreach {x0 top} [list 0.0 8.0 [expr {4 * $pitch}] 4.0] {
+    foreach x0 [list 0.0 [expr {8 * $pitch}]] {
         rect poly [expr {$x0 + 0.46}] $top [expr {$x0 + 4.46}] [expr {$top + 0.75}]
         poly_contact [expr {$x0 + 0.6}] [expr {$top + 0.5}] [expr {$x0 + 4.32}] [expr {$top + 0.67}]
         rect metal1 [expr {$x0 + 0.115}] [expr {$top + 0.44}] [expr {$x0 + 4.805}] [expr {$top + 0.73}]
-        column [expr {$x0 + 0.23}] $top 17.0
-        column [expr {$x0 + 4.69}] $top 17.0
+        column [expr {$x0 + 0.23}] $top [expr {$bar + 0.2}]
+        column [expr {$x0 + 4.69}] $top [expr {$bar + 0.2}]
     }
 
-    # Sources up to the VDDA bar
-    column [lindex $mpu 0] 8.0 17.0
-    column [lindex $mpd 0] 16.0 17.0
-    column [lindex $mpr 0] 4.0 17.0
-
-    # Join the three gates below the row; pbias from mpd's drain
-    set gate_mpu [expr {$pitch + 0.46}]
-    set gate_mpd [expr {2 * $pitch + 0.46}]
-    set gate_mpr [expr {3 * $pitch + 0.46}]
-    rect poly $gate_mpu -17.0 [expr {$gate_mpu + 4.0}] -8.0
-    rect poly $gate_mpd -17.0 [expr {$gate_mpd + 4.0}] -16.0
-    rect poly $gate_mpr -17.0 [expr {$gate_mpr + 4.0}] -4.0
-    rect poly $gate_mpu -17.0 [expr {$gate_mpr + 4.0}] -16.55
-    set xpbias [lindex $mpd 1]
-    poly_contact [expr {$xpbias - 0.83}] -16.9 [expr {$xpbias + 0.27}] -16.73
-    column $xpbias -18.16 -16.0
-
-    # Wiring channel: pbias, nbias and vref on metal2 out to the right edge
-    set right 38.8
+    # Join the unit gates on one poly bar below the row; sources up to the VDDA bar
+    set right [expr {$end + 9.55}]
     set t_pbias -18.0
     set t_nbias -18.8
     set t_vref -19.6
     set t_pdb -25.6
     set t_pd -26.3
+    set first [expr {$pitch + 0.46}]
+    set last [expr {7 * $pitch + 4.46}]
+    rect poly $first -17.0 $last -16.55
+    foreach unit $units {
+        foreach {kind x0 columns} $unit {}
+        if {$kind eq "dummy"} {
+            continue
+        }
+        rect poly [expr {$x0 + 0.46}] -17.0 [expr {$x0 + 4.46}] $row
+        column [lindex $columns 0] $top [expr {$bar + 0.2}]
+        set drain [lindex $columns 1]
+        switch $kind {
+            mpd { set track $t_pbias }
+            mpu { set track $t_nbias }
+            mpr { set track $t_vref }
+        }
+        column $drain [expr {$track - 0.16}] $row
+        via1 $drain $track
+    }
+
+    # Contact the gate bar from the mpd unit left of centre, for pbias
+    set xpbias [lindex [lindex $units 3] 2 1]
+    poly_contact [expr {$xpbias - 0.83}] -16.9 [expr {$xpbias + 0.27}] -16.73
+
+    # Wiring channel: pbias, nbias and vref on metal2 out to the right edge
     foreach y [list $t_pbias $t_nbias $t_vref] x1 {6.03 9.53 5.37} {
         rect metal2 $x1 [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
-    via1 $xpbias $t_pbias
-    set xnbias [lindex $mpu 1]
-    column $xnbias -18.96 -8.0
-    via1 $xnbias $t_nbias
-    set xvref [lindex $mpr 1]
-    column $xvref -19.76 -4.0
-    via1 $xvref $t_vref
 
-    # Power-down pull-up mpo below the right dummy, VDDA from the last gap tap
-    set xtap [expr {4 * $pitch - 0.8}]
-    set mpo [strip p 27.0 -12.0 0.42 {0.15}]
-    rect metal1 $xtap -11.5 [expr {[lindex $mpo 0] + 0.115}] -11.2
-    column [lindex $mpo 0] -12.0 -11.2
+    # Wire mpo: VDDA up to the bar, pbias down to the channel, pdb from below
+    column [lindex $mpo 0] -12.0 [expr {$bar + 0.2}]
     column [lindex $mpo 1] -18.16 -11.58
     via1 [lindex $mpo 1] $t_pbias
-    rect poly 27.46 -12.83 27.61 -11.58
-    poly_contact 26.95 -12.75 27.4 -12.58
-    column 27.1 -25.76 -12.52
-    via1 27.1 $t_pdb
+    rect poly [expr {$xo + 0.46}] -12.83 [expr {$xo + 0.61}] -11.58
+    poly_contact [expr {$xo - 0.05}] -12.75 [expr {$xo + 0.4}] -12.58
+    column [expr {$xo + 0.1}] -25.76 -12.52
+    via1 [expr {$xo + 0.1}] $t_pdb
 
     # Input: native mi1 with vs from the left edge, r1 to VSSA, cascode mcas
     set mi1 [strip nvt 1.0 -24.5 1.0 {0.9}]
@@ -444,8 +452,8 @@ proc wts_vcobias {} {
     via1 16.665 $t_pdb
     rect poly 17.07 -23.58 19.07 -22.65
     poly_contact 17.5 -22.9 18.6 -22.73
-    column 18.05 -22.96 -17.84
-    via1 18.05 $t_pbias
+    column 18.5 -22.96 -17.84
+    via1 18.5 $t_pbias
     set xvdd [lindex $mst 2]
     set xgap [expr {3 * $pitch - 0.8}]
     column $xvdd -23.58 -15.5
@@ -455,17 +463,19 @@ proc wts_vcobias {} {
     rect metal2 16.505 [expr {$t_pdb - 0.15}] $right [expr {$t_pdb + 0.15}]
     rect metal2 11.505 [expr {$t_pd - 0.15}] $right [expr {$t_pd + 0.15}]
 
-    # vref diode mr1 in its own well on vref
-    set x0 [expr {$end + 2.3}]
-    set mr1 [strip p $x0 -6.0 12.0 $lengths]
-    rect nwell [expr {$x0 - 0.5}] -6.5 [expr {$x0 + 5.42}] 7.8
-    tap_bar $x0 6.9 [expr {$x0 + 4.92}] 7.3 1 n
-    column [lindex $mr1 0] -19.76 7.0
+    # vref diode mr1 in its own well on vref, beside the mirror row
+    set x0 [expr {$well + 1.8}]
+    set y0 $row
+    set mr1 [strip p $x0 $y0 12.0 $lengths]
+    set cap [expr {$y0 + 12.9}]
+    rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x0 + 5.42}] [expr {$cap + 0.7}]
+    tap_bar $x0 $cap [expr {$x0 + 4.92}] [expr {$cap + 0.4}] 1 n
+    column [lindex $mr1 0] -19.76 [expr {$cap + 0.2}]
     via1 [lindex $mr1 0] $t_vref
-    rect poly [expr {$x0 + 0.46}] -6.83 [expr {$x0 + 4.46}] -6.0
-    poly_contact [expr {$x0 + 0.9}] -6.75 [expr {$x0 + 4.2}] -6.58
-    rect metal1 [expr {$x0 + 0.84}] -6.81 [expr {[lindex $mr1 1] + 0.115}] -6.52
-    column [lindex $mr1 1] -27.2 -6.0
+    rect poly [expr {$x0 + 0.46}] [expr {$y0 - 0.83}] [expr {$x0 + 4.46}] $y0
+    poly_contact [expr {$x0 + 0.9}] [expr {$y0 - 0.75}] [expr {$x0 + 4.2}] [expr {$y0 - 0.58}]
+    rect metal1 [expr {$x0 + 0.84}] [expr {$y0 - 0.81}] [expr {[lindex $mr1 1] + 0.115}] [expr {$y0 - 0.52}]
+    column [lindex $mr1 1] -27.2 $y0
 
     # VSSA bar under the NMOS row, sources down to it
     tap_bar -0.5 -27.5 $right -26.9
@@ -474,7 +484,7 @@ proc wts_vcobias {} {
     }
 
     # Label the ports
-    port_label VDDA metal1 0.5 17.0 1.5 17.2 1
+    port_label VDDA metal1 0.5 [expr {$bar + 0.1}] 1.5 [expr {$bar + 0.3}] 1
     port_label VSSA metal1 0.5 -27.3 1.5 -27.1 2
     port_label pd metal2 [expr {$right - 0.6}] [expr {$t_pd - 0.1}] $right [expr {$t_pd + 0.1}] 3
     port_label pdb metal2 [expr {$right - 0.6}] [expr {$t_pdb - 0.1}] $right [expr {$t_pdb + 0.1}] 4

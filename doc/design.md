@@ -102,7 +102,8 @@ degeneration (res_high_po_0p35, L 2) and feeds the diode-connected compensation 
 (pfet_01v8_lvt, W 32, L 4) at pbias through a cascode (nfet_01v8, W 4, L 0.5) whose gate sits on
 vref. The NBias up-converter mpu (W 16, L 4) copies half the input current into the nbias diode
 mnu (nfet_01v8, W 2, L 1). A third mirror mpr (W 8, L 4) feeds a pfet_01v8 diode to VSSA, whose
-source is vref, the ring's rail reference. mst1 and mst2 start the loop from power-down.
+source is vref, the ring's rail reference. The three mirror devices are made of equal units of
+W 8 (see Layout). mst1 and mst2 start the loop from power-down.
 
 In wts_vco a native follower (W 28, L 0.9) sets the ring rail vring one Vgs below vref, so VDDA
 does not set the swing. The ring has a NAND3 gated stage (run, pdb, feedback), unstarved, and four
@@ -377,23 +378,21 @@ this extraction, with capacitance only.
 
 ![wts_vcobias layout](wts_vcobias_layout.png)
 
-The three lvt mirror devices fill the upper part of the cell in one n-well on VDDA: a dummy, mpu
-(W 16), mpd (W 32), mpr (W 8) and a dummy, 6.52 um apart. Each is one device (nf=1) with its
-width upright and its 4 um gate across the row, all with the source on the left, so the current
-flows the same way in every device. The three are centred on one horizontal line, so their
-centroids lie on it, and mpd, the diode, sits in the middle with its two mirrors at equal
-distance on either side. A linear gradient across the row therefore moves mpu and mpr by equal
-amounts in opposite directions against mpd. The dummies are as tall as their neighbours (W 16 and
-W 8), with gate, source and drain on VDDA, and LVS drops them as shorted devices. An n-tap column
-sits in each of the four gaps and a tap bar above the row, so every mirror device has the same
-neighbours and every point of the row is within the kit's 15 um of a tap. The three gates meet in
-one poly bar under the row, which mpd's drain contacts for pbias.
+The three lvt mirror devices are built from one unit, a pfet_01v8_lvt of W 8 and L 4 (nf=1).
+mpd is four units, mpu two and mpr one, and each unit is its own instance in the schematic,
+because copies made with `m` share one mismatch draw in ngspice. The seven units stand in one row
+in the VDDA n-well, 6.52 um apart, in the order D U D R D U D (D mpd, U mpu, R mpr), with a dummy
+unit at each end. The row is symmetric about mpr, so the centroids of mpd, mpu and mpr all fall
+on the row's centre, and a linear gradient along the row or across it moves the three devices
+alike. Every unit has its source on the left, so the current flows the same way in all of them.
+The dummies have gate, source and drain on VDDA, and LVS drops them as shorted devices.
 
-A true common centroid needs equal units, which the schematic does not have. It would need one
-unit of W 8, L 4, with mpd as four units, mpu as two and mpr as one, placed in one row as
-D U D R D U D between two dummies (D mpd, U mpu, R mpr), so that all three centroids fall on the
-row's centre. The units would be separate instances in the schematic, because copies made with
-`m` share one mismatch draw in ngspice, and LVS merges them as parallel devices.
+An n-tap column sits in each of the eight gaps and a tap bar runs above the row, so every unit
+has the same neighbours and no point of the row is more than 6 um from a tap (the kit
+allows 15 um). The seven gates meet in one poly bar under the row, which the drain of the second
+mpd unit contacts for pbias. Each unit's drain runs down on metal1 to its own track in the
+channel below the row, pbias for the mpd units, nbias for the mpu units and vref for mpr, where
+the parallel units join.
 
 The input sits at the lower left, away from the controls. vs enters on metal1 at the left edge
 and reaches mi1's gate contact within 3 um. Its extracted wiring is 0.77 fF, almost all to VSSA
@@ -405,9 +404,9 @@ thick-oxide device (Magic's nnfet on mvndiff, extracted as sky130_fd_pr__nfet_03
 pbias, nbias and vref run on metal2 in a channel under the mirror row to the right edge. The nbias
 diode and the switches mno, mro, mst2 and mst1 sit in one row next to the cascode, with their
 sources on a VSSA tap bar along the bottom. mst2 and mst1 share the xst diffusion. pd and pdb run
-on metal2 between that row and the VSSA bar to the right edge. mpo sits in the VDDA well under the
-right dummy. mr1's body is vref, so it has its own well and tap to the right of the row, 1.3 um
-from the VDDA well.
+on metal2 between that row and the VSSA bar to the right edge. mpo sits in the VDDA well to the
+right of the right dummy, with its source on the tap bar. mr1's body is vref, so it has its own
+well and tap to the right of mpo, 1.3 um from the VDDA well.
 
 | port | layer, place |
 |---|---|
@@ -419,33 +418,36 @@ from the VDDA well.
 
 `signoff run signoff/wts_vcobias.toml` judges the drawn cell: DRC (KLayout's kit deck and Magic's
 full rules), LVS against the schematic's netlist, and the row vref_rail on the extraction at the
-three corners. It found no DRC error, matched 13 devices and 8 ports, and measured 1789 um^2 with
-202 fF of wiring capacitance (pbias 34 fF, vref 23 fF, nbias 11 fF). The row's bench is
-described under Benches (vcobias).
+three corners. On the row of D U D R D U D units it found no DRC error, matched 17 devices and 8
+ports (each unit is counted, the dummies are dropped), and measured 1700 um^2 with 145 fF of
+wiring capacitance (pbias 32 fF, vref 24 fF, nbias 14 fF). The row's bench is described under
+Benches (vcobias).
 
 | vref (V), vs = 0.43 V | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| schematic | 1.2239 | 1.3008 | 1.0919 |
-| extracted | 1.2245 | 1.3012 | 1.0928 |
+| schematic | 1.2246 | 1.3022 | 1.0917 |
+| extracted | 1.2252 | 1.3027 | 1.0926 |
 | limit | >= 1.0 | >= 1.0 | >= 1.0 |
 
 The schematic's figures come from `signoff sim signoff/wts_vcobias.toml vcobias --corner CORNER
 --schematic`. In `signoff/westhermsense.toml` the layout key of wts_vcobias makes every bench of
 the core simulate this extraction too. The inter-cell wire loads of wts_core stay, because no leaf
 draws the wires between cells. The transfer bench at tt (`signoff sim signoff/westhermsense.toml
-transfer --corner tt`, wts_sense extracted in both runs) gave:
+transfer --corner tt -j 2`, all three leaves drawn) gave the figures below for the earlier row of
+three single devices (dummy, mpu, mpd, mpr, dummy) and for the units in common centroid.
 
-| figure | wts_vcobias schematic | wts_vcobias extracted |
+| figure | single devices | common centroid |
 |---|---|---|
-| counts at -40, 0, 27, 50, 85, 100, 125 degC | 899, 812, 757, 711, 641, 611, 562 | 902, 814, 759, 713, 643, 613, 563 |
-| trim_err_max_c (degC, at -40 degC) | 3.28 | 3.78 |
-| lsb_per_c_min (LSB/degC) | 1.96 | 2.00 |
-| f_min_mhz, f_max_mhz | 160.45, 257.00 | 160.93, 257.60 |
-| vs_min_v (V) | 0.3855 | 0.3856 |
+| counts at -40, 0, 27, 50, 85, 100, 125 degC | 522, 479, 452, 430, 397, 382, 357 | 523, 480, 454, 431, 397, 383, 357 |
+| trim_err_max_c (degC, at -40 degC) | 4.33 | 4.33 |
+| lsb_per_c_min (LSB/degC) | 0.943 | 0.933 |
+| f_min_mhz, f_max_mhz | 101.75, 149.01 | 101.94, 149.32 |
+| vs_min_v (V) | 0.3856 | 0.3856 |
 
-The extraction raises the frequency by about 0.3 %, and the counts by 1 to 3. The trimmed error
-grows by one count at -40 degC (0.5 degC at 2.01 LSB/degC), within the count's quantization. The
-row trimmed_error (at most 3 degC) was already missed at tt with the schematic.
+The counts move by at most 2 LSB, and the frequency by 0.2 %. lsb_per_c_min falls because the
+step from 85 to 100 degC, only 15 degC wide, now holds 14 counts instead of 15, which is one count
+of quantisation. The rows trimmed_error and resolution stay missed at tt, as they were with the
+single devices.
 
 ### wts_vco
 
