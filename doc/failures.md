@@ -379,3 +379,48 @@ the project; the transfers are `signoff sim signoff/westhermsense.toml transfer 
     patch makes the same slip in the drawn cell (mst2's gate contact taken to the pd track) and
     the fault's build draws the layout again. With the patch applied, the powerdown bench at
     fast_hot gave 25.2 uA against the row's 2 uA.
+
+## Converter supply and spread, further attempts
+
+The runs below are `signoff sim signoff/westhermsense.toml BENCH --corner CORNER --schematic`
+in scratch worktrees, every leaf from its schematic, against a baseline run the same way at
+d6cdd44. None of the changes below was drawn.
+
+56. **Supply rows, attempt 2: the ring's own pull from VDDA.** The native rail follower mf went
+    from W 28 to W 168 (three fingers), so that its smaller Vgs lifts vring, the gated stage's
+    NAND pull-downs g1d and g1f went from W 0.84 to W 3.36, so that their VDDA-level gates set
+    less of the delay, mr1 went from W 12 to W 8 (vref up by about 60 mV) and the cascode mcas
+    from W 4 to W 2 to stay in saturation under the higher vref. vco_supply (vcoblock) went
+    from 0.671 to 0.454 %/100 mV at tt and from 0.877 to 0.628 at slow_cold, and
+    supply_sensitivity (supply) from 3.32 to 1.78 degC/100 mV at tt. Cause of what is left: the
+    lvt mirrors of wts_vcobias at L 4, whose copies' Vds follow VDDA (about 0.22 %/100 mV in the
+    converter record). Not kept on its own, see item 57.
+57. **Supply rows, attempt 3: attempt 2 with the lvt mirrors at L 8.** mpd, mpu and mpr went to
+    W 64, 32 and 16 at L 8. vco_supply gave 0.345 %/100 mV at tt and 0.494 at slow_cold, and
+    supply_sensitivity 1.34 degC/100 mV at tt and 1.97 at slow_cold (baseline 3.32 and 5.17),
+    so both rows were met on the schematic at those corners. fast_hot was not run on the supply
+    bench. The transfer bench gave a trimmed error of 3.37, 4.38 and 8.47 degC at tt, slow_cold
+    and fast_hot (baseline 3.78, 2.64 and 6.48) and a resolution of 2.36, 1.61 and 2.72 LSB/degC
+    (baseline 1.96, 1.22 and 2.44), with the ring at up to 336.5 MHz at fast_hot against the
+    350 MHz of vco_range. bias_startup rose from 0.10-0.24 us to 0.29-0.77 us (limit 1 us).
+    Cause: the faster ring runs nearer the drive limit of its switches early in the window,
+    which bends the transfer at the corners where it is fastest. Not kept: it trades the supply
+    rows for a larger trimmed error at slow_cold and fast_hot, and both converter cells would
+    have to be drawn again. It is the starting point for the next cut of the converter, which
+    must straighten the transfer at the same time.
+58. **Untrimmed spread, attempt 2: the nbias diode and its mirror at L 4.** The spread bench
+    (`spread --corner tt --schematic --samples 10`) gave 13.3 degC for the baseline. The nbias
+    diode mnu and mnb, its copy into the mpb diode, went from W 2, L 1 to W 5.4, L 4 (0.74 mV of
+    threshold sigma against about 2.8 mV), with the ring's starving NMOS left at W 2, L 1. The
+    same run gave 11.4 degC. With ten samples each figure carries about 22 % of its own, so the
+    difference is within the estimate's spread. Cause: the diode now has a different length from
+    the copies in the ring, and the copies themselves, the ring's switches and the native input
+    still carry most of the spread. Not kept.
+59. **Untrimmed spread, attempt 3: the ring's starving NMOS at the diode's size.** Attempt 2
+    with s2n to s5n at W 5.4, L 4 as well, so that the whole NMOS mirror has one size and four
+    times the area. The same ten-sample run gave 14.0 degC, and the ring ran faster (nominal
+    counts 1011 and 761 at 0 and 100 degC, against 807 and 606). Cause: the starving NMOS were
+    not the largest share. The records point at the ring's minimum-length switches and the
+    native input (7.4 degC for one sigma on its own), and neither can grow without slowing the
+    ring or raising the input's current (items 2 and 34). Not kept. The spread row needs the
+    input and the switches chosen again, in the next cut of the converter.
