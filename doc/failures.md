@@ -424,3 +424,11 @@ d6cdd44. None of the changes below was drawn.
     native input (7.4 degC for one sigma on its own), and neither can grow without slowing the
     ring or raising the input's current (items 2 and 34). Not kept. The spread row needs the
     input and the switches chosen again, in the next cut of the converter.
+## Planted faults, continued
+
+60. **The start-up fault's patch no longer applied once the mirror row was redrawn in common
+    centroid.** The lines it changes were unchanged, but they had moved in layout/core.tcl and
+    xschem/wts_vcobias.sch, and `git apply` found no match. Fix: the patch was made again
+    against the new files. With it applied on a copy, the powerdown bench at fast_hot
+    (`signoff sim signoff/westhermsense.toml powerdown --corner fast_hot`) gave 25.2 uA against
+    the row's 2 uA.
