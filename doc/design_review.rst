@@ -103,7 +103,7 @@ The figures in the last column come from the run named under the table.
    * - R1
      - the converter's mismatch, not the stack's, sets the untrimmed spread (12.4 degC)
      - high
-     - not fixed. The contributor table separates the spread (all groups 14.8 degC, the nfet_01v8 group 13.0, the native input alone 7.4). A next cut with an lvt input reached an estimated 5.5 degC over six seeds and was kept as a record only. The row stays pending
+     - not fixed. The contributor table separates the spread (all groups 14.8 degC, the nfet_01v8 group 13.0, the native input alone 7.4). A next cut with an lvt input reached an estimated 5.5 degC over six seeds and was kept as a record only. The nbias mirror at four times the area left the ten-sample estimate at 11.4-14.0 degC against 13.3 (design failures record, items 58 and 59). The row stays pending
      - the contributor table of the converter record (``make records``); row ``untrimmed_sigma``
      - untrimmed_sigma 17.0 degC at tt (missed, pending)
    * - R2
@@ -117,7 +117,7 @@ The figures in the last column come from the run named under the table.
    * - R3
      - the converter moves with VDDA, 2-3 degC/100 mV at the first cut's slope
      - high
-     - partly fixed: the ring on a rail that VDDA does not move, a cascoded input, L = 4 mirrors and the tap buffers' own rail switch. The converter still moves 0.59-0.88 %/100 mV, so the rows stay pending
+     - partly fixed: the ring on a rail that VDDA does not move, a cascoded input, L = 4 mirrors and the tap buffers' own rail switch. The converter still moves 0.57-0.87 %/100 mV, so the rows stay pending. A wider rail follower and NAND pull-downs with L = 8 mirrors met both rows on the schematic at tt and slow_cold but raised the trimmed error at slow_cold and fast_hot, and was not kept (design failures record, items 56 and 57)
      - the supply table by block (``make records``); bench ``vcoblock``, row ``vco_supply``; row
        ``supply_sensitivity``
      - supply_sensitivity 3.44 / 5.65 / 2.27 degC/100 mV, vco_supply 0.671 / 0.871 / 0.570 %/100 mV (missed, pending)

@@ -424,6 +424,7 @@ d6cdd44. None of the changes below was drawn.
     native input (7.4 degC for one sigma on its own), and neither can grow without slowing the
     ring or raising the input's current (items 2 and 34). Not kept. The spread row needs the
     input and the switches chosen again, in the next cut of the converter.
+
 ## Planted faults, continued
 
 60. **The start-up fault's patch no longer applied once the mirror row was redrawn in common
