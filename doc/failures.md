@@ -407,7 +407,12 @@ d6cdd44. None of the changes below was drawn.
     which bends the transfer at the corners where it is fastest. Not kept: it trades the supply
     rows for a larger trimmed error at slow_cold and fast_hot, and both converter cells would
     have to be drawn again. It is the starting point for the next cut of the converter, which
-    must straighten the transfer at the same time.
+    must straighten the transfer at the same time. A split by coupling path (scratch decks of
+    the records' kit, vs = 0.43 V) put the baseline's 0.671 %/100 mV at tt as 0.389 through the
+    rail follower's drain, 0.222 through wts_vcobias (mostly mpu's drain) and 0.061 through the
+    VDDA-level gates of the gated stage. A native cascode on mf's drain and cascodes on mpu and
+    mpr would remove the first two without moving vring, about 0.1 %/100 mV at tt by estimate.
+    That is a change of topology, so it is proposed for review and not built.
 58. **Untrimmed spread, attempt 2: the nbias diode and its mirror at L 4.** The spread bench
     (`spread --corner tt --schematic --samples 10`) gave 13.3 degC for the baseline. The nbias
     diode mnu and mnb, its copy into the mpb diode, went from W 2, L 1 to W 5.4, L 4 (0.74 mV of
