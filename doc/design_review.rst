@@ -57,7 +57,7 @@ The figures in the last column come from the run named under the table.
      - high
      - slope target 3.5 LSB/degC at every corner (see G3), curvature within 1.5 degC
      - bench ``transfer``: rows ``resolution`` and ``trimmed_error``
-     - resolution 0.943 / 0.522 / 1.33 LSB/degC and trimmed_error 4.33 / 4.07 / 5.58 degC (missed, pending)
+     - resolution 0.933 / 0.522 / 1.36 LSB/degC and trimmed_error 4.33 / 5.51 / 5.58 degC (missed, pending)
    * - F6
      - VCO range, count range and counter timing disagree; the extremes fall off the corners
      - medium
@@ -86,7 +86,7 @@ The figures in the last column come from the run named under the table.
      - the ring on a rail that VDDA does not move; budgets referred to degC
      - bench ``vcoblock``: row ``vco_supply``; rows ``supply_sensitivity`` and
        ``untrimmed_sigma``; the converter's record tables
-     - vco_supply 0.671 / 0.871 / 0.570 %/100 mV, supply_sensitivity 3.44 / 5.65 / 2.27 degC/100 mV, untrimmed_sigma 17.0 degC (missed, pending)
+     - vco_supply 0.671 / 0.871 / 0.570 %/100 mV, supply_sensitivity 4.58 / 5.65 / 2.27 degC/100 mV, untrimmed_sigma 16.8 degC (missed, pending)
    * - F10
      - a small tracking current cannot charge vs within the wake
      - medium
@@ -105,7 +105,7 @@ The figures in the last column come from the run named under the table.
      - high
      - not fixed. The contributor table separates the spread (all groups 14.8 degC, the nfet_01v8 group 13.0, the native input alone 7.4). A next cut with an lvt input reached an estimated 5.5 degC over six seeds and was kept as a record only. The nbias mirror at four times the area left the ten-sample estimate at 11.4-14.0 degC against 13.3 (design failures record, items 58 and 59). The row stays pending
      - the contributor table of the converter record (``make records``); row ``untrimmed_sigma``
-     - untrimmed_sigma 17.0 degC at tt (missed, pending)
+     - untrimmed_sigma 16.8 degC at tt (missed, pending)
    * - R2
      - the converter's own temperature coefficient bends the transfer (trimmed error 6.8 degC at
        fast_hot)
@@ -113,14 +113,14 @@ The figures in the last column come from the run named under the table.
      - not fixed. The converter's curve at fixed vs is measured (concave at every corner, 2.5-3.5 % of f). Four attempts on the next cut's input branch left 9-12 degC at tt and were kept as records only. The row stays pending
      - the converter at fixed vs over seven temperatures at every corner (``make records``); row
        ``trimmed_error``
-     - trimmed_error 4.33 / 4.07 / 5.58 degC (missed, pending)
+     - trimmed_error 4.33 / 5.51 / 5.58 degC (missed, pending)
    * - R3
      - the converter moves with VDDA, 2-3 degC/100 mV at the first cut's slope
      - high
      - partly fixed: the ring on a rail that VDDA does not move, a cascoded input, L = 4 mirrors and the tap buffers' own rail switch. The converter still moves 0.57-0.87 %/100 mV, so the rows stay pending. A wider rail follower and NAND pull-downs with L = 8 mirrors met both rows on the schematic at tt and slow_cold but raised the trimmed error at slow_cold and fast_hot, and was not kept (design failures record, items 56 and 57)
      - the supply table by block (``make records``); bench ``vcoblock``, row ``vco_supply``; row
        ``supply_sensitivity``
-     - supply_sensitivity 3.44 / 5.65 / 2.27 degC/100 mV, vco_supply 0.671 / 0.871 / 0.570 %/100 mV (missed, pending)
+     - supply_sensitivity 4.58 / 5.65 / 2.27 degC/100 mV, vco_supply 0.671 / 0.871 / 0.570 %/100 mV (missed, pending)
    * - R4
      - the ring's ratioed output buffer never flips at fs, cold: no count
      - high
@@ -159,26 +159,26 @@ The figures in the last column come from the run named under the table.
      - high
      - not fixed: the native input stays at W 1, L 0.9, the native's longest length. Its own line in the contributor table is 7.4 degC. The row stays pending
      - the contributor table, the input's own line; row ``untrimmed_sigma``
-     - untrimmed_sigma 17.0 degC (missed, pending); the input alone 7.4 degC (converter record, commit bed4756)
+     - untrimmed_sigma 16.8 degC (missed, pending); the input alone 7.4 degC (converter record, commit bed4756)
    * - G2
      - the supply row compares two whole-edge counts, so quantisation enters it
      - medium
      - a budget line for two counts' quantisation (0.6 degC/100 mV at 3.5 LSB/degC)
      - row ``supply_sensitivity`` at every corner
-     - supply_sensitivity 3.44 / 5.65 / 2.27 degC/100 mV (missed, pending)
+     - supply_sensitivity 4.58 / 5.65 / 2.27 degC/100 mV (missed, pending)
    * - G3
      - quantisation at -40 degC is 2.8 LSB over the slope, not 2
      - medium
      - slope target 3.5 LSB/degC at every corner
      - rows ``resolution`` and ``trimmed_error`` at every corner
-     - resolution 0.943 / 0.522 / 1.33 LSB/degC (missed, pending)
+     - resolution 0.933 / 0.522 / 1.36 LSB/degC (missed, pending)
    * - G4
      - a mirror copies its input's temperature coefficient, so it cannot flatten the converter's
      - high
      - not fixed on the kept cut. The four attempts to cancel the bend in the next cut's input branch failed (design failures record, section "Converter, next cut"). The row stays pending
      - the converter at fixed vs over seven temperatures (``make records``); row
        ``trimmed_error``
-     - trimmed_error 4.33 / 4.07 / 5.58 degC (missed, pending)
+     - trimmed_error 4.33 / 5.51 / 5.58 degC (missed, pending)
    * - G5
      - noise on vs settles at n*kT/(2C) in the log regime, 0.36 degC rms at 35 fF, with no budget
      - medium
@@ -278,6 +278,5 @@ The figures in the last column come from the run named under the table.
      - not built
 
 Figures are given at tt / slow_cold / fast_hot. They come from `.ci/run` on a clean clone of commit
-e11ef48 (2026-12-24), with wts_sense, wts_vcobias and wts_vco simulated from their extracted
-layouts and the other leaves from their schematics. In that run the start-up fault was not caught
-(design failures record, section "Planted faults"); the stale_valid fault was.
+8330149 (2026-12-24), with wts_sense, wts_vcobias and wts_vco simulated from their extracted
+layouts and the other leaves from their schematics. Both planted faults were caught in that run.

@@ -57,49 +57,46 @@ ranges, `doc/design_review.rst` every review finding with the run that covers it
 
 ## Results
 
-Every figure below was made by one run: `.ci/run` on a clean clone of commit e11ef48 (2026-12-24,
-26 min 40 s on 8 cores), read from the `spec/values.csv` of each configuration under
-`build/signoff/`. In the core's rows wts_sense, wts_vcobias and wts_vco are simulated from their
-extracted layouts (capacitance only), and wts_lshift and wts_vcoout from their schematics (signoff
-labels every row of the core "schematic" because two leaves are not drawn). The leaf rows are on
-the extraction alone. That run ended SIGNOFF FAIL for one reason: the planted start-up fault
-patched only the schematic of wts_vcobias, which the benches no longer simulate. The patch now
-carries the slip into the drawn cell too (design failures record, section "Planted faults"). The same
-command on a clean clone of commit 596193b gave the same figures and ended SIGNOFF OPEN, with
-both planted faults caught, in 27 min 55 s. A second run, on commit 19e4feb, gave the
-same figures in 32 min 7 s with nothing else running. CI time therefore varies around the
-30 minutes that the project allows, and the spread bench is the largest cost.
+Every figure below was made by one run: `.ci/run` on a clean clone of commit 8330149 (2026-12-24,
+25 min 51 s on 8 cores, with two scratch simulations of a design attempt running beside it), read
+from the `spec/values.csv` of each configuration under `build/signoff/`. In the core's rows
+wts_sense, wts_vcobias and wts_vco are simulated from their extracted layouts (capacitance only),
+and wts_lshift and wts_vcoout from their schematics (signoff labels every row of the core
+"schematic" because two leaves are not drawn). The leaf rows are on the extraction alone. The run
+ended SIGNOFF OPEN, with both planted faults caught. The spread testbench now simulates the
+mismatch-free trim once per run instead of once per sample, which took the run from 32 min 7 s
+(commit 19e4feb) to under 26 minutes.
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| trimmed_error (degC) | <= 3 | 4.33 | 4.07 | 5.58 | missed, pending |
-| untrimmed_sigma (degC, 30 samples) | <= 5 | 17.0 | | | missed, pending |
-| resolution (LSB/degC) | >= 1 | 0.943 | 0.522 | 1.33 | missed, pending |
-| supply_sensitivity (degC/100 mV) | <= 2 | 3.44 | 5.65 | 2.27 | missed, pending |
+| trimmed_error (degC) | <= 3 | 4.33 | 5.51 | 5.58 | missed, pending |
+| untrimmed_sigma (degC, 30 samples) | <= 5 | 16.8 | | | missed, pending |
+| resolution (LSB/degC) | >= 1 | 0.933 | 0.522 | 1.36 | missed, pending |
+| supply_sensitivity (degC/100 mV) | <= 2 | 4.58 | 5.65 | 2.27 | missed, pending |
 | first_result_time (us) | <= 6 | 5.05 | 5.05 | 5.05 | met |
 | conversion_power (mW) | <= 0.25 | 0.118 | | | met |
 | powerdown_current (uA) | <= 2 | | | 0.0219 | met |
 | wake_time (us, stretch) | <= 1 | 0.4 | 0.4 | 0.4 | met |
 | conversion_tt (us) | <= 6 | 5.05 | | | met |
 | count_match (LSB) | <= 1 | 0 | 0 | 0 | met |
-| bias_startup (us) | <= 1 | 0.117 | 0.280 | 0.139 | met |
+| bias_startup (us) | <= 1 | 0.116 | 0.278 | 0.139 | met |
 | logic_bench (cases) | 0 | 0 | | | met |
 | model_match, model_trimmed_error | | | | | not built, pending |
 | logic_reset, flow_setup_slack, flow_hold_slack, flow_drc | | | | | not built, pending |
-| vco_range_low (MHz) | >= 25 | 101.7 | 84.5 | 116.7 | met |
-| vco_range_high (MHz) | <= 350 | 149.0 | 111.9 | 188.7 | met |
+| vco_range_low (MHz) | >= 25 | 101.9 | 85.0 | 116.7 | met |
+| vco_range_high (MHz) | <= 350 | 149.3 | 112.4 | 188.6 | met |
 | vs_window_end (V) | >= 0.3 | 0.386 | 0.405 | 0.366 | met |
 | stack_wiring (V) | >= 0.3 | 0.385 | 0.405 | 0.366 | met |
 | track_settled (mV) | <= 5 | 0.0012 | 0.0046 | 0.0014 | met |
 | stray_share (%) | <= 1 | 0.038 | 0.037 | 0.182 | met |
-| vcobias_monotonic (MHz/V) | >= 0 | 201.3 | 196.0 | 137.3 | met |
+| vcobias_monotonic (MHz/V) | >= 0 | 201.5 | 196.4 | 137.0 | met |
 | vco_supply (%/100 mV) | <= 0.6 | 0.671 | 0.871 | 0.570 | missed, pending |
 | stale_valid (errors) | 0 | 0 | | | met |
 | wts_sense: vs_close (V) | >= 0.35 | 0.385 | 0.405 | 0.366 | met, extracted |
-| wts_vcobias: vref_rail (V) | >= 1.0 | 1.224 | 1.301 | 1.093 | met, extracted |
+| wts_vcobias: vref_rail (V) | >= 1.0 | 1.225 | 1.303 | 1.093 | met, extracted |
 | wts_vco: f_ring (MHz) | 25-350 | 113.2 | 57.3 | 154.2 | met, extracted |
 
-The three drawn leaves pass DRC and LVS in their own configurations (806, 1789 and 732 um^2).
+The three drawn leaves pass DRC and LVS in their own configurations (806, 1700 and 732 um^2).
 The drawn ring runs at about 60 % of its schematic's frequency, which is why resolution is now
 missed at tt and slow_cold (design failures record, section "Ring layout (wts_vco)").
 

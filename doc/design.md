@@ -524,7 +524,9 @@ worst reading at -40 degC in every run.
 
 With all three leaves drawn, the CI run of e11ef48 (README, Results) gave 4.33 degC of trimmed
 error and 0.943 LSB/degC at tt, and 0.522 LSB/degC at slow_cold, where the schematics had given
-1.22.
+1.22. With the mirror row of wts_vcobias in common centroid, the CI run of 8330149 gave 4.33 degC
+and 0.933 LSB/degC at tt, and 5.51 degC (4.07 before) and 0.522 LSB/degC at slow_cold. At
+slow_cold one count is about 2 degC, so the trimmed error moved by less than one count.
 
 ## Benches
 

@@ -438,3 +438,14 @@ d6cdd44. None of the changes below was drawn.
     against the new files. With it applied on a copy, the powerdown bench at fast_hot
     (`signoff sim signoff/westhermsense.toml powerdown --corner fast_hot`) gave 25.2 uA against
     the row's 2 uA.
+
+## Mirror row in common centroid (wts_vcobias)
+
+61. **The trimmed error at slow_cold grew by less than one count.** The redrawn row was checked on
+    the transfer bench at tt only, where the counts moved by at most 2 LSB. The CI run of 8330149
+    then gave 5.51 degC at slow_cold against 4.07 before, and 4.58 against 3.44 degC/100 mV for
+    supply_sensitivity at tt. Cause: at slow_cold one count is about 2 degC and at tt the
+    supply row's 90 mV step is about 1.2 degC/100 mV a count, so a shift of a fraction of a
+    count moves both figures across a quantisation step. Kept: both rows were already missed,
+    and the change is within one count. A change of the converter must therefore be checked at
+    every corner, not at tt alone.
