@@ -99,6 +99,10 @@ def nominal_counts(folder: Path) -> tuple[int, int]:
         shared.mkdir(exist_ok=True)
         runs = {name: start(shared, name, temp, nominal=True)
                 for name, temp in (("nominal_t0", 0), ("nominal_t100", 100))}
+
+        # wait for both, so that a failed one leaves no run behind for the next sample
+        for run in runs.values():
+            run.wait()
         c0 = finish(shared, "nominal_t0", runs["nominal_t0"])
         c100 = finish(shared, "nominal_t100", runs["nominal_t100"])
         result.with_suffix(".tmp").write_text(f"{c0} {c100}\n")
