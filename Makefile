@@ -5,7 +5,7 @@ PYTHON ?= python3
 BUILD  := build
 CONFIG := signoff/westhermsense.toml
 
-.PHONY: all conversion test pytest signoff views
+.PHONY: all conversion test pytest signoff views flow
 
 all: conversion
 
@@ -27,6 +27,10 @@ signoff: views
 	signoff run signoff/wts_vcobias.toml
 	signoff run signoff/wts_vco.toml
 	signoff run $(CONFIG)
+
+# Logic through the stock OpenROAD flow, from a clean build/flow
+flow:
+	flow/run.sh
 
 test: pytest signoff
 	@echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending

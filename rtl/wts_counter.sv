@@ -9,6 +9,7 @@ module wts_counter (
 );
 
   logic        lsb;
+  logic        lsb_n;
   logic [10:0] hi;
   logic        sat;
 
@@ -24,12 +25,32 @@ module wts_counter (
     else if (gate & ~sat) lsb <= ~lsb;
   end
 
+  // Half-rate clock
+  // The inverter is kept as a cell of its own, so that the half-rate clock can be defined on its
+  // output. The clock tree builder fails on a generated clock at the toggle stage's own output.
+  wts_clkinv u_hi_clk (.a(lsb), .y(lsb_n));
+
   // Half-rate counter
   // hi settles between two falls of lsb, so it has two ring periods for its carry.
-  always_ff @(negedge lsb or negedge run) begin
+  always_ff @(posedge lsb_n or negedge run) begin
     if (!run) hi <= '0;
     else      hi <= hi + 11'd1;
   end
 
   assign count = {hi, lsb};
 endmodule
+
+// Kept clock inverter
+
+// Yosys folds an inverter ahead of a clock pin into the flop's edge, whatever the net's keep
+// attribute, so the inverter is a module of its own that synthesis does not flatten. It belongs to
+// the counter and stays in its file.
+/* verilator lint_off DECLFILENAME */
+(* keep_hierarchy *)
+module wts_clkinv (
+    input  logic a,
+    output logic y
+);
+  assign y = ~a;
+endmodule
+/* verilator lint_on DECLFILENAME */

@@ -1,0 +1,5 @@
+# Clock inverter kept
+
+# repair_clock_inverters would clone the half-rate clock's inverter next to each flop and delete
+# the cell that the generated clock is defined on.
+set_dont_touch [get_cells u_cnt.u_hi_clk/_0_]
