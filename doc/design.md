@@ -310,6 +310,74 @@ ending with `failures = N` and `cases = N`. `make logic-lint` runs Verilator's l
 library and `make cosim-smoke` runs `tb/cosim_smoke.sp` (a 200 MHz ideal ring, expected count
 700 within one).
 
+### Hardened logic
+
+The logic is placed and routed on sky130hd by the stock OpenROAD flow (ORFS, in `$FLOW_HOME`).
+`make flow` runs `flow/run.sh`, which empties `build/flow`, runs the flow with `flow/config.mk`,
+times the routed layout at each Liberty corner in an openroad session of its own, and prints
+`setup_slack_ns`, `hold_slack_ns` and `drc_violations` as its last lines. The slacks are the worst
+over both corners and every clock, with the parasitics the flow extracted, and the DRC count is the
+detailed router's. The script stops with an error when a step fails, a report is missing,
+check_setup finds an unclocked or unconstrained path, or a figure can't be read. The sign-off
+bench `flow` runs the same target.
+
+| setting | value |
+|---|---|
+| front end | Yosys read_slang (SYNTH_HDL_FRONTEND = slang), the logic bench's files in its order |
+| synthesis | ABC at 2.5 ns, without the kit's half-adder map |
+| corners | slow ss_100C_1v60 and fast ff_n40C_1v95, repaired together, hold margin 0.1 ns |
+| die, core | 80 x 80 um, 70 x 70 um |
+| repair after the tree | in POST_CTS_TCL: the SDC read again with the tree built, repair_timing, detailed_placement |
+| run | OR_SEED = 42, NUM_CORES = 2 |
+
+The toggle stage drives the counter's upper bits through a kept inverter (module wts_clkinv,
+instance u_cnt.u_hi_clk), so that the half-rate clock is defined on a cell after the register.
+The clock tree builder fails on a generated clock at the register's own output. PRE_CTS_TCL marks
+the inverter dont_touch, because the flow would otherwise replace it with one copy for each flop.
+
+| clock | defined on | period |
+|---|---|---|
+| clk | port clk | 50 ns |
+| vco | port vco | 2.5 ns (400 MHz, the highest the logic bench runs) |
+| vco_half | u_cnt.u_hi_clk/_0_/Y, generated from vco divided by 2 | 5 ns |
+
+Every clock has 0.1 ns of setup and 0.05 ns of hold uncertainty, and cells and nets are derated by
+5 % (early 0.95, late 1.05). rst_n and en have input budgets of 10 ns (max) and 1 ns (min), and
+every output has 10 ns and 0 ns, against the mean arrival of clk at its registers once the tree is
+built. Inputs are driven by sky130_fd_sc_hd__buf_2 and every output carries 10 fF. rst_n is timed
+like any other input, with recovery and removal checks.
+
+| path | exception | why it is safe |
+|---|---|---|
+| en into u_en_sync | no hold check | en is asynchronous and the synchroniser resolves it, while the port budget bounds its setup |
+| win (clk) into u_win_sync (vco) | at most 2.5 ns, no hold check | one flop into a two-flop synchroniser |
+| cnt_run (clk) to the counter's clears | at most 2.5 ns, no removal check | released in HOLD, 20 cycles before the window opens, while win, gate and lsb are 0, so the release changes no flop |
+| gate (vco) into u_ack_sync (clk) | at most 2.5 ns, no hold check | one flop into a two-flop synchroniser |
+| count (vco, vco_half) to result and ovf (clk) | at most 50 ns, no hold check | the count changes last on the ring edge at which gate falls, and the result loads two clk edges after u_ack_sync samples that fall, so the bus has been static for almost two clk periods |
+| hi (vco_half) to lsb (vco) | two ring periods for setup | hi is masked at the first ring edge, as described below |
+
+The bounds ignore clock latency (OpenSTA's `-ignore_clock_latency`, its form of `-datapath_only`).
+A result loaded on the timeout may hold a moving count, and err flags it.
+
+hi changes just after a fall of lsb. At the next ring edge lsb is 0, so sat = lsb AND (&hi) is 0
+whatever hi holds, and hi is first needed one ring edge later. This holds only while lsb masks the
+decode without a glitch. In the routed netlist of the run below, the decode enters lsb's next
+state at the AND input of an a21oi cell whose other input is lsb AND gate, so it can't reach D
+while lsb is 0. The bench does not check this, so you must check it again whenever synthesis
+maps the counter differently.
+
+The figures come from `signoff sim signoff/westhermsense.toml flow --corner tt` on commit 32cc399.
+The flow's own final report, with both corners in one session, gave a worst setup slack of 0.33 ns.
+
+| figure | value |
+|---|---|
+| cells, without fill and taps | 201 (47 flops, 14 clock buffers, 23 repair buffers) |
+| area | 2572 um^2, 54 % of the core |
+| setup slack | 0.385 ns at the slow corner (hi[0] to lsb) |
+| hold slack | 0.151 ns at the fast corner (u_win_sync's first stage to its second) |
+| violations after detailed routing | 0 |
+| run time, wall clock | 2 min 23 s for the flow, 2 min 26 s for the bench |
+
 ## Measurement code
 
 The Python package `westhermsense/` reads the benches' waveforms and turns them into figures.

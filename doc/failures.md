@@ -449,3 +449,29 @@ d6cdd44. None of the changes below was drawn.
     count moves both figures across a quantisation step. Kept: both rows were already missed,
     and the change is within one count. A change of the converter must therefore be checked at
     every corner, not at tt alone.
+
+## Hardened logic
+
+62. **Yosys folded the counter's clock inverter into the flops.** To give the half-rate clock a
+    cell of its own, lsb was inverted with a kept net and the upper bits were clocked on the
+    inverted net's rise. opt_expr folds an inverter ahead of a clock pin into the flop's edge
+    whatever the net's attribute, so the inverter was left driving nothing and the flops went
+    back to the fall of lsb. Fix: the inverter is a module of its own (wts_clkinv) with
+    keep_hierarchy, in the counter's file with a lint waiver for the file name.
+63. **The flow replaced the kept inverter.** Before building the tree, repair_clock_inverters
+    clones each inverter in a clock network next to every flop it drives and deletes the
+    original. On the placed layout it made 11 copies of u_cnt.u_hi_clk/_0_ and removed the cell
+    that the generated clock is defined on. Fix: PRE_CTS_TCL marks the inverter dont_touch, which
+    repair_clock_inverters skips.
+64. **The counter was mapped to a ripple of half adders.** The flow maps the increment of hi onto
+    the kit's half adders, and synthesis shared their carry chain with the saturation decode. In
+    STA of the synthesised netlist at ss_100C_1v60 with ideal clocks, the ten-cell ripple took
+    4.7 ns: hi[10] missed its 5 ns period by 0.34 ns and lsb's next state missed the ring's period
+    by 2.90 ns. Fix: no adder map, and ABC maps at 2.5 ns. The same check then met on hi and left
+    lsb 0.10 ns short.
+65. **The saturation decode failed a check of one ring period.** The timer takes the path from hi
+    (vco_half) to lsb (vco) as one ring period, and the half-rate clock reaches hi about 1.5 ns
+    after vco reaches lsb, through lsb's flop, the inverter and its tree. On the routed layout of
+    commit 32cc399 that check would leave 0.39 - 2.50 = -2.11 ns at the slow corner. Cause: the
+    timer can't see that lsb masks the decode at the first ring edge. Fix: a multicycle path of
+    two ring periods, whose reason is given in the design document (section "Hardened logic").
