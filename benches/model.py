@@ -25,8 +25,10 @@ TIMING = read_timing(ROOT / "rtl" / "wts_timing.svh")
 CONTRIBUTORS = ROOT / "benches" / "records" / "contributors.csv"
 PARALLEL = 4
 
-# converter staircase: vs from the top, each level settled for 100 ns and measured for 100 ns
-VS_LEVELS = tuple(round(0.66 - 0.04 * k, 2) for k in range(9))
+# converter staircase: vs from the top in 40 mV steps, 20 mV past the window's range at each
+# end, each level settled for 100 ns and measured for 100 ns
+VS_STEP_V = 0.04
+VS_MARGIN_V = 0.02
 FIRST_HOLD_S = 0.4e-6
 HOLD_S = 0.2e-6
 SETTLE_S = 0.1e-6
@@ -131,35 +133,55 @@ def tag(temp: float) -> str:
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
 
 
-def staircase() -> tuple[str, float]:
-    points = [f"0 {VS_LEVELS[0]}"]
+def levels(discharges) -> list[float]:
+    """Staircase levels that cover every discharge's window."""
+    low = min(float(d.vs_v.min()) for d in discharges) - VS_MARGIN_V
+    high = max(float(d.vs_v.max()) for d in discharges) + VS_MARGIN_V
+    top, bottom = int(np.ceil(high / VS_STEP_V)), int(np.floor(low / VS_STEP_V))
+    return [round(k * VS_STEP_V, 3) for k in range(top, bottom - 1, -1)]
+
+
+def staircase(vs_levels) -> tuple[str, float]:
+    points = [f"0 {vs_levels[0]}"]
     t = FIRST_HOLD_S
-    for previous, level in zip(VS_LEVELS, VS_LEVELS[1:]):
+    for previous, level in zip(vs_levels, vs_levels[1:]):
         points += [f"{t:.6g} {previous}", f"{t + STEP_S:.6g} {level}"]
         t += HOLD_S
     return " ".join(points), t
 
 
-def decks(vdda: float) -> dict[str, str]:
-    """Every deck of the bench, by run name."""
-    stairs, tstop = staircase()
+def points(vdda: float) -> list[tuple[float, float]]:
+    """(temperature, VDDA) of every block result: seven temperatures, and 27 degC at two more supplies."""
+    return [(t, vdda) for t in TEMPERATURES] + [(27.0, vdda + d) for d in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
+
+
+def name(temp: float, vdda: float) -> str:
+    return f"{tag(temp)}_v{vdda:.2f}"
+
+
+def first_decks(vdda: float) -> dict[str, str]:
+    """The core's conversions, the discharges and the stack's operating points."""
     found = {}
+    for temp, supply in points(vdda):
+        found[f"sense_{name(temp, supply)}"] = fill(
+            CORE, f"discharge at {temp:g} degC, {supply:.2f} V, ring stopped", vdda=supply, temp=temp,
+            ring_off="Vring_off ring_off 0 0\n", ring_enable="ring_off", step="1n",
+            saved="v(th) v(xdut.vs) v(vddd)", raw=f"sense_{name(temp, supply)}")
+    noise_temp = float(env("SIGNOFF_TEMP"))
+    found["noise_op"] = fill(NOISE_OP, f"stack in hold at {noise_temp:g} degC", vdda=vdda, temp=noise_temp)
     for temp in TEMPERATURES:
         found[f"core_{tag(temp)}"] = fill(CORE, f"core converting at {temp:g} degC", vdda=vdda, temp=temp,
                                           ring_off="", ring_enable="vco_en", step="50p",
                                           saved="v(vco) v(th) v(xdut.vs) v(vddd)", raw=f"core_{tag(temp)}")
-    supplies = (vdda - SUPPLY_STEP_V, vdda, vdda + SUPPLY_STEP_V)
-    for temp, supply in [(t, vdda) for t in TEMPERATURES] + [(27.0, s) for s in supplies if s != vdda]:
-        name = f"{tag(temp)}_v{supply:.2f}"
-        found[f"sense_{name}"] = fill(CORE, f"discharge at {temp:g} degC, {supply:.2f} V, ring stopped",
-                                      vdda=supply, temp=temp, ring_off="Vring_off ring_off 0 0\n",
-                                      ring_enable="ring_off", step="1n", saved="v(th) v(xdut.vs) v(vddd)",
-                                      raw=f"sense_{name}")
-        found[f"ring_{name}"] = fill(RING, f"converter at {temp:g} degC, {supply:.2f} V", vdda=supply,
-                                     temp=temp, staircase=stairs, tstop=tstop, raw=f"ring_{name}")
-    noise_temp = float(env("SIGNOFF_TEMP"))
-    found["noise_op"] = fill(NOISE_OP, f"stack in hold at {noise_temp:g} degC", vdda=vdda, temp=noise_temp)
     return found
+
+
+def ring_decks(vdda: float, vs_levels) -> dict[str, str]:
+    stairs, tstop = staircase(vs_levels)
+    return {f"ring_{name(temp, supply)}": fill(RING, f"converter at {temp:g} degC, {supply:.2f} V", vdda=supply,
+                                               temp=temp, staircase=stairs, tstop=tstop,
+                                               raw=f"ring_{name(temp, supply)}")
+            for temp, supply in points(vdda)}
 
 
 def simulate(folder: Path, name: str, deck: str) -> str:
@@ -187,11 +209,11 @@ def discharge(path: Path, temp: float, vdda: float) -> tuple[Discharge, float]:
     return Discharge(temp, vdda, t, vs), float(vs[-1])
 
 
-def ring_curve(path: Path, temp: float, vdda: float) -> RingCurve:
+def ring_curve(path: Path, temp: float, vdda: float, vs_levels) -> RingCurve:
     wave = read_raw(path, ["v(vco)", "v(vs)"])
     half = 0.5 * float(env("SIGNOFF_VDDD"))
     f, vs = [], []
-    starts = [FIRST_HOLD_S - HOLD_S] + [FIRST_HOLD_S + HOLD_S * k for k in range(len(VS_LEVELS) - 1)]
+    starts = [FIRST_HOLD_S - HOLD_S] + [FIRST_HOLD_S + HOLD_S * k for k in range(len(vs_levels) - 1)]
     for start in starts:
         begin, end = start + SETTLE_S, start + HOLD_S
         f.append(mean_frequency(wave["time"], wave["v(vco)"], begin, end, half))
@@ -245,24 +267,26 @@ def main() -> int:
     corner = env("SIGNOFF_CORNER")
     label = netlist_label()
 
-    # simulate the blocks and the core
-    runs = decks(vdda)
-    print(f"model: {len(runs)} runs at {corner}, {PARALLEL} at a time, in {folder}", flush=True)
+    # simulate the discharges first, and the converter over the range they span
     with ThreadPoolExecutor(PARALLEL) as pool:
-        futures = [pool.submit(simulate, folder, name, deck) for name, deck in runs.items()]
-        failures = [f.exception() for f in futures if f.exception() is not None]
-    if failures:
-        raise failures[0]
+        first = first_decks(vdda)
+        print(f"model: {len(first)} runs at {corner}, {PARALLEL} at a time, in {folder}", flush=True)
+        jobs = {run: pool.submit(simulate, folder, run, deck) for run, deck in first.items()}
+        discharges, closes = [], {}
+        for temp, supply in points(vdda):
+            jobs[f"sense_{name(temp, supply)}"].result()
+            one, closes[(temp, supply)] = discharge(folder / f"sense_{name(temp, supply)}", temp, supply)
+            discharges.append(one)
+        vs_levels = levels(discharges)
+        print(f"model: converter from {vs_levels[0]} to {vs_levels[-1]} V in {len(vs_levels)} steps", flush=True)
+        rings = ring_decks(vdda, vs_levels)
+        jobs.update({run: pool.submit(simulate, folder, run, deck) for run, deck in rings.items()})
+        for job in jobs.values():
+            job.result()
 
     # block results
-    discharges, rings, closes = [], [], {}
-    for name in runs:
-        if name.startswith("sense_"):
-            temp_tag, supply = name[len("sense_"):].rsplit("_v", 1)
-            temp = -float(temp_tag[1:]) if temp_tag.startswith("m") else float(temp_tag)
-            one, closes[(temp, float(supply))] = discharge(folder / name, temp, float(supply))
-            discharges.append(one)
-            rings.append(ring_curve(folder / f"ring_{name[len('sense_'):]}", temp, float(supply)))
+    rings = [ring_curve(folder / f"ring_{name(temp, supply)}", temp, supply, vs_levels)
+             for temp, supply in points(vdda)]
     noise_temp = float(env("SIGNOFF_TEMP"))
     nearest = min(TEMPERATURES, key=lambda t: abs(t - noise_temp))
     noise_v = noise_estimate(folder, vdda, closes[(nearest, vdda)])
