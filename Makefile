@@ -26,6 +26,7 @@ signoff: views
 	signoff run signoff/wts_sense.toml
 	signoff run signoff/wts_vcobias.toml
 	signoff run signoff/wts_vco.toml
+	signoff run signoff/wts_vcoout.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff

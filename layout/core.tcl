@@ -726,6 +726,126 @@ proc wts_vco {} {
     port_label tapb metal3 30.4 3.05 $xe 3.35 9
 }
 
+# Draw a strip whose inner end sits at distance x0 from the axis, on side s (1 right, -1 left)
+# Returns the contact columns as distances from the axis, inner first.
+proc side_strip {s kind x0 y0 width lengths} {
+    set span [expr {0.46 * ([llength $lengths] + 1)}]
+    foreach length $lengths {
+        set span [expr {$span + $length}]
+    }
+    if {$s > 0} {
+        return [strip $kind $x0 $y0 $width $lengths]
+    }
+    set columns {}
+    foreach cx [strip $kind [expr {-$x0 - $span}] $y0 $width [lreverse $lengths]] {
+        set columns [linsert $columns 0 [expr {-$cx}]]
+    }
+    return $columns
+}
+
+proc side_rect {s layer x1 y1 x2 y2} {
+    set a [expr {$s * $x1}]
+    set b [expr {$s * $x2}]
+    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
+
+# One half of wts_vcoout: the right half is the tapb side, the left half its mirror image
+# own is the bus at ya (q on the right), other the bus at yb (qb on the right).
+proc vcoout_half {s ya yb} {
+    # NMOS row: input pair, keeper, inverter
+    set na [side_strip $s n 1.08 0.0 4.0 {0.15 0.15}]
+    set nk [side_strip $s n 3.1 3.58 0.42 {4.0}]
+    set ni [side_strip $s n 8.35 3.5 0.5 {0.15}]
+
+    # PMOS row: mirror output, diode, keeper, inverter
+    set pq [side_strip $s p 0.35 7.0 2.0 {0.15}]
+    set pd [side_strip $s p 1.69 7.0 1.0 {0.15}]
+    set pk [side_strip $s p 3.1 7.0 0.42 {4.0}]
+    set pi [side_strip $s p 8.35 7.0 1.0 {0.15}]
+
+    # Join the input gates below the pair and contact them
+    side_rect $s poly 1.0 -0.6 2.30 -0.13
+    set xc [expr {$s > 0 ? 1.1 : -1.27}]
+    poly_contact $xc -0.55 [expr {$xc + 0.17}] -0.38
+    via1 [expr {$s * 1.185}] -0.465
+    side_rect $s metal2 1.035 -2.2 1.335 -0.465
+
+    # Diode: join the mirror gates below the PMOS row, contact them on the drain
+    side_rect $s poly 0.81 6.5 2.30 6.87
+    set xc [expr {$s > 0 ? 1.47 : -1.64}]
+    poly_contact $xc 6.55 [expr {$xc + 0.17}] 6.72
+    side_rect $s metal1 1.41 6.49 2.645 6.78
+    set xd [lindex $na 2]
+    side_rect $s metal1 [expr {$xd - 0.115}] 4.0 [expr {$xd + 0.115}] 7.0
+
+    # Pair drain up to the own bus, mirror drain down to the other bus
+    set xo [lindex $na 0]
+    side_rect $s metal1 [expr {$xo - 0.115}] 4.0 [expr {$xo + 0.115}] $ya
+    via1 [expr {$s * $xo}] $ya
+    set xq [lindex $pq 0]
+    side_rect $s metal1 [expr {$xq - 0.115}] $yb [expr {$xq + 0.115}] 7.0
+    via1 [expr {$s * $xq}] $yb
+
+    # Keeper: one gate poly across the gap on the other bus, drains on the own bus
+    side_rect $s poly 3.56 3.45 7.56 7.55
+    set xc [expr {$s > 0 ? 5.475 : -5.645}]
+    poly_contact $xc [expr {$yb - 0.085}] [expr {$xc + 0.17}] [expr {$yb + 0.085}]
+    via1 [expr {$s * 5.56}] $yb
+    set xk [lindex $nk 0]
+    side_rect $s metal1 [expr {$xk - 0.115}] 4.0 [expr {$xk + 0.115}] 7.0
+    via1 [expr {$s * $xk}] $ya
+
+    # Inverter: one gate line with a stub to its contact on the own bus, drains joined
+    side_rect $s poly 8.81 3.37 8.96 8.13
+    side_rect $s poly 8.2 [expr {$ya - 0.15}] 8.96 [expr {$ya + 0.15}]
+    set xc [expr {$s > 0 ? 8.3 : -8.47}]
+    poly_contact $xc [expr {$ya - 0.085}] [expr {$xc + 0.17}] [expr {$ya + 0.085}]
+    via1 [expr {$s * 8.385}] $ya
+    set xi [lindex $ni 1]
+    side_rect $s metal1 [expr {$xi - 0.115}] 4.0 [expr {$xi + 0.115}] 7.0
+
+    # Sources to the rails
+    foreach {x y} [list [lindex $na 1] 0.0 [lindex $nk 1] 3.58 [lindex $ni 0] 3.5] {
+        side_rect $s metal1 [expr {$x - 0.115}] -1.3 [expr {$x + 0.115}] $y
+    }
+    foreach {x y} [list [lindex $pq 1] 9.0 [lindex $pd 0] 8.0 [lindex $pk 1] 7.42 [lindex $pi 0] 8.0] {
+        side_rect $s metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] 9.65
+    }
+}
+
+proc wts_vcoout {} {
+    # Both halves, the bus q at ya on the right and at yb on the left (qb the other way)
+    set ya 4.6
+    set yb 6.2
+    vcoout_half 1 $ya $yb
+    vcoout_half -1 $ya $yb
+
+    # Buses on metal2: right q 0.58-8.545 at ya, right qb 0-5.72 at yb, mirrored on the left
+    rect metal2 0.58 [expr {$ya - 0.15}] 8.545 [expr {$ya + 0.15}]
+    rect metal2 0.0 [expr {$yb - 0.15}] 5.72 [expr {$yb + 0.15}]
+    rect metal2 -8.545 [expr {$ya - 0.15}] 0.0 [expr {$ya + 0.15}]
+    rect metal2 -5.72 [expr {$yb - 0.15}] -0.58 [expr {$yb + 0.15}]
+
+    # Cross the buses at the axis: qb steps up on metal2, q steps down on metal3
+    rect metal2 -0.15 [expr {$ya - 0.15}] 0.15 [expr {$yb + 0.15}]
+    via2 -0.58 $yb
+    via2 0.58 $ya
+    rect metal3 -0.73 [expr {$ya - 0.15}] -0.43 [expr {$yb + 0.15}]
+    rect metal3 -0.73 [expr {$ya - 0.15}] 0.73 [expr {$ya + 0.15}]
+
+    # Rails: VSSD tap bar below, VDDD n-well and its tap above
+    tap_bar -10.0 -1.6 10.0 -1.0
+    rect nwell -10.2 6.5 10.2 10.2
+    tap_bar -10.0 9.4 10.0 9.9 1 n
+
+    # Label the ports
+    port_label VDDD metal1 -1.0 9.55 1.0 9.75 1
+    port_label VSSD metal1 -1.0 -1.45 1.0 -1.15 2
+    port_label tap metal2 -1.335 -2.2 -1.035 -1.9 3
+    port_label tapb metal2 1.035 -2.2 1.335 -1.9 4
+    port_label vco metal1 -9.305 5.2 -9.075 5.8 5
+}
+
 # Build every cell in LAYOUT_CELLS into the folder LAYOUT_OUT
 set out [file normalize $env(LAYOUT_OUT)]
 foreach cell $env(LAYOUT_CELLS) {
