@@ -27,6 +27,7 @@ signoff: views
 	signoff run signoff/wts_vcobias.toml
 	signoff run signoff/wts_vco.toml
 	signoff run signoff/wts_vcoout.toml
+	signoff run signoff/wts_lshift.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff

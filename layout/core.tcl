@@ -846,6 +846,155 @@ proc wts_vcoout {} {
     port_label vco metal1 -9.305 5.2 -9.075 5.8 5
 }
 
+# Paint a rectangle or a poly contact offset by dx
+proc offset_rect {dx layer x1 y1 x2 y2} {
+    rect $layer [expr {$dx + $x1}] $y1 [expr {$dx + $x2}] $y2
+}
+
+proc offset_contact {dx x1 y1 x2 y2} {
+    poly_contact [expr {$dx + $x1}] $y1 [expr {$dx + $x2}] $y2
+}
+
+# One level shifter channel at x0: input inverter, DCVS pair with mpw, output inverters
+# X is the latch node that mpw and the output inverter sit on, Y the other one.
+# cross: gate a (load side Y) takes the input and gate b the inverted input (the pd channel).
+# wide: the first output inverter at W 2 / 1 with a second inverter after it (the pd channel).
+proc lshift_channel {x0 cross wide} {
+    # Input inverter on VDDD and VSSD, gate contact between the rows
+    strip p [expr {$x0 + 0.45}] 0.0 0.84 {0.35}
+    strip n [expr {$x0 + 0.45}] 1.6 0.42 {0.35}
+    offset_rect $x0 poly 0.91 -0.13 1.26 2.15
+    offset_rect $x0 poly 0.91 1.055 1.56 1.385
+    offset_contact $x0 1.31 1.135 1.48 1.305
+    via1 [expr {$x0 + 1.395}] 1.22
+    offset_rect $x0 metal1 0.565 0.84 0.795 1.6
+    via1 [expr {$x0 + 0.685}] 1.22
+    offset_rect $x0 metal1 1.375 -1.0 1.605 0.0
+    offset_rect $x0 metal1 1.375 2.02 1.605 2.7
+
+    # DCVS input pair on VSSA: Y | a | VSSA | b | X, gates contacted above
+    strip n $x0 4.5 1.0 {0.35 0.35}
+    offset_rect $x0 poly 0.46 5.5 0.81 6.015
+    offset_contact $x0 0.60 5.765 0.77 5.935
+    via1 [expr {$x0 + 0.685}] 5.85
+    offset_rect $x0 poly 1.27 5.5 1.62 6.015
+    offset_contact $x0 1.31 5.765 1.48 5.935
+    via1 [expr {$x0 + 1.395}] 5.85
+    offset_rect $x0 metal1 0.925 3.8 1.155 4.5
+
+    # Inputs up on metal2: inverted input on track a, input on track b
+    if {!$cross} {
+        offset_rect $x0 metal2 0.535 1.22 0.835 5.85
+        offset_rect $x0 metal2 1.245 -2.0 1.545 5.85
+    } else {
+        # Swap the tracks below the VSSA bar: a steps over on metal3, b goes round it on metal3
+        offset_rect $x0 metal2 0.535 1.22 0.835 3.0
+        via2 [expr {$x0 + 0.685}] 3.0
+        offset_rect $x0 metal3 0.685 2.85 1.395 3.15
+        via2 [expr {$x0 + 1.395}] 3.0
+        offset_rect $x0 metal2 1.245 3.0 1.545 5.85
+        offset_rect $x0 metal2 1.245 -2.0 1.545 2.3
+        via2 [expr {$x0 + 1.395}] 2.3
+        offset_rect $x0 metal3 -0.15 2.15 1.395 2.45
+        offset_rect $x0 metal3 -0.15 2.15 0.15 3.85
+        offset_rect $x0 metal3 -0.15 3.55 0.685 3.85
+        via2 [expr {$x0 + 0.685}] 3.7
+        offset_rect $x0 metal2 0.535 3.7 0.835 5.85
+    }
+
+    # DCVS loads and mpw on VDDA: Y | gate X | VDDA | gate Y | X | gate VDDD | VDDA
+    strip p $x0 8.0 0.42 {0.5 0.5 4.0}
+    offset_rect $x0 metal1 1.075 8.42 1.305 10.6
+    offset_rect $x0 metal1 6.495 8.42 6.725 10.6
+
+    # Y: pair drain up to the load drain, and to the X-side load's gate
+    offset_rect $x0 metal1 0.115 5.5 0.345 8.0
+    offset_rect $x0 poly 1.42 7.335 1.92 8.0
+    offset_contact $x0 1.58 7.415 1.75 7.585
+    offset_rect $x0 metal1 0.115 7.355 1.81 7.645
+
+    # X: pair drain, load drain, the Y-side load's gate and the output gate
+    offset_rect $x0 metal1 1.735 5.5 1.965 6.345
+    offset_rect $x0 metal1 2.035 6.055 2.265 8.0
+    offset_rect $x0 metal1 1.735 6.055 7.98 6.345
+    offset_rect $x0 poly 0.46 6.635 0.96 8.0
+    offset_contact $x0 0.62 6.715 0.79 6.885
+    offset_rect $x0 metal1 0.56 6.655 2.265 6.945
+
+    # mpw's gate on VDDD, down to the VDDD bar on metal2
+    offset_rect $x0 poly 2.38 7.1 6.38 8.0
+    offset_contact $x0 4.3 7.2 4.47 7.37
+    via1 [expr {$x0 + 4.385}] 7.285
+    offset_rect $x0 metal2 4.235 -1.0 4.535 7.285
+    via1 [expr {$x0 + 4.385}] -1.0
+
+    # Output inverter on X
+    if {$wide} {
+        set wp 2.0
+        set wn 1.0
+    } else {
+        set wp 1.0
+        set wn 0.5
+    }
+    set yn [expr {5.5 - $wn}]
+    strip p [expr {$x0 + 7.2}] 8.0 $wp {0.35}
+    strip n [expr {$x0 + 7.2}] $yn $wn {0.35}
+    offset_rect $x0 poly 7.66 [expr {$yn - 0.13}] 8.01 [expr {8.0 + $wp + 0.13}]
+    offset_contact $x0 7.75 6.115 7.92 6.285
+    offset_rect $x0 metal1 8.125 5.5 8.355 8.0
+    offset_rect $x0 metal1 7.315 [expr {8.0 + $wp}] 7.545 10.6
+    offset_rect $x0 metal1 7.315 3.8 7.545 $yn
+
+    # Second inverter on the first one's output
+    if {$wide} {
+        strip p [expr {$x0 + 8.8}] 8.0 1.0 {0.35}
+        strip n [expr {$x0 + 8.8}] 5.0 0.5 {0.35}
+        offset_rect $x0 poly 9.26 4.87 9.61 9.13
+        offset_contact $x0 9.35 6.815 9.52 6.985
+        offset_rect $x0 metal1 8.125 6.755 9.58 7.045
+        offset_rect $x0 metal1 9.725 5.5 9.955 8.0
+        offset_rect $x0 metal1 8.915 9.0 9.145 10.6
+        offset_rect $x0 metal1 8.915 3.8 9.145 5.0
+    }
+}
+
+proc wts_lshift {} {
+    # Three channels side by side, pd, th and vco_en
+    set pitch 10.6
+    lshift_channel 0.0 1 1
+    lshift_channel $pitch 0 0
+    lshift_channel [expr {2 * $pitch}] 0 0
+    set right [expr {3 * $pitch - 0.3}]
+
+    # VDDD: n-well and tap bar under the input inverters
+    rect nwell -0.6 -1.4 $right 1.1
+    tap_bar -0.4 -1.2 [expr {$right - 0.2}] -0.8 1 n
+
+    # VSSD: its own substrate under the input NMOS, cut from VSSA's
+    rect isosub -0.6 1.3 $right 3.2
+    tap_bar -0.4 2.5 [expr {$right - 0.2}] 2.9
+
+    # VSSA tap bar under the DCVS row; VDDA n-well and tap bar above the loads
+    tap_bar -0.4 3.6 [expr {$right - 0.2}] 4.0
+    rect nwell -0.6 7.5 $right 11.0
+    tap_bar -0.4 10.4 [expr {$right - 0.2}] 10.8 1 n
+
+    # Label the ports
+    set th [expr {$pitch}]
+    set run [expr {2 * $pitch}]
+    port_label VDDA metal1 2.0 10.5 3.0 10.7 1
+    port_label VSSA metal1 2.0 3.7 3.0 3.9 2
+    port_label VDDD metal1 2.0 -1.1 3.0 -0.9 3
+    port_label VSSD metal1 2.0 2.6 3.0 2.8 4
+    port_label pd metal2 1.245 -2.0 1.545 -1.7 5
+    port_label th metal2 [expr {$th + 1.245}] -2.0 [expr {$th + 1.545}] -1.7 6
+    port_label vco_en metal2 [expr {$run + 1.245}] -2.0 [expr {$run + 1.545}] -1.7 7
+    port_label pd_a metal1 9.725 7.2 9.955 7.8 8
+    port_label pdb_a metal1 8.125 7.2 8.355 7.8 9
+    port_label th_a metal1 [expr {$th + 8.125}] 7.2 [expr {$th + 8.355}] 7.8 10
+    port_label run_a metal1 [expr {$run + 8.125}] 7.2 [expr {$run + 8.355}] 7.8 11
+}
+
 # Build every cell in LAYOUT_CELLS into the folder LAYOUT_OUT
 set out [file normalize $env(LAYOUT_OUT)]
 foreach cell $env(LAYOUT_CELLS) {

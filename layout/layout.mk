@@ -2,7 +2,7 @@
 MAGIC         ?= magic
 PYTHON_EXE    ?= python3
 LAYOUT_BUILD  := $(or $(BUILD),build)/layout
-LAYOUT_CELLS  := wts_sense wts_vcobias wts_vco wts_vcoout
+LAYOUT_CELLS  := wts_sense wts_vcobias wts_vco wts_vcoout wts_lshift
 LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 LAYOUT_RC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -21,7 +21,8 @@ $(LAYOUT_BUILD)/%.gds: layout/core.tcl layout/layout.mk
 	@test -s $@ || { echo "layout: no $@; see $(LAYOUT_BUILD)/$*.log" >&2; exit 1; }
 
 # Pictures of the drawn cells for the design document
-layout-png: doc/wts_sense_layout.png doc/wts_vcobias_layout.png doc/wts_vco_layout.png doc/wts_vcoout_layout.png
+layout-png: doc/wts_sense_layout.png doc/wts_vcobias_layout.png doc/wts_vco_layout.png doc/wts_vcoout_layout.png \
+  doc/wts_lshift_layout.png
 
 doc/%_layout.png: $(LAYOUT_BUILD)/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
