@@ -726,8 +726,8 @@ proc wts_vco {} {
     port_label tapb metal3 30.4 3.05 $xe 3.35 9
 }
 
-# Draw a strip whose inner end sits at distance x0 from the axis, on side s (1 right, -1 left)
-# Returns the contact columns as distances from the axis, inner first.
+# Draw a strip with its inner end x0 from the axis, on side s (1 right, -1 left)
+# The contact columns come back as distances from the axis, inner first.
 proc side_strip {s kind x0 y0 width lengths} {
     set span [expr {0.46 * ([llength $lengths] + 1)}]
     foreach length $lengths {
@@ -749,15 +749,15 @@ proc side_rect {s layer x1 y1 x2 y2} {
     rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
 }
 
-# One half of wts_vcoout: the right half is the tapb side, the left half its mirror image
-# own is the bus at ya (q on the right), other the bus at yb (qb on the right).
+# Draw one half of wts_vcoout, the tapb side on the right and its mirror image on the left
+# The own bus is at ya (q on the right) and the other bus at yb (qb on the right).
 proc vcoout_half {s ya yb} {
-    # NMOS row: input pair, keeper, inverter
+    # Place the NMOS row with the input pair, keeper and inverter
     set na [side_strip $s n 1.08 0.0 4.0 {0.15 0.15}]
     set nk [side_strip $s n 3.1 3.58 0.42 {4.0}]
     set ni [side_strip $s n 8.35 3.5 0.5 {0.15}]
 
-    # PMOS row: mirror output, diode, keeper, inverter
+    # Place the PMOS row with the mirror output, diode, keeper and inverter
     set pq [side_strip $s p 0.35 7.0 2.0 {0.15}]
     set pd [side_strip $s p 1.69 7.0 1.0 {0.15}]
     set pk [side_strip $s p 3.1 7.0 0.42 {4.0}]
@@ -770,7 +770,7 @@ proc vcoout_half {s ya yb} {
     via1 [expr {$s * 1.185}] -0.465
     side_rect $s metal2 1.035 -2.2 1.335 -0.465
 
-    # Diode: join the mirror gates below the PMOS row, contact them on the drain
+    # Join the mirror gates below the PMOS row and tie them to the diode's drain
     side_rect $s poly 0.81 6.5 2.30 6.87
     set xc [expr {$s > 0 ? 1.47 : -1.64}]
     poly_contact $xc 6.55 [expr {$xc + 0.17}] 6.72
@@ -778,7 +778,7 @@ proc vcoout_half {s ya yb} {
     set xd [lindex $na 2]
     side_rect $s metal1 [expr {$xd - 0.115}] 4.0 [expr {$xd + 0.115}] 7.0
 
-    # Pair drain up to the own bus, mirror drain down to the other bus
+    # Take the pair's drain up to the own bus and the mirror's drain down to the other
     set xo [lindex $na 0]
     side_rect $s metal1 [expr {$xo - 0.115}] 4.0 [expr {$xo + 0.115}] $ya
     via1 [expr {$s * $xo}] $ya
@@ -786,7 +786,7 @@ proc vcoout_half {s ya yb} {
     side_rect $s metal1 [expr {$xq - 0.115}] $yb [expr {$xq + 0.115}] 7.0
     via1 [expr {$s * $xq}] $yb
 
-    # Keeper: one gate poly across the gap on the other bus, drains on the own bus
+    # Run the keeper's gate across the gap to the other bus, its drains to the own bus
     side_rect $s poly 3.56 3.45 7.56 7.55
     set xc [expr {$s > 0 ? 5.475 : -5.645}]
     poly_contact $xc [expr {$yb - 0.085}] [expr {$xc + 0.17}] [expr {$yb + 0.085}]
@@ -795,7 +795,7 @@ proc vcoout_half {s ya yb} {
     side_rect $s metal1 [expr {$xk - 0.115}] 4.0 [expr {$xk + 0.115}] 7.0
     via1 [expr {$s * $xk}] $ya
 
-    # Inverter: one gate line with a stub to its contact on the own bus, drains joined
+    # Contact the inverter's gate line on the own bus and join its drains
     side_rect $s poly 8.81 3.37 8.96 8.13
     side_rect $s poly 8.2 [expr {$ya - 0.15}] 8.96 [expr {$ya + 0.15}]
     set xc [expr {$s > 0 ? 8.3 : -8.47}]
@@ -804,7 +804,7 @@ proc vcoout_half {s ya yb} {
     set xi [lindex $ni 1]
     side_rect $s metal1 [expr {$xi - 0.115}] 4.0 [expr {$xi + 0.115}] 7.0
 
-    # Sources to the rails
+    # Take the sources to the rails
     foreach {x y} [list [lindex $na 1] 0.0 [lindex $nk 1] 3.58 [lindex $ni 0] 3.5] {
         side_rect $s metal1 [expr {$x - 0.115}] -1.3 [expr {$x + 0.115}] $y
     }
@@ -814,26 +814,26 @@ proc vcoout_half {s ya yb} {
 }
 
 proc wts_vcoout {} {
-    # Both halves, the bus q at ya on the right and at yb on the left (qb the other way)
+    # Draw both halves
     set ya 4.6
     set yb 6.2
     vcoout_half 1 $ya $yb
     vcoout_half -1 $ya $yb
 
-    # Buses on metal2: right q 0.58-8.545 at ya, right qb 0-5.72 at yb, mirrored on the left
+    # Run q and qb on metal2, each at ya in one half and at yb in the other
     rect metal2 0.58 [expr {$ya - 0.15}] 8.545 [expr {$ya + 0.15}]
     rect metal2 0.0 [expr {$yb - 0.15}] 5.72 [expr {$yb + 0.15}]
     rect metal2 -8.545 [expr {$ya - 0.15}] 0.0 [expr {$ya + 0.15}]
     rect metal2 -5.72 [expr {$yb - 0.15}] -0.58 [expr {$yb + 0.15}]
 
-    # Cross the buses at the axis: qb steps up on metal2, q steps down on metal3
+    # Swap the buses at the axis, qb up on metal2 and q down on metal3
     rect metal2 -0.15 [expr {$ya - 0.15}] 0.15 [expr {$yb + 0.15}]
     via2 -0.58 $yb
     via2 0.58 $ya
     rect metal3 -0.73 [expr {$ya - 0.15}] -0.43 [expr {$yb + 0.15}]
     rect metal3 -0.73 [expr {$ya - 0.15}] 0.73 [expr {$ya + 0.15}]
 
-    # Rails: VSSD tap bar below, VDDD n-well and its tap above
+    # Add the VSSD tap bar below, the VDDD n-well and its tap above
     tap_bar -10.0 -1.6 10.0 -1.0
     rect nwell -10.2 6.5 10.2 10.2
     tap_bar -10.0 9.4 10.0 9.9 1 n
@@ -855,12 +855,12 @@ proc offset_contact {dx x1 y1 x2 y2} {
     poly_contact [expr {$dx + $x1}] $y1 [expr {$dx + $x2}] $y2
 }
 
-# One level shifter channel at x0: input inverter, DCVS pair with mpw, output inverters
-# X is the latch node that mpw and the output inverter sit on, Y the other one.
-# cross: gate a (load side Y) takes the input and gate b the inverted input (the pd channel).
-# wide: the first output inverter at W 2 / 1 with a second inverter after it (the pd channel).
+# Draw one level shifter channel at x0
+# X is the latch node that mpw and the output inverter sit on, Y the other one. With cross,
+# Y's pull-down takes the input and X's the inverted input; with wide, the output inverter is
+# W 2 / 1 and a second one follows (both for the pd channel).
 proc lshift_channel {x0 cross wide} {
-    # Input inverter on VDDD and VSSD, gate contact between the rows
+    # Place the input inverter and contact its gate between the rows
     strip p [expr {$x0 + 0.45}] 0.0 0.84 {0.35}
     strip n [expr {$x0 + 0.45}] 1.6 0.42 {0.35}
     offset_rect $x0 poly 0.91 -0.13 1.26 2.15
@@ -872,7 +872,7 @@ proc lshift_channel {x0 cross wide} {
     offset_rect $x0 metal1 1.375 -1.0 1.605 0.0
     offset_rect $x0 metal1 1.375 2.02 1.605 2.7
 
-    # DCVS input pair on VSSA: Y | a | VSSA | b | X, gates contacted above
+    # Place the DCVS pair (Y, a, VSSA, b, X) and contact its gates above
     strip n $x0 4.5 1.0 {0.35 0.35}
     offset_rect $x0 poly 0.46 5.5 0.81 6.015
     offset_contact $x0 0.60 5.765 0.77 5.935
@@ -882,12 +882,12 @@ proc lshift_channel {x0 cross wide} {
     via1 [expr {$x0 + 1.395}] 5.85
     offset_rect $x0 metal1 0.925 3.8 1.155 4.5
 
-    # Inputs up on metal2: inverted input on track a, input on track b
+    # Take the inverted input up to gate a and the input to gate b
     if {!$cross} {
         offset_rect $x0 metal2 0.535 1.22 0.835 5.85
         offset_rect $x0 metal2 1.245 -2.0 1.545 5.85
     } else {
-        # Swap the tracks below the VSSA bar: a steps over on metal3, b goes round it on metal3
+        # Swap the two lines below the VSSA bar on metal3
         offset_rect $x0 metal2 0.535 1.22 0.835 3.0
         via2 [expr {$x0 + 0.685}] 3.0
         offset_rect $x0 metal3 0.685 2.85 1.395 3.15
@@ -902,18 +902,18 @@ proc lshift_channel {x0 cross wide} {
         offset_rect $x0 metal2 0.535 3.7 0.835 5.85
     }
 
-    # DCVS loads and mpw on VDDA: Y | gate X | VDDA | gate Y | X | gate VDDD | VDDA
+    # Place the loads and mpw on one diffusion (Y, gate X, VDDA, gate Y, X, gate VDDD, VDDA)
     strip p $x0 8.0 0.42 {0.5 0.5 4.0}
     offset_rect $x0 metal1 1.075 8.42 1.305 10.6
     offset_rect $x0 metal1 6.495 8.42 6.725 10.6
 
-    # Y: pair drain up to the load drain, and to the X-side load's gate
+    # Wire Y to its load and to the other load's gate
     offset_rect $x0 metal1 0.115 5.5 0.345 8.0
     offset_rect $x0 poly 1.42 7.335 1.92 8.0
     offset_contact $x0 1.58 7.415 1.75 7.585
     offset_rect $x0 metal1 0.115 7.355 1.81 7.645
 
-    # X: pair drain, load drain, the Y-side load's gate and the output gate
+    # Wire X to its load, the other load's gate and the output inverter
     offset_rect $x0 metal1 1.735 5.5 1.965 6.345
     offset_rect $x0 metal1 2.035 6.055 2.265 8.0
     offset_rect $x0 metal1 1.735 6.055 7.98 6.345
@@ -921,14 +921,14 @@ proc lshift_channel {x0 cross wide} {
     offset_contact $x0 0.62 6.715 0.79 6.885
     offset_rect $x0 metal1 0.56 6.655 2.265 6.945
 
-    # mpw's gate on VDDD, down to the VDDD bar on metal2
+    # Take mpw's gate down to the VDDD bar on metal2
     offset_rect $x0 poly 2.38 7.1 6.38 8.0
     offset_contact $x0 4.3 7.2 4.47 7.37
     via1 [expr {$x0 + 4.385}] 7.285
     offset_rect $x0 metal2 4.235 -1.0 4.535 7.285
     via1 [expr {$x0 + 4.385}] -1.0
 
-    # Output inverter on X
+    # Place the output inverter on X
     if {$wide} {
         set wp 2.0
         set wn 1.0
@@ -945,7 +945,7 @@ proc lshift_channel {x0 cross wide} {
     offset_rect $x0 metal1 7.315 [expr {8.0 + $wp}] 7.545 10.6
     offset_rect $x0 metal1 7.315 3.8 7.545 $yn
 
-    # Second inverter on the first one's output
+    # Add the second inverter for pd_a
     if {$wide} {
         strip p [expr {$x0 + 8.8}] 8.0 1.0 {0.35}
         strip n [expr {$x0 + 8.8}] 5.0 0.5 {0.35}
@@ -959,22 +959,22 @@ proc lshift_channel {x0 cross wide} {
 }
 
 proc wts_lshift {} {
-    # Three channels side by side, pd, th and vco_en
+    # Place the pd, th and vco_en channels side by side
     set pitch 10.6
     lshift_channel 0.0 1 1
     lshift_channel $pitch 0 0
     lshift_channel [expr {2 * $pitch}] 0 0
     set right [expr {3 * $pitch - 0.3}]
 
-    # VDDD: n-well and tap bar under the input inverters
+    # Add the VDDD n-well and tap bar under the input inverters
     rect nwell -0.6 -1.4 $right 1.1
     tap_bar -0.4 -1.2 [expr {$right - 0.2}] -0.8 1 n
 
-    # VSSD: its own substrate under the input NMOS, cut from VSSA's
+    # Cut a substrate of its own for VSSD under the input NMOS
     rect isosub -0.6 1.3 $right 3.2
     tap_bar -0.4 2.5 [expr {$right - 0.2}] 2.9
 
-    # VSSA tap bar under the DCVS row; VDDA n-well and tap bar above the loads
+    # Add the VSSA tap bar, the VDDA n-well and its tap bar
     tap_bar -0.4 3.6 [expr {$right - 0.2}] 4.0
     rect nwell -0.6 7.5 $right 11.0
     tap_bar -0.4 10.4 [expr {$right - 0.2}] 10.8 1 n

@@ -528,6 +528,125 @@ error and 0.943 LSB/degC at tt, and 0.522 LSB/degC at slow_cold, where the schem
 and 0.933 LSB/degC at tt, and 5.51 degC (4.07 before) and 0.522 LSB/degC at slow_cold. At
 slow_cold one count is about 2 degC, so the trimmed error moved by less than one count.
 
+### wts_vcoout
+
+![wts_vcoout layout](wts_vcoout_layout.png)
+
+The cell is two halves, mirror images about a vertical axis. The left half holds the devices
+that tap drives (mnda, mnqb), the diode mpda with its mirror output mpq, and the keeper and
+inverter on qb's side (mkqb, mknqb, mpo, mno). The right half holds their twins on tapb. The four
+input NMOS stand in the lower row, one diffusion of two gates in each half with the source on
+VSSD in the middle, and both gates of a half join on a poly bar under the row. tap and tapb
+therefore reach their gates over the same poly and contact, and leave at the bottom edge on
+metal2 at mirrored places. The PMOS row sits above in one VDDD n-well. Each diode shares its
+gate bar with its mirror output, and its drain column runs straight down to its input NMOS.
+The keepers and the inverters take their gate poly across the gap between the rows, so each
+pair of them is one gate line.
+
+q and qb cross the gap on two metal2 buses, 1.6 um apart. Each bus is the lower one in one half
+and the upper one in the other, and they change places at the axis, where qb steps up on metal2
+and q steps down on metal3. Every device then meets its bus at the same height as its twin
+meets the other bus, and the two buses carry the same wire. The extraction shows the halves'
+balance: q and qb carry 3.66 and 3.58 fF to VSSD (the 0.07 fF is q's step on metal3), and every
+other pair of twin nets (da and db, tap and tapb, vco and qt) carries equal capacitance. vco
+leaves on the metal1 stripe of the left inverter. qt is only a load, so it has no port.
+
+| port | layer, place |
+|---|---|
+| VDDD | metal1, n-tap bar at the top |
+| VSSD | metal1, p-tap bar at the bottom |
+| tap, tapb | metal2, bottom edge, left and right of the axis |
+| vco | metal1, left inverter's output stripe |
+
+`signoff run signoff/wts_vcoout.toml` finds zero DRC errors in KLayout's kit deck and Magic's full
+rules, and LVS matches 16 devices and 5 ports. The cell measures 253 um^2 and holds 29.4 fF of
+wiring, of which 1.8 fF couples q to qb. The row vco_duty (duty bench, see Benches) gave:
+
+| duty cycle's distance from 0.5 | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| schematic | 0.039 | 0.060 | 0.033 |
+| extracted | 0.048 | 0.077 | 0.039 |
+| limit | <= 0.1 | <= 0.1 | <= 0.1 |
+
+The schematic figures come from `signoff sim signoff/wts_vcoout.toml duty --corner CORNER
+--schematic`. In both, the worst case is the tap at VDDA, where vco's high phase is the longer
+one. The drawn stage moves the duty cycle further from 0.5 by up to 0.017, in the same direction
+as the schematic, so the shift comes from the wire on q and qb and not from a difference between
+the halves. With the buses 0.8 um apart the coupling was 2.1 fF and the figure at slow_cold
+0.078.
+
+### wts_lshift
+
+![wts_lshift layout](wts_lshift_layout.png)
+
+The three shifters stand side by side on a pitch of 10.6 um, pd on the left, then th and vco_en,
+all in the same orientation. Each channel is a column. From the bottom it holds the input
+inverter (mpi in the VDDD n-well, mni above it), the DCVS input pair on VSSA, and the PMOS row in
+the VDDA n-well. The two DCVS loads and mpw share one diffusion of W 0.42 (Y, load, VDDA, load,
+X, mpw, VDDA), where X is the latch node that mpw and the output inverter sit on and Y the
+other one. The output inverter stands to the right with one gate line across the gap, and its
+output stripe carries the port. mpw's gate takes VDDD from the bottom bar on a metal2 line of
+its own in each channel. Rails run the full width of the cell: VDDD, VSSD, VSSA and VDDA from
+the bottom.
+
+The th and vco_en channels are the same drawing. The pd channel uses the same placement with
+three differences that its schematic sets. Its X node is pd_x, which the inverted input pulls
+down, so its two input lines cross once on metal3 below the VSSA bar. Its first output inverter
+is W 2 / 1 for the power-down load, and a second inverter (mpo2_pd, mno2_pd) stands beside it for
+pd_a.
+
+The input NMOS mni run on VSSD, which is a port of its own. A substrate cut (Magic's isosub, GDS
+81/53) covers the VSSD row and its tap bar, so that the extraction gives those devices a body
+apart from VSSA. In silicon both grounds still meet through the substrate's resistance. The
+cut's edge stands 0.2 um from the VDDD n-well and 0.4 um from the VSSA bar.
+
+| port | layer, place |
+|---|---|
+| VDDA | metal1, n-tap bar at the top |
+| VSSA | metal1, p-tap bar under the DCVS row |
+| VDDD | metal1, n-tap bar at the bottom |
+| VSSD | metal1, p-tap bar inside the substrate cut |
+| pd, th, vco_en | metal2, bottom edge |
+| pd_a, pdb_a, th_a, run_a | metal1, output stripes in the gap |
+
+`signoff run signoff/wts_lshift.toml` finds zero DRC errors in both decks, and LVS matches 29
+devices and 11 ports, with VSSA and VSSD apart. The cell measures 417 um^2 and holds 59.4 fF of
+wiring. Each latch node that an output inverter reads (pd_x, thb_x, runb_x) carries about
+2.5 fF. The row control_delay (lshift bench, see Benches) gave:
+
+| largest control delay (ns) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| schematic | 0.748 | 1.091 | 0.592 |
+| extracted | 1.008 | 1.523 | 0.776 |
+| limit | <= 5 | <= 5 | <= 5 |
+
+The worst delay is always th's (or vco_en's) falling edge with VDDD at 1.62 V, where the weak
+load mpa_th alone lifts thb_x. The drawn cell is about 40 % slower there. Its latch nodes carry
+the wire above, and its W 1 drains are 0.46 um^2 against the schematic's 0.29.
+
+In `signoff/westhermsense.toml` the layout keys of wts_vcoout and wts_lshift make every core bench
+simulate their extractions too, so every leaf of the core now runs from its layout. The
+inter-cell wire loads of wts_core stay. The transfer bench at tt (`signoff sim
+signoff/westhermsense.toml transfer --corner tt`) gave the figures below. The first column is the
+earlier run with these two leaves from their schematics (wts_vcobias, common centroid), the
+second the same run with wts_vcoout drawn and wts_lshift from its schematic.
+
+| figure | both from schematics | wts_vcoout drawn | all five drawn |
+|---|---|---|---|
+| counts at -40, 0, 27, 50, 85, 100, 125 degC | 523, 480, 454, 431, 397, 383, 357 | 523, 480, 453, 431, 398, 383, 356 | 523, 480, 453, 431, 398, 383, 356 |
+| trim_err_max_c (degC, at -40 degC) | 4.33 | 4.33 | 4.33 |
+| lsb_per_c_min (LSB/degC) | 0.933 | 0.943 | 0.943 |
+| f_min_mhz, f_max_mhz | 101.94, 149.32 | 101.93, 149.22 | 101.93, 149.22 |
+| vs_min_v (V) | 0.3856 | 0.3856 | 0.3856 |
+
+The counts move by at most one LSB, and the drawn level shifters change nothing at tt. The rows
+trimmed_error and resolution stay missed. The system bench at tt (`signoff sim
+signoff/westhermsense.toml system --corner tt`, all five drawn) converted three times to 453,
+equal to the waveform's count each time (count_match 0 LSB), with the first result at 5.05 us
+and 0.118 mW a conversion. The powerdown bench at fast_hot (`signoff sim
+signoff/westhermsense.toml powerdown --corner fast_hot`) gave i_vdda_ua 0.0219 and i_vddd_ua
+0.319, against 0.0223 and 0.319 with the two leaves from their schematics.
+
 ## Benches
 
 ### Core benches (transfer, supply, spread, system, powerdown, startup)
@@ -687,3 +806,28 @@ commit b5e980c) the rows gave:
 
 With the switch in the tap buffers' rail (commit b5e68a1, the same command at tt only) the rows
 gave 324.3 MHz/V and 0.671 %/100 mV (missed). The other two corners were not rerun on that commit.
+
+### duty
+
+The duty bench drives wts_vcoout alone, with VDDD at the corner's supply and 10 fF on vco for the
+logic's pin and its wire. Complementary taps come from pulse sources at 350 MHz with 100 ps
+edges behind 5 kohm, as in the vcoout bench, once with a 1.0 V swing (the ring's lowest rail) and
+once with a swing of VDDA. Each run is 28 ns long. The duty cycle is read over the sixth period
+of vco at half VDDD. A run stops with an error if vco misses an edge, if its period differs from
+the taps' by more than 1 %, or if its swing stops short of 10 % and 90 % of VDDD. duty_err is
+the larger distance of the two duty cycles from 0.5.
+
+The row vco_duty asks at most 0.1. The counter's fastest clock is then at least 1.1 ns high and
+1.1 ns low.
+
+### lshift
+
+The lshift bench drives wts_lshift alone. th and vco_en rise at 5 ns and fall at 25 ns, from
+VDDD-level sources with 100 ps edges behind 2 kohm, and pd stays low. th_a and run_a carry 10 fF
+each for the core's wire and gates. The run is made twice, with VDDD at the corner's supply and
+at 1.62 V, under the corner's VDDA. Each delay is taken from the input at half VDDD to the output
+at half VDDA, and a run stops with an error if th_a does not reach 90 % of VDDA while th is high
+or stays above 10 % of VDDA after it falls. delay_max_ns is the largest of the eight delays.
+
+The row control_delay asks at most 5 ns, a tenth of the 50 ns clk cycle, so that the hold and
+the ring start within the cycle in which the logic raises th and vco_en.
