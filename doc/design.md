@@ -645,8 +645,8 @@ signoff/westhermsense.toml system --corner tt`, all five drawn) converted three 
 equal to the waveform's count each time (count_match 0 LSB), with the first result at 5.05 us
 and 0.118 mW a conversion. The powerdown bench at fast_hot (`signoff sim
 signoff/westhermsense.toml powerdown --corner fast_hot`) gave i_vdda_ua 0.0219 and i_vddd_ua
-0.319, where the run for the tap clamps (section "Ring output stage (wts_vcoout)") had given 0.0223 and
-0.319.
+0.319, where the run for the tap clamps (section "Ring output stage (wts_vcoout)") had given
+0.0223 and 0.319.
 
 ## Benches
 
