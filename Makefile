@@ -26,6 +26,8 @@ signoff: views
 	signoff run signoff/wts_sense.toml
 	signoff run signoff/wts_vcobias.toml
 	signoff run signoff/wts_vco.toml
+	signoff run signoff/wts_vcoout.toml
+	signoff run signoff/wts_lshift.toml
 	signoff run $(CONFIG)
 
 # Logic through the stock OpenROAD flow, from a clean build/flow

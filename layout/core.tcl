@@ -726,6 +726,275 @@ proc wts_vco {} {
     port_label tapb metal3 30.4 3.05 $xe 3.35 9
 }
 
+# Draw a strip with its inner end x0 from the axis, on side s (1 right, -1 left)
+# The contact columns come back as distances from the axis, inner first.
+proc side_strip {s kind x0 y0 width lengths} {
+    set span [expr {0.46 * ([llength $lengths] + 1)}]
+    foreach length $lengths {
+        set span [expr {$span + $length}]
+    }
+    if {$s > 0} {
+        return [strip $kind $x0 $y0 $width $lengths]
+    }
+    set columns {}
+    foreach cx [strip $kind [expr {-$x0 - $span}] $y0 $width [lreverse $lengths]] {
+        set columns [linsert $columns 0 [expr {-$cx}]]
+    }
+    return $columns
+}
+
+proc side_rect {s layer x1 y1 x2 y2} {
+    set a [expr {$s * $x1}]
+    set b [expr {$s * $x2}]
+    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
+
+# Draw one half of wts_vcoout, the tapb side on the right and its mirror image on the left
+# The own bus is at ya (q on the right) and the other bus at yb (qb on the right).
+proc vcoout_half {s ya yb} {
+    # Place the NMOS row with the input pair, keeper and inverter
+    set na [side_strip $s n 1.08 0.0 4.0 {0.15 0.15}]
+    set nk [side_strip $s n 3.1 3.58 0.42 {4.0}]
+    set ni [side_strip $s n 8.35 3.5 0.5 {0.15}]
+
+    # Place the PMOS row with the mirror output, diode, keeper and inverter
+    set pq [side_strip $s p 0.35 7.0 2.0 {0.15}]
+    set pd [side_strip $s p 1.69 7.0 1.0 {0.15}]
+    set pk [side_strip $s p 3.1 7.0 0.42 {4.0}]
+    set pi [side_strip $s p 8.35 7.0 1.0 {0.15}]
+
+    # Join the input gates below the pair and contact them
+    side_rect $s poly 1.0 -0.6 2.30 -0.13
+    set xc [expr {$s > 0 ? 1.1 : -1.27}]
+    poly_contact $xc -0.55 [expr {$xc + 0.17}] -0.38
+    via1 [expr {$s * 1.185}] -0.465
+    side_rect $s metal2 1.035 -2.2 1.335 -0.465
+
+    # Join the mirror gates below the PMOS row and tie them to the diode's drain
+    side_rect $s poly 0.81 6.5 2.30 6.87
+    set xc [expr {$s > 0 ? 1.47 : -1.64}]
+    poly_contact $xc 6.55 [expr {$xc + 0.17}] 6.72
+    side_rect $s metal1 1.41 6.49 2.645 6.78
+    set xd [lindex $na 2]
+    side_rect $s metal1 [expr {$xd - 0.115}] 4.0 [expr {$xd + 0.115}] 7.0
+
+    # Take the pair's drain up to the own bus and the mirror's drain down to the other
+    set xo [lindex $na 0]
+    side_rect $s metal1 [expr {$xo - 0.115}] 4.0 [expr {$xo + 0.115}] $ya
+    via1 [expr {$s * $xo}] $ya
+    set xq [lindex $pq 0]
+    side_rect $s metal1 [expr {$xq - 0.115}] $yb [expr {$xq + 0.115}] 7.0
+    via1 [expr {$s * $xq}] $yb
+
+    # Run the keeper's gate across the gap to the other bus, its drains to the own bus
+    side_rect $s poly 3.56 3.45 7.56 7.55
+    set xc [expr {$s > 0 ? 5.475 : -5.645}]
+    poly_contact $xc [expr {$yb - 0.085}] [expr {$xc + 0.17}] [expr {$yb + 0.085}]
+    via1 [expr {$s * 5.56}] $yb
+    set xk [lindex $nk 0]
+    side_rect $s metal1 [expr {$xk - 0.115}] 4.0 [expr {$xk + 0.115}] 7.0
+    via1 [expr {$s * $xk}] $ya
+
+    # Contact the inverter's gate line on the own bus and join its drains
+    side_rect $s poly 8.81 3.37 8.96 8.13
+    side_rect $s poly 8.2 [expr {$ya - 0.15}] 8.96 [expr {$ya + 0.15}]
+    set xc [expr {$s > 0 ? 8.3 : -8.47}]
+    poly_contact $xc [expr {$ya - 0.085}] [expr {$xc + 0.17}] [expr {$ya + 0.085}]
+    via1 [expr {$s * 8.385}] $ya
+    set xi [lindex $ni 1]
+    side_rect $s metal1 [expr {$xi - 0.115}] 4.0 [expr {$xi + 0.115}] 7.0
+
+    # Take the sources to the rails
+    foreach {x y} [list [lindex $na 1] 0.0 [lindex $nk 1] 3.58 [lindex $ni 0] 3.5] {
+        side_rect $s metal1 [expr {$x - 0.115}] -1.3 [expr {$x + 0.115}] $y
+    }
+    foreach {x y} [list [lindex $pq 1] 9.0 [lindex $pd 0] 8.0 [lindex $pk 1] 7.42 [lindex $pi 0] 8.0] {
+        side_rect $s metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] 9.65
+    }
+}
+
+proc wts_vcoout {} {
+    # Draw both halves
+    set ya 4.6
+    set yb 6.2
+    vcoout_half 1 $ya $yb
+    vcoout_half -1 $ya $yb
+
+    # Run q and qb on metal2, each at ya in one half and at yb in the other
+    rect metal2 0.58 [expr {$ya - 0.15}] 8.545 [expr {$ya + 0.15}]
+    rect metal2 0.0 [expr {$yb - 0.15}] 5.72 [expr {$yb + 0.15}]
+    rect metal2 -8.545 [expr {$ya - 0.15}] 0.0 [expr {$ya + 0.15}]
+    rect metal2 -5.72 [expr {$yb - 0.15}] -0.58 [expr {$yb + 0.15}]
+
+    # Swap the buses at the axis, qb up on metal2 and q down on metal3
+    rect metal2 -0.15 [expr {$ya - 0.15}] 0.15 [expr {$yb + 0.15}]
+    via2 -0.58 $yb
+    via2 0.58 $ya
+    rect metal3 -0.73 [expr {$ya - 0.15}] -0.43 [expr {$yb + 0.15}]
+    rect metal3 -0.73 [expr {$ya - 0.15}] 0.73 [expr {$ya + 0.15}]
+
+    # Add the VSSD tap bar below, the VDDD n-well and its tap above
+    tap_bar -10.0 -1.6 10.0 -1.0
+    rect nwell -10.2 6.5 10.2 10.2
+    tap_bar -10.0 9.4 10.0 9.9 1 n
+
+    # Label the ports
+    port_label VDDD metal1 -1.0 9.55 1.0 9.75 1
+    port_label VSSD metal1 -1.0 -1.45 1.0 -1.15 2
+    port_label tap metal2 -1.335 -2.2 -1.035 -1.9 3
+    port_label tapb metal2 1.035 -2.2 1.335 -1.9 4
+    port_label vco metal1 -9.305 5.2 -9.075 5.8 5
+}
+
+# Paint a rectangle or a poly contact offset by dx
+proc offset_rect {dx layer x1 y1 x2 y2} {
+    rect $layer [expr {$dx + $x1}] $y1 [expr {$dx + $x2}] $y2
+}
+
+proc offset_contact {dx x1 y1 x2 y2} {
+    poly_contact [expr {$dx + $x1}] $y1 [expr {$dx + $x2}] $y2
+}
+
+# Draw one level shifter channel at x0
+# X is the latch node that mpw and the output inverter sit on, Y the other one. With cross,
+# Y's pull-down takes the input and X's the inverted input; with wide, the output inverter is
+# W 2 / 1 and a second one follows (both for the pd channel).
+proc lshift_channel {x0 cross wide} {
+    # Place the input inverter and contact its gate between the rows
+    strip p [expr {$x0 + 0.45}] 0.0 0.84 {0.35}
+    strip n [expr {$x0 + 0.45}] 1.6 0.42 {0.35}
+    offset_rect $x0 poly 0.91 -0.13 1.26 2.15
+    offset_rect $x0 poly 0.91 1.055 1.56 1.385
+    offset_contact $x0 1.31 1.135 1.48 1.305
+    via1 [expr {$x0 + 1.395}] 1.22
+    offset_rect $x0 metal1 0.565 0.84 0.795 1.6
+    via1 [expr {$x0 + 0.685}] 1.22
+    offset_rect $x0 metal1 1.375 -1.0 1.605 0.0
+    offset_rect $x0 metal1 1.375 2.02 1.605 2.7
+
+    # Place the DCVS pair (Y, a, VSSA, b, X) and contact its gates above
+    strip n $x0 4.5 1.0 {0.35 0.35}
+    offset_rect $x0 poly 0.46 5.5 0.81 6.015
+    offset_contact $x0 0.60 5.765 0.77 5.935
+    via1 [expr {$x0 + 0.685}] 5.85
+    offset_rect $x0 poly 1.27 5.5 1.62 6.015
+    offset_contact $x0 1.31 5.765 1.48 5.935
+    via1 [expr {$x0 + 1.395}] 5.85
+    offset_rect $x0 metal1 0.925 3.8 1.155 4.5
+
+    # Take the inverted input up to gate a and the input to gate b
+    if {!$cross} {
+        offset_rect $x0 metal2 0.535 1.22 0.835 5.85
+        offset_rect $x0 metal2 1.245 -2.0 1.545 5.85
+    } else {
+        # Swap the two lines below the VSSA bar on metal3
+        offset_rect $x0 metal2 0.535 1.22 0.835 3.0
+        via2 [expr {$x0 + 0.685}] 3.0
+        offset_rect $x0 metal3 0.685 2.85 1.395 3.15
+        via2 [expr {$x0 + 1.395}] 3.0
+        offset_rect $x0 metal2 1.245 3.0 1.545 5.85
+        offset_rect $x0 metal2 1.245 -2.0 1.545 2.3
+        via2 [expr {$x0 + 1.395}] 2.3
+        offset_rect $x0 metal3 -0.15 2.15 1.395 2.45
+        offset_rect $x0 metal3 -0.15 2.15 0.15 3.85
+        offset_rect $x0 metal3 -0.15 3.55 0.685 3.85
+        via2 [expr {$x0 + 0.685}] 3.7
+        offset_rect $x0 metal2 0.535 3.7 0.835 5.85
+    }
+
+    # Place the loads and mpw on one diffusion (Y, gate X, VDDA, gate Y, X, gate VDDD, VDDA)
+    strip p $x0 8.0 0.42 {0.5 0.5 4.0}
+    offset_rect $x0 metal1 1.075 8.42 1.305 10.6
+    offset_rect $x0 metal1 6.495 8.42 6.725 10.6
+
+    # Wire Y to its load and to the other load's gate
+    offset_rect $x0 metal1 0.115 5.5 0.345 8.0
+    offset_rect $x0 poly 1.42 7.335 1.92 8.0
+    offset_contact $x0 1.58 7.415 1.75 7.585
+    offset_rect $x0 metal1 0.115 7.355 1.81 7.645
+
+    # Wire X to its load, the other load's gate and the output inverter
+    offset_rect $x0 metal1 1.735 5.5 1.965 6.345
+    offset_rect $x0 metal1 2.035 6.055 2.265 8.0
+    offset_rect $x0 metal1 1.735 6.055 7.98 6.345
+    offset_rect $x0 poly 0.46 6.635 0.96 8.0
+    offset_contact $x0 0.62 6.715 0.79 6.885
+    offset_rect $x0 metal1 0.56 6.655 2.265 6.945
+
+    # Take mpw's gate down to the VDDD bar on metal2
+    offset_rect $x0 poly 2.38 7.1 6.38 8.0
+    offset_contact $x0 4.3 7.2 4.47 7.37
+    via1 [expr {$x0 + 4.385}] 7.285
+    offset_rect $x0 metal2 4.235 -1.0 4.535 7.285
+    via1 [expr {$x0 + 4.385}] -1.0
+
+    # Place the output inverter on X
+    if {$wide} {
+        set wp 2.0
+        set wn 1.0
+    } else {
+        set wp 1.0
+        set wn 0.5
+    }
+    set yn [expr {5.5 - $wn}]
+    strip p [expr {$x0 + 7.2}] 8.0 $wp {0.35}
+    strip n [expr {$x0 + 7.2}] $yn $wn {0.35}
+    offset_rect $x0 poly 7.66 [expr {$yn - 0.13}] 8.01 [expr {8.0 + $wp + 0.13}]
+    offset_contact $x0 7.75 6.115 7.92 6.285
+    offset_rect $x0 metal1 8.125 5.5 8.355 8.0
+    offset_rect $x0 metal1 7.315 [expr {8.0 + $wp}] 7.545 10.6
+    offset_rect $x0 metal1 7.315 3.8 7.545 $yn
+
+    # Add the second inverter for pd_a
+    if {$wide} {
+        strip p [expr {$x0 + 8.8}] 8.0 1.0 {0.35}
+        strip n [expr {$x0 + 8.8}] 5.0 0.5 {0.35}
+        offset_rect $x0 poly 9.26 4.87 9.61 9.13
+        offset_contact $x0 9.35 6.815 9.52 6.985
+        offset_rect $x0 metal1 8.125 6.755 9.58 7.045
+        offset_rect $x0 metal1 9.725 5.5 9.955 8.0
+        offset_rect $x0 metal1 8.915 9.0 9.145 10.6
+        offset_rect $x0 metal1 8.915 3.8 9.145 5.0
+    }
+}
+
+proc wts_lshift {} {
+    # Place the pd, th and vco_en channels side by side
+    set pitch 10.6
+    lshift_channel 0.0 1 1
+    lshift_channel $pitch 0 0
+    lshift_channel [expr {2 * $pitch}] 0 0
+    set right [expr {3 * $pitch - 0.3}]
+
+    # Add the VDDD n-well and tap bar under the input inverters
+    rect nwell -0.6 -1.4 $right 1.1
+    tap_bar -0.4 -1.2 [expr {$right - 0.2}] -0.8 1 n
+
+    # Cut a substrate of its own for VSSD under the input NMOS
+    rect isosub -0.6 1.3 $right 3.2
+    tap_bar -0.4 2.5 [expr {$right - 0.2}] 2.9
+
+    # Add the VSSA tap bar, the VDDA n-well and its tap bar
+    tap_bar -0.4 3.6 [expr {$right - 0.2}] 4.0
+    rect nwell -0.6 7.5 $right 11.0
+    tap_bar -0.4 10.4 [expr {$right - 0.2}] 10.8 1 n
+
+    # Label the ports
+    set th [expr {$pitch}]
+    set run [expr {2 * $pitch}]
+    port_label VDDA metal1 2.0 10.5 3.0 10.7 1
+    port_label VSSA metal1 2.0 3.7 3.0 3.9 2
+    port_label VDDD metal1 2.0 -1.1 3.0 -0.9 3
+    port_label VSSD metal1 2.0 2.6 3.0 2.8 4
+    port_label pd metal2 1.245 -2.0 1.545 -1.7 5
+    port_label th metal2 [expr {$th + 1.245}] -2.0 [expr {$th + 1.545}] -1.7 6
+    port_label vco_en metal2 [expr {$run + 1.245}] -2.0 [expr {$run + 1.545}] -1.7 7
+    port_label pd_a metal1 9.725 7.2 9.955 7.8 8
+    port_label pdb_a metal1 8.125 7.2 8.355 7.8 9
+    port_label th_a metal1 [expr {$th + 8.125}] 7.2 [expr {$th + 8.355}] 7.8 10
+    port_label run_a metal1 [expr {$run + 8.125}] 7.2 [expr {$run + 8.355}] 7.8 11
+}
+
 # Build every cell in LAYOUT_CELLS into the folder LAYOUT_OUT
 set out [file normalize $env(LAYOUT_OUT)]
 foreach cell $env(LAYOUT_CELLS) {
