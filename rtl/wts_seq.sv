@@ -56,7 +56,7 @@ module wts_seq (
       S_HOLD:  if (cyc == CW'(HOLDOFF_CYC - 1))      nxt = S_WIN;
       S_WIN:   if (cyc == CW'(WINDOW_CYC - 1))       nxt = S_STOP;
       S_STOP:  if (load)                             nxt = S_END;
-      S_END:   if (cyc == CW'(LOAD_HOLD_CYC - 1))    nxt = en_s ? S_TRACK : S_PD;
+      S_END:   if (cyc == CW'(LOAD_HOLD_CYC - 1))    nxt = state_t'(en_s ? S_TRACK : S_PD);
       default:                                       nxt = S_PD;
     endcase
   end

@@ -68,3 +68,24 @@ cosim-smoke: $(COSIM_SO)
 	  ok = !bad && ("result" in v) && v["result"] >= v["expected"]-1 && v["result"] <= v["expected"]+1 \
 	       && v["valid"]==1 && v["err"]==0 && v["ovf"]==0 && v["pd_end"]==1 && v["pd_t0"]>0.9; \
 	  print "cosim_smoke_failures = " (ok ? 0 : 1); exit (ok ? 0 : 1) }' $(COSIM_BUILD)/cosim_smoke.log
+
+# ---- Icarus reset test ----
+# Compiled on every run (under a second), so that a copy with a planted fault never runs an older
+# build.
+RESET_TB    := tb/wts_ctrl_reset_tb.sv
+RESET_BUILD := $(BUILD)/reset
+RESET_VVP   := $(RESET_BUILD)/wts_ctrl_reset_tb.vvp
+IVERILOG    ?= iverilog
+VVP         ?= vvp
+
+.PHONY: reset
+
+reset:
+	@mkdir -p $(RESET_BUILD); rm -f $(RESET_VVP)
+	@$(IVERILOG) -g2012 -I$(LOGIC_RTL_DIR) -s wts_ctrl_reset_tb -o $(RESET_VVP) $(LOGIC_RTL) $(RESET_TB) \
+	  > $(RESET_BUILD)/build.log 2>&1 || { tail -40 $(RESET_BUILD)/build.log; echo "iverilog failed"; exit 1; }
+	@rc=0; $(VVP) -n $(RESET_VVP) > $(RESET_BUILD)/run.log 2>&1 || rc=$$?; \
+	  cat $(RESET_BUILD)/run.log; \
+	  if [ $$rc -ne 0 ]; then echo "reset test exited with $$rc"; exit $$rc; fi; \
+	  tail -1 $(RESET_BUILD)/run.log | grep -q '^unknown_outputs = [0-9]*$$' \
+	    || { echo "reset test did not print its figure"; exit 1; }

@@ -310,6 +310,18 @@ ending with `failures = N` and `cases = N`. `make logic-lint` runs Verilator's l
 library and `make cosim-smoke` runs `tb/cosim_smoke.sp` (a 200 MHz ideal ring, expected count
 700 within one).
 
+### Reset test
+
+`make -s reset` runs the reset test `tb/wts_ctrl_reset_tb.sv` on the RTL in Icarus Verilog. Every
+input (clk, rst_n, en and vco) is left unknown for 1 us. rst_n is then pulled low for four clk
+cycles, while clk runs at 20 MHz, vco toggles at 400 MHz and en is held at 0. The reset is
+released between clk edges, the ring stops at 0, and en stays low for 16 more cycles, as an idle
+host leaves it. The test then counts the output bits (pd, th, vco_en, result[11:0], valid, ovf
+and err) that are X or Z and prints them as `unknown_outputs = N`, which the row logic_reset
+holds at 0. It also prints the same count during the reset. Run as
+`signoff sim signoff/westhermsense.toml reset --corner tt`, it printed `unknown_outputs = 0`.
+The planted fault that leaves ovf out of the result register's reset makes it print 1.
+
 ## Measurement code
 
 The Python package `westhermsense/` reads the benches' waveforms and turns them into figures.

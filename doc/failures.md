@@ -449,3 +449,11 @@ d6cdd44. None of the changes below was drawn.
     count moves both figures across a quantisation step. Kept: both rows were already missed,
     and the change is within one count. A change of the converter must therefore be checked at
     every corner, not at tt alone.
+
+## Logic, reset test
+
+62. **Icarus refused the sequencer.** `iverilog -g2012` stopped on the END state's next-state
+    line, `nxt = en_s ? S_TRACK : S_PD`, with "This assignment requires an explicit cast",
+    because it does not give a conditional of two enum constants the enum's type. Verilator and
+    Yosys had accepted it. Fix: the conditional is cast to state_t. The logic bench still gave
+    failures = 0 over 156 cases, and the synthesis is unchanged at 169 cells.
