@@ -5,7 +5,7 @@ PYTHON ?= python3
 BUILD  := build
 CONFIG := signoff/westhermsense.toml
 
-.PHONY: all conversion test pytest signoff views
+.PHONY: all conversion test pytest signoff views datasheet
 
 all: conversion
 
@@ -27,6 +27,15 @@ signoff: views
 	signoff run signoff/wts_vcobias.toml
 	signoff run signoff/wts_vco.toml
 	signoff run $(CONFIG)
+
+# Datasheet from a finished signoff run; the run's inputs are checked against the commit
+DATASHEET_RUN    ?= $(BUILD)/signoff/westhermsense
+DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD)
+DATASHEET_NAME   ?= signoff run of $(DATASHEET_COMMIT)
+
+datasheet:
+	$(PYTHON) -m westhermsense.datasheet --config $(CONFIG) --run $(DATASHEET_RUN) \
+	  --commit $(DATASHEET_COMMIT) --name "$(DATASHEET_NAME)" --out doc/datasheet.md --plots doc/datasheet
 
 test: pytest signoff
 	@echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending

@@ -335,12 +335,22 @@ It is product code with its own tests in `tests/` (own inputs in `tests/cases/`)
 | transfer | direction, resolution (smallest count step per degC, negative where the transfer turns back) and trimmed error of a seven-temperature transfer |
 | worst | the worst case of labelled figures (largest magnitude), the same whatever the order of the inputs |
 | timing | parses `rtl/wts_timing.svh` and writes it as an ngspice include |
+| datasheet | writes the datasheet and its plots from a finished signoff run and the model bench's model.json files (`make datasheet`) |
 
 A truncated raw file, a missing vector, a window that runs past the end of the waveform or a
 bench that converted nothing raises an error, so a post exits non-zero rather than print a
 figure. The trim reads a temperature from a count as T = (F - b) / m, with m = (F2 - F1) /
 (T2 - T1) and b = F1 - m T1. The worst-case picker breaks ties of magnitude by the larger signed
 value and then by the smallest label.
+
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the run in
+`build/signoff/westhermsense`. Set DATASHEET_RUN to read another run, and DATASHEET_COMMIT and
+DATASHEET_NAME to give its commit and name. The generator checks that the run's decks and patches
+are that commit's files, that every drawn leaf was simulated from its extraction, and that the
+counts and readings it plots give the figures that signoff judged (the largest trimmed error at
+each corner and the spread's sigma). A missing or garbled file, field or figure stops it with a
+message before anything is written. Where the configuration has a model bench, every corner's
+model.json is needed too.
 
 
 ## Layout
