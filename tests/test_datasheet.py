@@ -133,7 +133,7 @@ def test_model_json_is_read_where_the_model_bench_is_configured(project):
         }
         (folder / "model.json").write_text(json.dumps(model))
     text = generate(inputs_of(project)).read_text(encoding="utf-8")
-    assert "| slope_lsb_per_c | -0.97 | -0.97 |" in text
+    assert "| slope | LSB/degC | -0.97 | -0.97 |" in text
 
     broken = json.loads((folder / "model.json").read_text())
     del broken["figures"]["noise_c_rms_estimate"]

@@ -42,16 +42,16 @@ __all__ = [
 COMMAND = "make datasheet"
 FINISHED = ("PASS", "OPEN", "FAIL")
 MODEL_BENCH = "model"
-MODEL_FIGURES = (
-    "slope_lsb_per_c",
-    "offset_lsb",
-    "curvature_lsb_per_c2",
-    "supply_shift_c_per_100mv",
-    "mismatch_sigma_c",
-    "noise_c_rms_estimate",
-    "match_max_c",
-    "trim_err_max_c",
-)
+MODEL_FIGURES = {
+    "slope_lsb_per_c": ("slope", "LSB/degC"),
+    "offset_lsb": ("offset", "LSB"),
+    "curvature_lsb_per_c2": ("curvature", "LSB/degC^2"),
+    "supply_shift_c_per_100mv": ("supply shift", "degC/100mV"),
+    "mismatch_sigma_c": ("mismatch sigma", "degC"),
+    "noise_c_rms_estimate": ("sampled-node noise estimate", "degC rms"),
+    "match_max_c": ("largest model - transistor reading", "degC"),
+    "trim_err_max_c": ("largest trimmed error", "degC"),
+}
 MODEL_STEP_C = 5.0
 SUPPLY_POINTS = (("1v71", 1.71), ("1v80", 1.80), ("1v89", 1.89))
 PLOT_SIZE = (6.0, 4.0)
@@ -539,8 +539,12 @@ def _conditions(values: list[Value], corners: list[str]) -> str:
     return ", ".join(parts + (settings or []) + notes)
 
 
+ACRONYMS = {"vco": "VCO", "drc": "DRC"}
+
+
 def _parameter(row: Row) -> str:
-    text = row.name.replace("_", " ")
+    words = [ACRONYMS.get(word, word) for word in row.name.split("_")]
+    text = " ".join(words)
     return text[0].upper() + text[1:]
 
 
@@ -1152,9 +1156,10 @@ def _document(**data) -> str:
         add(f"The model bench of the {run} fits the model's parameters from block benches at "
             "each corner. Its figures were:")
         add("")
-        add(markdown_table(["figure"] + list(models),
-                           [[key] + [number(float(models[c]["figures"][key])) for c in models]
-                            for key in MODEL_FIGURES]))
+        add(markdown_table(["figure", "unit"] + list(models),
+                           [[name, unit] + [number(float(models[c]["figures"][key]))
+                                            for c in models]
+                            for key, (name, unit) in MODEL_FIGURES.items()]))
     else:
         waiting = [row.name for row in config.rows if row.bench == MODEL_BENCH]
         add("The configuration has no model bench yet, so no model figure is given."

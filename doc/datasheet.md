@@ -35,7 +35,7 @@ Typical values are at tt. Min and max are taken over the corners below. A row th
 | Logic reset |  |  |  | outputs | ≤ 0 |  |  | not measured |
 | Flow setup slack |  |  |  | ns | ≥ 0 |  |  | not measured |
 | Flow hold slack |  |  |  | ns | ≥ 0 |  |  | not measured |
-| Flow drc |  |  |  | violations | ≤ 0 |  |  | not measured |
+| Flow DRC |  |  |  | violations | ≤ 0 |  |  | not measured |
 
 The parameters are defined as follows.
 
@@ -56,7 +56,7 @@ The parameters are defined as follows.
 - Logic reset: outputs of the logic that are unknown (X or Z) after reset, inputs unknown before it, in Icarus.
 - Flow setup slack: worst setup slack of the routed logic over the slow and fast Liberty corners with a 5 % derate, every clock.
 - Flow hold slack: worst hold slack of the routed logic over the slow and fast Liberty corners with a 5 % derate, every clock.
-- Flow drc: violations left after the stock flow's detailed routing of the logic.
+- Flow DRC: violations left after the stock flow's detailed routing of the logic.
 
 ### Design checks
 
@@ -64,14 +64,14 @@ These rows hold the design to its own budgets. They are judged in the same run.
 
 | parameter | min | typ | max | unit | limit | conditions | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| Vco range low | 84.96 | 101.9 | 116.7 | MHz | ≥ 25 | all corners | extracted core (wts_lshift and wts_vcoout schematic) | met |
-| Vco range high | 112.4 | 149.3 | 188.6 | MHz | ≤ 350 | all corners | extracted core (wts_lshift and wts_vcoout schematic) | met |
+| VCO range low | 84.96 | 101.9 | 116.7 | MHz | ≥ 25 | all corners | extracted core (wts_lshift and wts_vcoout schematic) | met |
+| VCO range high | 112.4 | 149.3 | 188.6 | MHz | ≤ 350 | all corners | extracted core (wts_lshift and wts_vcoout schematic) | met |
 | Vs window end | 0.3662 | 0.3856 | 0.4051 | V | ≥ 0.3 | all corners | extracted core (wts_lshift and wts_vcoout schematic) | met |
 | Stack wiring | 0.366 | 0.3854 | 0.4049 | V | ≥ 0.3 | all corners | extracted | met |
 | Track settled | 0.0012 | 0.0012 | 0.0046 | mV | ≤ 5 | all corners | extracted | met |
 | Stray share | 0.03656 | 0.0381 | 0.182 | % | ≤ 1 | all corners | extracted | met |
 | Vcobias monotonic | 137 | 201.5 | 201.5 | MHz/V | ≥ 0 | all corners | extracted core (wts_vcoout schematic) | met |
-| Vco supply | 0.5696 | 0.6709 | 0.8705 | %/100mV | ≤ 0.6 | all corners | extracted core (wts_vcoout schematic) | **unmet** |
+| VCO supply | 0.5696 | 0.6709 | 0.8705 | %/100mV | ≤ 0.6 | all corners | extracted core (wts_vcoout schematic) | **unmet** |
 | Stale valid |  | 0 |  | errors | ≤ 0 | tt only | RTL | met |
 
 ## Pins
