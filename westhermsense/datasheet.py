@@ -1062,7 +1062,8 @@ def _document(**data) -> str:
         "degC, m in counts per degC and b in counts.")
     add("")
     add(f"1. Hold the part at {number(t1)} degC and take a reading as described under Operation. "
-        f"Keep its result as F1. Averaging a few readings lowers the quantisation.")
+        f"Keep its result as F1. If the result toggles between neighbouring counts, take the "
+        "mean of a few results.")
     add(f"2. Hold the part at {number(t2)} degC and keep the result as F2.")
     if t1 == 0:
         add(f"3. Compute m = (F2 - F1) / {number(t2)} and b = F1, and store m and b with the "

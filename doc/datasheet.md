@@ -123,7 +123,7 @@ The first result is loaded at most 108 cycles (5.4 us) after the clk edge at whi
 
 Each part is trimmed once, at 0 and 100 degC, and the host stores two numbers. The count follows F = m T + b, with F the count, T the temperature in degC, m in counts per degC and b in counts.
 
-1. Hold the part at 0 degC and take a reading as described under Operation. Keep its result as F1. Averaging a few readings lowers the quantisation.
+1. Hold the part at 0 degC and take a reading as described under Operation. Keep its result as F1. If the result toggles between neighbouring counts, take the mean of a few results.
 2. Hold the part at 100 degC and keep the result as F2.
 3. Compute m = (F2 - F1) / 100 and b = F1, and store m and b with the part. Reject the part if F1 equals F2.
 4. Convert every later result F to a temperature as T = (F - b) / m.
