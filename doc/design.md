@@ -310,6 +310,18 @@ ending with `failures = N` and `cases = N`. `make logic-lint` runs Verilator's l
 library and `make cosim-smoke` runs `tb/cosim_smoke.sp` (a 200 MHz ideal ring, expected count
 700 within one).
 
+### Reset test
+
+`make -s reset` runs the reset test `tb/wts_ctrl_reset_tb.sv` on the RTL in Icarus Verilog. Every
+input (clk, rst_n, en and vco) is left unknown for 1 us. rst_n is then pulled low for four clk
+cycles, while clk runs at 20 MHz, vco toggles at 400 MHz and en is held at 0. The reset is
+released between clk edges, the ring stops at 0, and en stays low for 16 more cycles, as an idle
+host leaves it. The test then counts the output bits (pd, th, vco_en, result[11:0], valid, ovf
+and err) that are X or Z and prints them as `unknown_outputs = N`, which the row logic_reset
+holds at 0. It also prints the same count during the reset. Run as
+`signoff sim signoff/westhermsense.toml reset --corner tt`, it printed `unknown_outputs = 0`.
+The planted fault that leaves ovf out of the result register's reset makes it print 1.
+
 ### Hardened logic
 
 The logic is placed and routed on sky130hd by the stock OpenROAD flow (ORFS, in `$FLOW_HOME`).
@@ -391,12 +403,22 @@ It is product code with its own tests in `tests/` (own inputs in `tests/cases/`)
 | transfer | direction, resolution (smallest count step per degC, negative where the transfer turns back) and trimmed error of a seven-temperature transfer |
 | worst | the worst case of labelled figures (largest magnitude), the same whatever the order of the inputs |
 | timing | parses `rtl/wts_timing.svh` and writes it as an ngspice include |
+| datasheet | writes the datasheet and its plots from a finished signoff run and the model bench's model.json files (`make datasheet`) |
 
 A truncated raw file, a missing vector, a window that runs past the end of the waveform or a
 bench that converted nothing raises an error, so a post exits non-zero rather than print a
 figure. The trim reads a temperature from a count as T = (F - b) / m, with m = (F2 - F1) /
 (T2 - T1) and b = F1 - m T1. The worst-case picker breaks ties of magnitude by the larger signed
 value and then by the smallest label.
+
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the run in
+`build/signoff/westhermsense`. Set DATASHEET_RUN to read another run, and DATASHEET_COMMIT and
+DATASHEET_NAME to give its commit and name. The generator checks that the run's decks and patches
+are that commit's files, that every drawn leaf was simulated from its extraction, and that the
+counts and readings it plots give the figures that signoff judged (the largest trimmed error at
+each corner and the spread's sigma). A missing or garbled file, field or figure stops it with a
+message before anything is written. Where the configuration has a model bench, every corner's
+model.json is needed too.
 
 
 ## Layout

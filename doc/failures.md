@@ -475,3 +475,11 @@ d6cdd44. None of the changes below was drawn.
     commit 32cc399 that check would leave 0.39 - 2.50 = -2.11 ns at the slow corner. Cause: the
     timer can't see that lsb masks the decode at the first ring edge. Fix: a multicycle path of
     two ring periods, whose reason is given in the design document (section "Hardened logic").
+
+## Logic, reset test
+
+66. **Icarus refused the sequencer.** `iverilog -g2012` stopped on the END state's next-state
+    line, `nxt = en_s ? S_TRACK : S_PD`, with "This assignment requires an explicit cast",
+    because it does not give a conditional of two enum constants the enum's type. Verilator and
+    Yosys had accepted it. Fix: the conditional is cast to state_t. The logic bench still gave
+    failures = 0 over 156 cases, and the synthesis is unchanged at 169 cells.
