@@ -42,6 +42,29 @@ its copies, the cascode and the stack. The stack's share is small: vs at the win
 by about 1 mV in the nfet_01v8 runs against about 30 LSB of count. The native input comes second
 and the lvt mirrors and starving devices third.
 
+The same target was run again on the schematics of commit 59fc127, after the lvt mirrors of
+wts_vcobias became W 8, L 4 units and the ring's supply and start-up changes. It also writes the
+table that the model reads (benches/records/contributors.csv), whose relative sigmas the model
+adds in squares for its mismatch spread.
+
+| group | count sigma (LSB) | sigma (%) | sigma (degC) | input-referred (mV) | mean shift (LSB) |
+|---|---|---|---|---|---|
+| all groups | 36.92 | 4.90 | 18.46 | 26.32 | -4.3 |
+| nfet_01v8 | 24.03 | 3.19 | 12.02 | 17.13 | -4.1 |
+| nfet_01v8_lvt | 0.00 | 0.00 | 0.00 | 0.00 | +0.0 |
+| native (nfet_03v3_nvt) | 16.69 | 2.22 | 8.35 | 11.90 | -5.2 |
+| pfet_01v8_lvt | 16.15 | 2.14 | 8.08 | 11.51 | +6.2 |
+| pfet_01v8 | 0.84 | 0.11 | 0.42 | 0.60 | +0.4 |
+| res_high_po | 3.69 | 0.49 | 1.84 | 2.63 | -1.4 |
+| Xmi1 alone, one sigma (10.69 mV) | 15.00 | 1.99 | 7.50 | 10.69 | |
+
+The nominal counts were 808, 753 and 608 at 0, 27 and 100 degC (-2.00 LSB/degC). The
+root-sum-square of the groups is 33.64 LSB (16.82 degC) against 36.92 LSB for all groups
+together. The pfet_01v8_lvt group has grown from 0.89 % to 2.14 %, and it is now as large as the
+native input. It holds the ring's starving PMOS (W 4, L 1) and their reference mpb as well as the
+mirror row, and the mirror row's units are larger than before, so the ring's starving devices
+carry most of it. No nfet_01v8_lvt device is left in the core.
+
 
 ### Temperature coefficient at fixed vs
 
