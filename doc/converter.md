@@ -42,8 +42,8 @@ its copies, the cascode and the stack. The stack's share is small: vs at the win
 by about 1 mV in the nfet_01v8 runs against about 30 LSB of count. The native input comes second
 and the lvt mirrors and starving devices third.
 
-The same target was run again on the schematics of commit 59fc127, after the lvt mirrors of
-wts_vcobias became W 8, L 4 units and the ring's supply and start-up changes. It also writes the
+The same target was run again on the schematics of commit 59fc127, with the changes that the
+design failures record lists since bed4756 (the lvt mirrors of wts_vcobias among them). It also writes the
 table that the model reads (benches/records/contributors.csv), whose relative sigmas the model
 adds in squares for its mismatch spread.
 
@@ -61,9 +61,9 @@ adds in squares for its mismatch spread.
 The nominal counts were 808, 753 and 608 at 0, 27 and 100 degC (-2.00 LSB/degC). The
 root-sum-square of the groups is 33.64 LSB (16.82 degC) against 36.92 LSB for all groups
 together. The pfet_01v8_lvt group has grown from 0.89 % to 2.14 %, and it is now as large as the
-native input. It holds the ring's starving PMOS (W 4, L 1) and their reference mpb as well as the
-mirror row, and the mirror row's units are larger than before, so the ring's starving devices
-carry most of it. No nfet_01v8_lvt device is left in the core.
+native input. It holds the ring's starving PMOS (W 4, L 1) and their reference mpb as well as
+the mirror row of wts_vcobias. The record does not separate the two. No nfet_01v8_lvt device is
+left in the core.
 
 
 ### Temperature coefficient at fixed vs
