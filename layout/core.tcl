@@ -538,12 +538,12 @@ proc wts_vco {} {
     set track(2) 6.45
     set track(4) 7.15
 
-    # Place the starved stages in ring order from the inputs' side
-    set xbias 3.2
-    set k 5
-    foreach x0 {6.4 9.6 12.8 16.0} {
+    # Place s4 s5, the bias column, s3 s2 from the inputs' side
+    # s4 stands left of s5 to keep n5, the longest node, at 11.42 um. With s5 at the end,
+    # every track would grow by 3.2 um.
+    set xbias 9.6
+    foreach {k x0} {4 3.2 5 6.4 3 12.8 2 16.0} {
         starved_stage $x0 $track([expr {$k - 1}]) $track($k)
-        incr k -1
     }
 
     # Add a dummy at each end of both starving rows: PMOS on vring, NMOS on VSSA
@@ -558,7 +558,7 @@ proc wts_vco {} {
         rect metal1 [expr {$x0 + 0.315}] -1.0 [expr {$x0 + 2.005}] 0.0
     }
 
-    # Place the bias pair mpb over mnb, matched to the starving rows
+    # Place mpb over mnb at the centroid of their copies
     strip plvt $xbias 10.3 4.0 {1.0}
     strip n [expr {$xbias + 0.2}] 0.0 2.0 {1.0}
     rect poly [expr {$xbias + 0.46}] 9.62 [expr {$xbias + 1.46}] 10.3
@@ -567,8 +567,8 @@ proc wts_vco {} {
     rect metal1 [expr {$xbias + 0.315}] -1.0 [expr {$xbias + 0.545}] 0.0
 
     # Draw the pr and nbias bars
-    rect poly [expr {$xbias + 0.46}] 9.62 17.46 9.98
-    rect poly [expr {$xbias + 0.2}] 2.23 17.66 2.57
+    rect poly 3.66 9.62 17.46 9.98
+    rect poly 3.4 2.23 17.66 2.57
 
     # Wire pr: mpb drain to the bar and down to mnb drain
     set xp [expr {$xbias + 1.69}]
@@ -577,7 +577,7 @@ proc wts_vco {} {
     rect metal1 [expr {$xp - 0.115}] 1.5 [expr {$xp + 0.315}] 9.8
 
     # Contact nbias at the bar's left end
-    set xn [expr {$xbias + 0.4}]
+    set xn 3.6
     poly_contact [expr {$xn - 0.1}] 2.315 [expr {$xn + 0.1}] 2.485
     via1 $xn 2.4
     rect metal2 -2.4 2.25 $xn 2.55
@@ -643,7 +643,7 @@ proc wts_vco {} {
     via1 [expr {$xt2 + 0.4}] $track(1)
 
     # Run the ring tracks, each 11.42 um long, so that every ring node carries the same wire
-    foreach {k x1} {1 14.84 2 13.24 3 11.44 4 8.24 5 8.74} {
+    foreach {k x1} {1 14.84 2 13.24 3 5.04 4 5.54 5 8.74} {
         rect metal2 $x1 [expr {$track($k) - 0.07}] [expr {$x1 + 11.42}] [expr {$track($k) + 0.07}]
     }
 

@@ -521,15 +521,28 @@ single devices.
 
 ![wts_vco layout](wts_vco_layout.png)
 
-Each starved stage is one column, and the four columns stand on a pitch of 3.2 um. From the
-bottom, a column holds the NMOS starving device (sNn), the NMOS switch (sNb), the PMOS switch (sNa)
-and the PMOS starving device (sNp), so that h and f are short metal1 links and the stage's output
-leaves on one metal1 stripe. The four starving PMOS therefore form one row in the n-well and the
-four starving NMOS one row below, in ring order (s5 to s2 from the inputs' side), all with the
-source on the left. mpb and mnb head these rows, so the mirrors' reference devices sit with their
-copies. Each row ends in a dummy of the same size on both sides, the PMOS dummies on vring and the
-NMOS dummies on VSSA. The gates of each starving row join on one poly bar, pr above the PMOS
-switches and nbias below the NMOS switches.
+Each starved stage is one column, and the columns stand on a pitch of 3.2 um. From the bottom, a
+column holds the NMOS starving device (sNn), the NMOS switch (sNb), the PMOS switch (sNa) and the
+PMOS starving device (sNp), so that h and f are short metal1 links and the stage's output leaves
+on one metal1 stripe. The four starving PMOS therefore form one row in the n-well and the four
+starving NMOS one row below, all with the source on the left. The gates of each starving row join
+on one poly bar, pr above the PMOS switches and nbias below the NMOS switches.
+
+mpb and mnb, the reference devices of these two mirrors, stand over each other in a column of
+their own, drawn like a stage's starving pair and in the same orientation. From the inputs' side
+the rows hold s4, s5, the bias column, s3 and s2, so the bias column sits at 9.6 um, on the
+centroid of its four copies at 3.2, 6.4, 12.8 and 16.0 um. A linear gradient along the rows then
+shifts each reference device as much as the mean of its copies and adds no offset to the
+starving current. The bias column is in the same rows as the copies, so a gradient across the
+rows is shared too. Each row ends in a dummy of the same size on both sides, the PMOS dummies on
+vring and the NMOS dummies on VSSA. pr runs from mpb's drain down to mnb's drain on metal1 in the
+bias column, under the ring tracks.
+
+s4 is placed left of s5 because the feedback node n5 runs from s5 to the gated stage at the
+right-hand end. With s5 at the left end, n5 spans 14.62 um, and every track, being as long as the
+longest node, grows by 3.2 um. With s4 first, n5 spans 11.42 um as it did with mpb and mnb at the
+head of the rows, and n3, which now runs from s3 back to s4 across the bias column, spans
+10.42 um.
 
 The gated stage sits in the switch rows under the right-hand dummies, and its PMOS take vring
 through the dummies' contacts. The tap buffers, their clamps and t0h follow at the right-hand end.
@@ -557,20 +570,28 @@ and switch mostly in the same direction, which keeps their coupling from countin
 
 `signoff run signoff/wts_vco.toml` finds zero DRC errors in KLayout's kit deck and Magic's full
 rules, and LVS matches 32 devices and 9 ports. The cell measures 732 um^2 and its extraction holds
-83.7 fF of wiring. The row f_ring is described with the vco bench. Its figures:
+83.5 fF of wiring. The row f_ring is described with the vco bench. The table gives its figures
+from that run, for the bias column in common centroid and for the earlier row with mpb and mnb at
+its head (commit e409899).
 
-| corner | schematic (MHz) | extracted (MHz) |
-|---|---|---|
-| tt | 190.5 | 113.2 |
-| slow_cold | 104.6 | 57.3 |
-| fast_hot | 235.0 | 154.2 |
+| corner | schematic (MHz) | mpb and mnb at the head (MHz) | common centroid (MHz) |
+|---|---|---|---|
+| tt | 190.5 | 113.2 | 114.3 |
+| slow_cold | 104.6 | 57.3 | 57.9 |
+| fast_hot | 235.0 | 154.2 | 155.4 |
 
 The schematic figures come from `signoff sim signoff/wts_vco.toml vco --schematic`. The drawn
 ring runs at about 60 % of the schematic's frequency. The schematic has no wire, and a ring node
 carries only about 5 fF of gates and junctions, so the 3 to 4.5 fF of wire that the extraction
 adds to each node (about a third of it coupling to other ring nodes) slows the ring that much.
-The equal tracks cost 6 % of the frequency. With each track only as long as its own node needs,
-the same run gave 120.4 MHz at tt.
+On the earlier row the equal tracks cost 6 % of the frequency, and with each track only as long
+as its own node needs, the same run gave 120.4 MHz at tt.
+
+The common-centroid row is 1 % faster than the earlier one. The tracks are as long as before, but
+n1 and n3 now overlap over a shorter stretch (0.14 fF of coupling instead of 0.61 fF), so n1 to n4
+each carry 0.14 to 0.27 fF less and n5 0.06 fF more. The tracks cross pr in the bias column, which
+raises the coupling between pr and the ring nodes from 0.20 to 0.54 fF. That is small against the
+20 um^2 of PMOS gate on pr, and the five nodes switch at different times.
 
 In `signoff/westhermsense.toml` the layout key of wts_vco makes every core bench simulate this
 extraction, with capacitance only. The transfer bench at tt (`signoff sim
@@ -595,6 +616,24 @@ error and 0.943 LSB/degC at tt, and 0.522 LSB/degC at slow_cold, where the schem
 1.22. With the mirror row of wts_vcobias in common centroid, the CI run of 8330149 gave 4.33 degC
 and 0.933 LSB/degC at tt, and 5.51 degC (4.07 before) and 0.522 LSB/degC at slow_cold. At
 slow_cold one count is about 2 degC, so the trimmed error moved by less than one count.
+
+With mpb and mnb in common centroid and all five leaves drawn, `signoff sim
+signoff/westhermsense.toml transfer --corner tt` gave the figures below, next to the same command
+on the earlier row (commit e409899).
+
+| figure | mpb and mnb at the head | common centroid |
+|---|---|---|
+| counts at -40, 0, 27, 50, 85, 100, 125 degC | 523, 480, 453, 431, 398, 383, 356 | 528, 485, 457, 436, 401, 385, 360 |
+| trim_err_max_c (degC, at -40 degC) | 4.33 | 3.00 |
+| lsb_per_c_min (LSB/degC) | 0.943 | 0.913 |
+| f_min_mhz, f_max_mhz | 101.93, 149.22 | 102.81, 150.88 |
+
+The counts rise by 2 to 5 LSB with the ring's 1 % gain in frequency. The trimmed error falls to
+3.00 degC, exactly the row's limit, and lsb_per_c_min falls because the step from 27 to 50 degC
+now holds 21 counts instead of 22. Over the whole range the slope is 1.018 LSB/degC against
+1.012. Both figures move by about one count of quantisation, and they come from tt alone, where a
+change of this size has moved slow_cold the other way before (design failures record, section
+"Mirror row in common centroid (wts_vcobias)").
 
 ### wts_vcoout
 

@@ -475,3 +475,13 @@ d6cdd44. None of the changes below was drawn.
     commit 32cc399 that check would leave 0.39 - 2.50 = -2.11 ns at the slow corner. Cause: the
     timer can't see that lsb masks the decode at the first ring edge. Fix: a multicycle path of
     two ring periods, whose reason is given in the design document (section "Hardened logic").
+
+## Ring layout in common centroid
+
+66. **In ring order, the bias column made every ring track 3.2 um longer.** With the rows drawn
+    as s5, s4, mpb and mnb, s3, s2 from the inputs' side, the feedback node n5 ran from s5 at the
+    left end to the gated stage and needed 14.62 um, and every track was drawn that long to keep
+    the loads equal. `signoff run signoff/wts_vco.toml` then gave 108.8, 54.9 and 149.3 MHz at
+    tt, slow_cold and fast_hot, against 113.2, 57.3 and 154.2 MHz with mpb and mnb at the head
+    of the rows. Fix: s4 and s5 change places. n5 then spans 11.42 um again and n3, from s3 back
+    to s4, 10.42 um, so the tracks keep their 11.42 um.
