@@ -633,7 +633,18 @@ The counts rise by 2 to 5 LSB with the ring's 1 % gain in frequency. The trimmed
 now holds 21 counts instead of 22. Over the whole range the slope is 1.018 LSB/degC against
 1.012. Both figures move by about one count of quantisation, and they come from tt alone, where a
 change of this size has moved slow_cold the other way before (design failures record, section
-"Mirror row in common centroid (wts_vcobias)").
+"Mirror row in common centroid (wts_vcobias)"). The same command at slow_cold (`--corner
+slow_cold`) therefore ran on both rows too.
+
+| figure at slow_cold | mpb and mnb at the head | common centroid |
+|---|---|---|
+| counts at -40, 0, 27, 50, 85, 100, 125 degC | 393, 370, 355, 343, 322, 313, 297 | 398, 375, 359, 345, 326, 316, 300 |
+| trim_err_max_c (degC, at 125 degC), VDDA 1.62 V | 3.07 | 2.12 |
+| trim_err_max_c (degC, at 125 degC), VDDA 1.8 V | 1.67 | 3.33 |
+| lsb_per_c_min (LSB/degC) | 0.522 | 0.543 |
+
+At slow_cold one count is about 2 degC, so the trimmed error again moves by less than one count,
+down at 1.62 V and up at 1.8 V, and the row's worst reading there goes from 3.07 to 3.33 degC.
 
 ### wts_vcoout
 
