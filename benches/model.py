@@ -23,11 +23,11 @@ from westhermsense.transfer import READINGS, TEMPERATURES, trim_errors  # noqa: 
 
 TIMING = read_timing(ROOT / "rtl" / "wts_timing.svh")
 CONTRIBUTORS = ROOT / "benches" / "records" / "contributors.csv"
-PARALLEL = 4
+PARALLEL = 3
 
-# converter staircase: vs from the top in 40 mV steps, 20 mV past the window's range at each
+# converter staircase: vs from the top in 50 mV steps, 20 mV past the window's range at each
 # end, each level settled for 100 ns and measured for 100 ns
-VS_STEP_V = 0.04
+VS_STEP_V = 0.05
 VS_MARGIN_V = 0.02
 FIRST_HOLD_S = 0.4e-6
 HOLD_S = 0.2e-6

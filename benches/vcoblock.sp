@@ -20,7 +20,7 @@ save v(vco) v(vddd)
 * sweep vs
 foreach v 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60
   alter vvs dc = $v
-  tran 20p 0.8u 0 20p
+  tran 50p 0.5u 0 50p
   write vcoblock_vs$v v(vco) v(vddd)
   destroy all
 end
@@ -31,7 +31,7 @@ foreach s 1.71 1.80 1.89
   alter va dc = $s
   alter vpdb dc = $s
   alter vrun pwl = [ 0 0 50n 0 50.1n $s ]
-  tran 20p 0.8u 0 20p
+  tran 50p 0.5u 0 50p
   write vcoblock_va$s v(vco) v(vddd)
   destroy all
 end

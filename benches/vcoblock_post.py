@@ -12,7 +12,7 @@ from westhermsense.measure import mean_frequency, read_raw  # noqa: E402
 
 VS = ("0.25", "0.30", "0.35", "0.40", "0.45", "0.50", "0.55", "0.60")
 VDDA = ("1.71", "1.80", "1.89")
-SPAN_S = (0.3e-6, 0.8e-6)
+SPAN_S = (0.3e-6, 0.5e-6)
 
 
 def frequency(path) -> float:
