@@ -33,7 +33,7 @@ FIRST_HOLD_S = 0.4e-6
 HOLD_S = 0.2e-6
 SETTLE_S = 0.1e-6
 STEP_S = 10e-9
-SUPPLY_STEP_V = 0.09
+SUPPLIES_V = (1.71, 1.80, 1.89)
 NOISE_BAND_HZ = (1e4, 1e11)
 
 HEAD = """* model: {title}
@@ -151,8 +151,8 @@ def staircase(vs_levels) -> tuple[str, float]:
 
 
 def points(vdda: float) -> list[tuple[float, float]]:
-    """(temperature, VDDA) of every block result: seven temperatures, and 27 degC at two more supplies."""
-    return [(t, vdda) for t in TEMPERATURES] + [(27.0, vdda + d) for d in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
+    """(temperature, VDDA) of every block result: seven temperatures, and 27 degC at the supply row's supplies."""
+    return [(t, vdda) for t in TEMPERATURES] + [(27.0, s) for s in SUPPLIES_V if abs(s - vdda) > 1e-6]
 
 
 def name(temp: float, vdda: float) -> str:
@@ -309,7 +309,7 @@ def main() -> int:
     sweep = np.array(SWEEP_C)
     sweep_error = model.trimmed_error(sweep)
     slope, offset, curvature = model.polynomial()
-    supply_readings = model.supply_readings()
+    supply_readings = model.supply_readings(SUPPLIES_V)
 
     print(f"transistor readings: {label}; model readings: model")
     for temp, count in zip(TEMPERATURES, counts):
@@ -325,7 +325,7 @@ def main() -> int:
     print(f"slope_lsb_per_c = {slope:.4f}")
     print(f"offset_lsb = {offset:.3f}")
     print(f"curvature_lsb_per_c2 = {curvature:.6f}")
-    print(f"supply_shift_c_per_100mv = {model.supply_shift_c_per_100mv():.4f}")
+    print(f"supply_shift_c_per_100mv = {model.supply_shift_c_per_100mv(SUPPLIES_V):.4f}")
     print(f"mismatch_sigma_c = {model.mismatch_sigma_c():.3f}")
     print(f"noise_vs_uv_estimate = {noise_v * 1e6:.2f}")
     opening = TIMING["HOLDOFF_CYC"] * TIMING["CLK_PERIOD_PS"] * 1e-12
@@ -343,9 +343,9 @@ def main() -> int:
         "model": {"temps_c": sweep.tolist(), "counts": model.count(sweep).tolist(),
                   "trim_error_c": sweep_error.tolist(),
                   "readings_c_at": {"temps_c": list(READINGS), "readings_c": [modelled[t] for t in READINGS]}},
-        "supply": {"vdda_v": sorted(supply_readings), "readings_c": [supply_readings[v] for v in sorted(supply_readings)]},
+        "supply": {"vdda_v": list(SUPPLIES_V), "readings_c": [supply_readings[v] for v in SUPPLIES_V]},
         "figures": {"slope_lsb_per_c": slope, "offset_lsb": offset, "curvature_lsb_per_c2": curvature,
-                    "supply_shift_c_per_100mv": model.supply_shift_c_per_100mv(),
+                    "supply_shift_c_per_100mv": model.supply_shift_c_per_100mv(SUPPLIES_V),
                     "mismatch_sigma_c": model.mismatch_sigma_c(), "noise_vs_v_rms_estimate": noise_v,
                     "noise_c_rms_estimate": model.noise_c_rms(), "match_max_c": worst,
                     "trim_err_max_c": float(np.max(np.abs(sweep_error)))},

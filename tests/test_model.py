@@ -75,7 +75,7 @@ def test_trim_of_a_straight_transfer_reads_true():
 def test_supply_shift_and_spread():
     model = Model(blocks())
     # vs moves 1 mV per 100 mV of VDDA: 0.26 MHz * 3.5 us = 0.91 LSB against 1.365 LSB/degC
-    assert model.supply_shift_c_per_100mv() == pytest.approx(130e6 * 2.0 * 1e-3 * WINDOW_S / 1.365, rel=2e-3)
+    assert model.supply_shift_c_per_100mv((1.71, 1.8, 1.89)) == pytest.approx(130e6 * 2.0 * 1e-3 * WINDOW_S / 1.365, rel=2e-3)
     count = exact_count(27.0)
     assert model.mismatch_sigma_c() == pytest.approx(0.05 * count / 1.365, rel=2e-3)
 

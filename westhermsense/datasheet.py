@@ -463,8 +463,10 @@ def read_model(path, corner: str) -> dict:
 
     if "supply" in data:
         supply = _section(data, "supply", place)
-        _same_temperatures(_numbers(supply, "vdda_v", len(SUPPLY_POINTS), place),
-                           [v for _, v in SUPPLY_POINTS], "supply.vdda_v", place)
+        # the model's own supplies: the corner's and 90 mV either side
+        supplies = _numbers(supply, "vdda_v", len(SUPPLY_POINTS), place)
+        if any(b <= a for a, b in zip(supplies, supplies[1:])):
+            raise DatasheetError(f"{place}: supply.vdda_v must rise, not {supplies}")
         _numbers(supply, "readings_c", len(SUPPLY_POINTS), place)
 
     figures = _section(data, "figures", place)
@@ -752,7 +754,7 @@ def plot_supply(path: Path, curves: dict, source: str) -> None:
     for corner, curve in curves.items():
         line = axes.plot(supplies, curve["readings"], "o-", label=f"{corner}, transistor")[0]
         if curve.get("model"):
-            axes.plot(supplies, curve["model"], "s--", color=line.get_color(),
+            axes.plot(curve["model_vdda"], curve["model"], "s--", color=line.get_color(),
                       label=f"{corner}, model")
     axes.set_xlabel("VDDA (V)")
     axes.set_ylabel("reading at 27 degC (degC)")
@@ -862,6 +864,7 @@ def generate(inputs: Inputs) -> Path:
             "readings": [_need(figures, f"reading_{tag}_c", log) for tag, _ in SUPPLY_POINTS]}
         if corner in models and "supply" in models[corner]:
             supply_curves[corner]["model"] = models[corner]["supply"]["readings_c"]
+            supply_curves[corner]["model_vdda"] = models[corner]["supply"]["vdda_v"]
 
     # Timing constants and pins
     timing_path = inputs.timing or root / "rtl" / "wts_timing.svh"
@@ -1143,7 +1146,7 @@ def _document(**data) -> str:
     add(f"![Reading against the analog supply]({data['image']['supply']})")
     add("")
     with_model = [corner for corner, curve in data["supply_curves"].items() if "model" in curve]
-    model_words = (f"The squares are the model's readings at {_join(with_model)}."
+    model_words = (f"The squares are the model's readings at {_join(with_model)}, each trimmed with the model's counts at the corner's own supply."
                    if with_model else "No model readings of the supply are shown, because no "
                    "model run gave them.")
     add(f"Reading at 27 degC against VDDA, after a trim at 1.8 V, {labels['supply']}, from the "

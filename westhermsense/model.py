@@ -198,19 +198,18 @@ class Model:
         curvature, slope, offset = np.polyfit(sweep - 27.0, self.count(sweep), 2)
         return float(slope), float(offset), float(curvature)
 
-    # supply shift at 27 degC, after trim
-    def supply_readings(self) -> dict[float, float]:
-        supplies = sorted({d.vdda_v for d in self.blocks.discharges if abs(d.temp_c - 27.0) < 1e-9})
-        if len(supplies) < 3:
-            raise BlockResultError(f"discharges at 27 degC on {len(supplies)} supplies; the supply shift needs three")
+    # supply shift at 27 degC, after the corner's trim
+    def supply_readings(self, supplies) -> dict[float, float]:
+        if len(supplies) < 2:
+            raise BlockResultError("the supply shift needs two or more supplies")
         trim = self.trim()
         return {v: float(trim.reading(window_count(self.blocks.discharge(27.0, v), self.blocks.ring(27.0, v))))
                 for v in supplies}
 
-    def supply_shift_c_per_100mv(self) -> float:
-        readings = self.supply_readings()
-        supplies = sorted(readings)
-        steps = [abs(readings[b] - readings[a]) / (b - a) * 0.1 for a, b in zip(supplies, supplies[1:])]
+    def supply_shift_c_per_100mv(self, supplies) -> float:
+        readings = self.supply_readings(sorted(supplies))
+        ordered = sorted(readings)
+        steps = [abs(readings[b] - readings[a]) / (b - a) * 0.1 for a, b in zip(ordered, ordered[1:])]
         return max(steps)
 
     # mismatch spread: the record's relative sigma of each device group, added in squares
