@@ -63,8 +63,10 @@ The figures in the last column come from the run named under the table.
      - medium
      - VCO 25-350 MHz at every corner's supply; a toggle stage ahead of an 11-bit half-rate counter
      - bench ``transfer``: rows ``vco_range_low``, ``vco_range_high``; logic bench at 20-400 MHz;
-       the flow's slack on the ring's clock is not built yet
-     - vco_range_low 84.5 MHz, vco_range_high 188.7 MHz over the three corners (met)
+       bench ``flow``: the routed counter timed with the ring's clock at 400 MHz and its
+       half-rate clock, rows ``flow_setup_slack``, ``flow_hold_slack``
+     - vco_range_low 85.7 MHz, vco_range_high 190.5 MHz over the three corners (met); setup slack
+       0.385 ns, hold slack 0.151 ns (met)
    * - F7
      - in power-down a ring node floats to mid-rail, and pd from a lower VDDD barely turns a
        header off
@@ -105,7 +107,7 @@ The figures in the last column come from the run named under the table.
      - high
      - not fixed. The contributor table separates the spread (all groups 14.8 degC, the nfet_01v8 group 13.0, the native input alone 7.4). A next cut with an lvt input reached an estimated 5.5 degC over six seeds and was kept as a record only. The nbias mirror at four times the area left the ten-sample estimate at 11.4-14.0 degC against 13.3 (design failures record, items 58 and 59). The row stays pending
      - the contributor table of the converter record (``make records``); row ``untrimmed_sigma``
-     - untrimmed_sigma 16.8 degC at tt (missed, pending)
+     - untrimmed_sigma 19.2 degC at tt (missed, pending)
    * - R2
      - the converter's own temperature coefficient bends the transfer (trimmed error 6.8 degC at
        fast_hot)
@@ -113,14 +115,14 @@ The figures in the last column come from the run named under the table.
      - not fixed. The converter's curve at fixed vs is measured (concave at every corner, 2.5-3.5 % of f). Four attempts on the next cut's input branch left 9-12 degC at tt and were kept as records only. The row stays pending
      - the converter at fixed vs over seven temperatures at every corner (``make records``); row
        ``trimmed_error``
-     - trimmed_error 4.33 / 5.51 / 5.58 degC (missed, pending)
+     - trimmed_error 3.00 / 3.33 / 6.00 degC (missed, pending); the model's own 3.87 / 2.99 / 5.20
    * - R3
      - the converter moves with VDDA, 2-3 degC/100 mV at the first cut's slope
      - high
      - partly fixed: the ring on a rail that VDDA does not move, a cascoded input, L = 4 mirrors and the tap buffers' own rail switch. The converter still moves 0.57-0.87 %/100 mV, so the rows stay pending. A wider rail follower and NAND pull-downs with L = 8 mirrors met both rows on the schematic at tt and slow_cold but raised the trimmed error at slow_cold and fast_hot, and was not kept (design failures record, items 56 and 57)
      - the supply table by block (``make records``); bench ``vcoblock``, row ``vco_supply``; row
        ``supply_sensitivity``
-     - supply_sensitivity 4.58 / 5.65 / 2.27 degC/100 mV, vco_supply 0.671 / 0.871 / 0.570 %/100 mV (missed, pending)
+     - supply_sensitivity 4.44 / 7.41 / 2.96 degC/100 mV, vco_supply 0.672 / 0.871 / 0.570 %/100 mV (missed, pending)
    * - R4
      - the ring's ratioed output buffer never flips at fs, cold: no count
      - high
@@ -153,39 +155,42 @@ The figures in the last column come from the run named under the table.
      - low
      - one pending row for each until its patch exists
      - the pending list
-     - the pending list holds the faults not built (fault_circuit_model); the start-up fault, the stale_valid fault and the layout fault of wts_sense exist as patches
+     - every planted fault exists as a patch and was caught: the start-up polarity and the sense
+       stack on nfet_01v8_lvt (circuits, the second moves the model's slope, offset and curvature),
+       the MIM's via (layout), stale_valid and the reset gap (logic)
    * - G1
      - the native input's offset adds to vs directly; at W*L = 0.9 um^2 it alone costs 6-7 degC
      - high
      - not fixed: the native input stays at W 1, L 0.9, the native's longest length. Its own line in the contributor table is 7.4 degC. The row stays pending
      - the contributor table, the input's own line; row ``untrimmed_sigma``
-     - untrimmed_sigma 16.8 degC (missed, pending); the input alone 7.4 degC (converter record, commit bed4756)
+     - untrimmed_sigma 19.2 degC (missed, pending); the input alone 7.5 degC and the native group 8.4 degC (converter record on the schematics of 59fc127)
    * - G2
      - the supply row compares two whole-edge counts, so quantisation enters it
      - medium
      - a budget line for two counts' quantisation (0.6 degC/100 mV at 3.5 LSB/degC)
      - row ``supply_sensitivity`` at every corner
-     - supply_sensitivity 4.58 / 5.65 / 2.27 degC/100 mV (missed, pending)
+     - supply_sensitivity 4.44 / 7.41 / 2.96 degC/100 mV (missed, pending)
    * - G3
      - quantisation at -40 degC is 2.8 LSB over the slope, not 2
      - medium
      - slope target 3.5 LSB/degC at every corner
      - rows ``resolution`` and ``trimmed_error`` at every corner
-     - resolution 0.933 / 0.522 / 1.36 LSB/degC (missed, pending)
+     - resolution 0.913 / 0.543 / 1.36 LSB/degC (missed, pending); the same quantisation keeps
+       model_match at 1.07 / 1.80 / 0.28 degC (missed, pending)
    * - G4
      - a mirror copies its input's temperature coefficient, so it cannot flatten the converter's
      - high
      - not fixed on the kept cut. The four attempts to cancel the bend in the next cut's input branch failed (design failures record, section "Converter, next cut"). The row stays pending
      - the converter at fixed vs over seven temperatures (``make records``); row
        ``trimmed_error``
-     - trimmed_error 4.33 / 5.51 / 5.58 degC (missed, pending)
+     - trimmed_error 3.00 / 3.33 / 6.00 degC (missed, pending); the model's own 3.87 / 2.99 / 5.20
    * - G5
      - noise on vs settles at n*kT/(2C) in the log regime, 0.36 degC rms at 35 fF, with no budget
      - medium
-     - a MIM capacitor on vs (83 fF typical, 72 fF at the low corner), drawn, with the stack widened so that its discharge keeps its depth. The noise estimate comes with the model, which is not built yet
-     - the model's noise estimate from .noise of the discharge comes with the model; the
-       capacitor is in the sense schematic
-     - not built: the noise estimate comes with the model
+     - a MIM capacitor on vs (83 fF typical, 72 fF at the low corner), drawn, with the stack widened so that its discharge keeps its depth. The model's estimate from .noise shows that the stack's gates carry most of the capacitance on vs (0.36-0.45 pF in all), so the noise is far under its budget
+     - the model bench: .noise of wts_sense in hold at the close's current, mapped through the
+       count's gain; it prints n and the capacitance that n*kT/(2C) implies
+     - noise estimate 0.083 / 0.105 / 0.051 degC rms (102 / 85 / 124 uV on vs), C 393 / 450 / 356 fF
    * - V1
      - the proposed pfet_01v8 follower needs |Vgs| of 1.3-1.5 V, so vs + |Vgs| lies above VDDA (1.85 V at tt, 2.0 V at slow_cold); an lvt follower at slow_cold leaves its bias device 0.12 V, in triode, with a gain of 0.52
      - high
@@ -278,5 +283,5 @@ The figures in the last column come from the run named under the table.
      - not built
 
 Figures are given at tt / slow_cold / fast_hot. They come from `.ci/run` on a clean clone of commit
-8330149 (2026-12-24), with wts_sense, wts_vcobias and wts_vco simulated from their extracted
-layouts and the other leaves from their schematics. Both planted faults were caught in that run.
+ccef27f (2026-12-24), with every leaf of the core simulated from its extracted layout. All five
+planted faults were caught in that run.

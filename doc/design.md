@@ -38,6 +38,10 @@ its capacitance moves with vs and with temperature, and a PMOS in inversion woul
 VDDA. The MIM is linear, has no junction and therefore no leakage onto vs, and its bottom plate
 on VSSA screens the top plate from the substrate and from wires below.
 
+The model's noise estimate (section "Model") later showed that the stack's own gates carry most
+of the capacitance on vs, 0.36 to 0.45 pF in all, so the noise is 0.05 to 0.11 degC rms, far
+under the budget, and the MIM adds about a fifth of the capacitance.
+
 The level and slope of vs depend on I_s*t/C, so the stack was widened until the extracted cell
 discharged as deeply as the first cut did without the capacitor (W 1, about 35 fF). Drawn as two
 fingers of 2 um, each stack device has W = 4 um. The schematic gives them nf=2, because the
@@ -420,6 +424,86 @@ each corner and the spread's sigma). A missing or garbled file, field or figure 
 message before anything is written. Where the configuration has a model bench, every corner's
 model.json is needed too.
 
+
+## Model
+
+The model in `westhermsense/model.py` gives the count as the number of ring edges that the
+window holds, which is the integral of the ring's frequency over the window:
+
+    N(T, VDDA) = integral from t_open to t_close of f(vs(t; T, VDDA); T, VDDA) dt
+
+Both inputs come from block simulations that the model testbench (`benches/model.py`, bench
+`model`) makes at the corner it runs at, through the corner's header and netlist, so the drawn
+leaves enter as their extractions.
+
+| block result | what is simulated | what is read |
+|---|---|---|
+| discharge vs(t) | wts_core with vco_en held low, so the ring stays stopped, driven as in a conversion; at -40, 0, 27, 50, 85, 100 and 125 degC, and at 27 degC at 1.71, 1.80 and 1.89 V, the supply row's supplies | vs over the window, 701 points |
+| converter f(vs) | wts_vcobias, wts_vco and wts_vcoout, vs from a source through 2 kohm, stepped down in 50 mV steps over the range that the discharges span, with 20 mV to spare at each end, each step settled for 100 ns and measured for 100 ns; the same temperatures and supplies | mean frequency at each step |
+| noise on vs | wts_sense in hold, with a noiseless current injected into vs that holds it at the close's level, .noise from 10 kHz to 100 GHz at the corner's temperature | rms noise on vs |
+
+Between the steps f is a cubic through the points, with slopes from three-point differences, and
+so is N between the simulated temperatures. A discharge that leaves the range of its ring curve,
+a missing temperature, a frequency that is not positive or a garbled block result raises an
+error, so the bench exits non-zero rather than print a figure.
+
+The trim is the host's: the counts at 0 and 100 degC give F = mT + b, and a count reads as
+T = (F - b)/m. The model reports:
+
+| figure | how it follows from N |
+|---|---|
+| slope, offset, curvature | N = offset + slope (T - 27) + curvature (T - 27)^2, fitted over -40 to 125 degC |
+| trimmed error | the trimmed reading minus T, in 5 degC steps from -40 to 125 degC (stretch row model_trimmed_error) |
+| supply shift | the reading at 27 degC at 1.71, 1.80 and 1.89 V through the corner's trim, the larger change per 100 mV |
+| mismatch spread | the relative sigma of each device group from the contributor record (benches/records/contributors.csv, made by `make records-contributors`), added in squares, times N(27)/slope |
+| noise (estimate) | the rms noise on vs shifts the whole discharge, so the count moves by dN/dvs times it; divided by the slope |
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise at an
+operating point, and it is labelled so wherever it appears. In the log regime the stack's shot
+noise settles on vs at n*kT/(2C). The bench prints n from the discharge's slope at the close
+(vs = V0 - n Vt ln t, t from the switch's opening) and the capacitance that this noise implies.
+
+The testbench also simulates the core converting at the seven temperatures, as the transfer
+bench does, because benches share no results. Each is trimmed with its own counts at 0 and 100
+degC, and model_match is the largest |model reading - transistor reading| at the five readings.
+The transistor readings are labelled by the netlist they came from (extracted or schematic, by
+cell); every model figure is labelled model.
+
+### Results
+
+From the model bench of `.ci/run` on a clean clone of commit ccef27f, with every leaf of the core
+extracted. The supply shift at slow_cold and fast_hot is from `signoff sim signoff/westhermsense.toml
+model --corner CORNER` with the bench of commit 1f7896a, which moved the model's supplies to the
+supply row's 1.71, 1.80 and 1.89 V. At tt the supplies were already those, and at slow_cold the
+other figures came out the same.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| counts, transistors (-40, 0, 27, 50, 85, 100, 125 degC) | 528 485 457 436 401 385 360 | 398 375 359 345 326 316 300 | 667 598 555 519 467 446 412 |
+| counts, model | 527.8 484.4 457.5 435.1 400.5 385.3 359.5 | 397.4 374.1 358.7 345.6 325.2 316.0 299.7 | 666.4 597.6 554.2 518.7 466.9 445.5 411.0 |
+| model_match (degC, limit 1) | 1.07 | 1.80 | 0.28 |
+| model_trimmed_error (degC, stretch limit 1.5) | 3.87 | 2.99 | 5.20 |
+| slope (LSB/degC) | -1.010 | -0.578 | -1.583 |
+| offset at 27 degC (LSB) | 457.9 | 358.9 | 554.3 |
+| curvature (LSB/degC^2) | 0.00018 | -0.00018 | 0.00126 |
+| supply shift (degC/100 mV; the supply row: 4.44, 7.41, 2.96) | 3.62 | 5.94 | 2.34 |
+| mismatch spread, 1 sigma (degC) | 20.2 | 27.7 | 15.6 |
+| noise on vs, rms (uV, estimate) | 102 | 85 | 124 |
+| noise, rms (degC, estimate) | 0.083 | 0.105 | 0.051 |
+| n, and the C it implies (fF) | 1.97, 393 | 2.04, 450 | 1.98, 356 |
+
+The model's counts lie within 0.96 LSB of the transistors' at every temperature and corner. What
+the block results leave out is the ring's start and its kickback through the input gate, which
+the stopped ring of the discharge run does not show. The transistor count is a whole number of
+edges and the model's is not, so the transistor reading alone carries up to one LSB of
+quantisation, and so do its trim points. One LSB is 1.0 degC at tt and 1.7 degC at slow_cold, so
+model_match cannot reach 1 degC there until the resolution row is met (design failures, section
+"Model"). The mismatch spread uses the contributor record, made on the schematics at tt, scaled
+by each corner's count and slope; the spread bench's 30 samples on the extraction gave 19.2 degC.
+
+The noise on vs is small against every other error. The capacitance that it implies is 0.36 to
+0.45 pF, four to five times the MIM's 83 fF, because the gates of the four stack devices on vs
+carry most of it.
 
 ## Layout
 
@@ -928,7 +1012,9 @@ the ring's own process and supply shift, not the converter's.
 The vcoblock testbench drives wts_vcobias and wts_vco with vs from a source and loads the taps
 with wts_vcoout, whose VDDD comes from its own source at the corner's logic supply. The ring is
 enabled through 2 kohm at 50 ns. The frequency is the mean of the output's rising edges at half
-VDDD over 0.3 to 0.8 us.
+VDDD over 0.3 to 0.5 us, from a transient with a 50 ps maximum step, the step of the conversion
+benches. A 20 ps step over 0.3 to 0.8 us gave the same vco_supply (0.671 %/100 mV at tt) at four
+times the run time.
 
 | figure | run | row |
 |---|---|---|

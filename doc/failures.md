@@ -493,3 +493,46 @@ d6cdd44. None of the changes below was drawn.
     tt, slow_cold and fast_hot, against 113.2, 57.3 and 154.2 MHz with mpb and mnb at the head
     of the rows. Fix: s4 and s5 change places. n5 then spans 11.42 um again and n3, from s3 back
     to s4, 10.42 um, so the tracks keep their 11.42 um.
+## Model
+
+The model and its testbench are described in the design document (section "Model"). The figures
+below come from the model bench of `.ci/run` on a clean clone of commit ccef27f, and the variants
+of attempts 2 and 3 were computed from the counts that run printed.
+
+68. **model_match missed at tt and slow_cold, attempt 1: the expected count.** The model gives
+    the count as the integral of f(vs(t)) over the window, a number with a fraction, and each
+    reading is trimmed with its own counts at 0 and 100 degC. It gave 1.07, 1.80 and 0.28 degC at
+    tt, slow_cold and fast_hot. The model's counts lie within 0.96 LSB of the transistors' at
+    every temperature (at slow_cold 397.4 against 398, 374.1 against 375). Cause: the transistor
+    count is a whole number of edges, and one LSB is 1.0 degC at tt and 1.7 degC at slow_cold,
+    so the transistor reading alone carries up to one LSB of quantisation, and so do its trim
+    points. The model has no part in that. Not fixed.
+69. **Attempt 2: the model counted in whole edges.** Rounding the model's counts to whole edges
+    before the trim gave 1.74, 2.57 and 0.95 degC. Cause: the rounding adds a second
+    quantisation that does not follow the transistor's phase at the window's opening, which sets
+    where its count steps. Predicting that phase needs the ring's start, with vs falling from
+    1.3 V to 0.6 V while the bias settles, to better than a tenth of a period in about 150, which
+    block results cannot give. Not kept.
+70. **Attempt 3: both readings through the transistors' trim.** Reading the model's counts through
+    the trim of the transistors' own counts at 0 and 100 degC gave 0.92, 1.37 and 0.63 degC. It
+    removes the trim points' quantisation from one side only, and the readings' own quantisation
+    remains, so slow_cold is still missed. Not kept: the testbench trims each side with its own
+    counts, as the host does. The row reaches 1 degC at every corner only once one LSB is well
+    under 1 degC, which is the resolution row's limit, so model_match follows the converter's
+    next cut.
+
+## Ring in common centroid, whole-circuit figures
+
+71. **The redrawn ring moved the trimmed error at fast_hot by more than a count.** The
+    common-centroid row of wts_vco (item 67) was checked at tt and slow_cold before it was kept.
+    In the CI run of ccef27f, against the run of c49036c on the earlier row, trimmed_error went
+    from 4.33 and 1.67 degC at tt and slow_cold to 3.00 and 3.33 degC, and at fast_hot from a
+    figure between 3 and 4.33 degC (that run's log gives only the range) to 6.00 degC, where one
+    count is 0.66 degC. The 30-sample untrimmed spread went from 16.8 to 19.2 degC, and
+    model_match at tt from 1.74 to 1.07 degC. The extracted devices are numbered anew by the
+    redraw, so each sample's mismatch draws fall on other devices, and a 30-sample sigma has a
+    standard error of about 13 %; the run does not separate that from a change of the circuit.
+    Kept: the row holds each reference device at its copies' centroid, every row that it moved
+    was already missed, and the trimmed error at fast_hot follows the converter's own curve
+    (model_trimmed_error 5.20 degC there), so the next converter cut, not the ring's layout, is
+    where it must be met.
