@@ -68,6 +68,9 @@ under `build/signoff/`. Every leaf of the core is simulated from its extracted l
 (capacitance only); signoff labels the core's rows "schematic" because its configuration is of
 kind models. The model's rows compare the model with the extracted core. The run ended SIGNOFF
 OPEN, with all five planted faults caught (two in circuits, one in the layout, two in the logic).
+`.ci/run` on a clean clone of the next commit, f74ab2d, which changed only documents and the
+pending list's text, gave the same figures in 27 min 25 s (201 CPU minutes), and the datasheet
+was generated from that run.
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
