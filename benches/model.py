@@ -238,6 +238,8 @@ def noise_estimate(folder: Path, vdda: float, vs_close: float) -> float:
     currents = np.array([10e-12, 30e-12, 100e-12, 300e-12, 1e-9, 3e-9, 10e-9, 30e-9])
     if len(levels) != len(currents):
         raise BlockResultError(f"noise_op.log: {len(levels)} operating points, not {len(currents)}")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise BlockResultError(f"noise_op.log: vs does not rise with the injected current: {levels}")
     if not levels[0] < vs_close < levels[-1]:
         raise BlockResultError(f"vs at the close, {vs_close:.4f} V, is outside the stack's {levels[0]:.4f}"
                                f"..{levels[-1]:.4f} V")
