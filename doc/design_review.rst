@@ -105,7 +105,7 @@ The figures in the last column come from the run named under the table.
    * - R1
      - the converter's mismatch, not the stack's, sets the untrimmed spread (12.4 degC)
      - high
-     - not fixed. The contributor table separates the spread (all groups 14.8 degC, the nfet_01v8 group 13.0, the native input alone 7.4). A next cut with an lvt input reached an estimated 5.5 degC over six seeds and was kept as a record only. The nbias mirror at four times the area left the ten-sample estimate at 11.4-14.0 degC against 13.3 (design failures record, items 58 and 59). The row stays pending
+     - not fixed. The contributor table separates the spread (all groups 14.8 degC, the nfet_01v8 group 13.0, the native input alone 7.4). A next cut with an lvt input reached an estimated 5.5 degC over six seeds and was kept as a record only. The nbias mirror at four times the area left the ten-sample estimate at 11.4-14.0 degC against 13.3 (design failures record, items 58 and 59). The row stays pending. The record's rerun on the schematics of 59fc127 gives all groups 18.5 degC, nfet_01v8 12.0, the native input 8.4 and pfet_01v8_lvt 8.1, and the model bench prints the spread that it implies at each corner
      - the contributor table of the converter record (``make records``); row ``untrimmed_sigma``
      - untrimmed_sigma 19.2 degC at tt (missed, pending)
    * - R2
