@@ -68,7 +68,7 @@ Vrun run_drive 0 pwl(0 0 50n 0 50.1n {vdda})
 Rrun run_drive run 2k
 Vvs vs_drive 0 pwl({staircase})
 Rvs vs_drive vs 2k
-xbias vdda 0 pd pdb vs pbias nbias vref wts_vcobias
+xbias vdda 0 pd pdb vs pbias nbias vref g g wts_vcobias
 cw_nbias nbias 0 4f
 cw_vref vref 0 4f
 xvco vdda 0 run pd pdb nbias vref tap tapb wts_vco

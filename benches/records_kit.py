@@ -147,7 +147,7 @@ Vpdbv pdbv 0 {vdd_vco}
 Rrun run runs 2k
 Vrun runs 0 pwl(0 0 50n 0 50.1n {vdd_vco})
 Vvs vs 0 {vs}
-xbias vdda_bias 0 pd pdb vs pbias nbias vref wts_vcobias
+xbias vdda_bias 0 pd pdb vs pbias nbias vref g g wts_vcobias
 cw_nbias nbias 0 4f
 cw_vref vref 0 4f
 xvco vdda_vco 0 run pd pdbv nbias vref tap tapb wts_vco

@@ -8,7 +8,7 @@ Vpdb pdb 0 {vdd}
 Rrun run runs 2k
 Vrun runs 0 pwl(0 0 50n 0 50.1n {vdd})
 Vvs vs 0 0.43
-xbias vdda 0 pd pdb vs pbias nbias vref wts_vcobias
+xbias vdda 0 pd pdb vs pbias nbias vref g g wts_vcobias
 cw_nbias nbias 0 4f
 cw_vref vref 0 4f
 xvco vdda 0 run pd pdb nbias vref tap tapb wts_vco

@@ -6,7 +6,7 @@ xlshift VDDA VSSA VDDD VSSD pd th vco_en pd_a pdb_a th_a run_a wts_lshift
 * Sampled stack
 xsense VDDA VSSA pdb_a th_a vs wts_sense
 * Ring bias from vs
-xbias VDDA VSSA pd_a pdb_a vs pbias nbias vref wts_vcobias
+xbias VDDA VSSA pd_a pdb_a vs pbias nbias vref g g wts_vcobias
 * Current-starved ring
 xvco VDDA VSSA run_a pd_a pdb_a nbias vref tap tapb wts_vco
 * Output stage on VDDD
