@@ -19,8 +19,8 @@ xdut vdda 0 vddd 0 pd th vco_en vco wts_core
 Cvco vco 0 5f
 
 .control
-save v(pd) v(vddd) v(xdut.pbias) v(xdut.nbias) v(xdut.vref)
+save v(pd) v(vddd) v(xdut.pbias) v(xdut.nbias) v(xdut.vref) v(xdut.g) v(xdut.xbias.x)
 tran 0.5n $&tend 0 0.5n
-write startup v(pd) v(vddd) v(xdut.pbias) v(xdut.nbias) v(xdut.vref)
+write startup v(pd) v(vddd) v(xdut.pbias) v(xdut.nbias) v(xdut.vref) v(xdut.g) v(xdut.xbias.x)
 .endc
 .end

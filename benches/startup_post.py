@@ -10,7 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from westhermsense.measure import read_raw, rising_edges  # noqa: E402
 
-NODES = ("pbias", "nbias", "vref")
+# figure name: probed vector; g and x show the input loop settled
+NODES = {
+    "pbias": "v(xdut.pbias)",
+    "nbias": "v(xdut.nbias)",
+    "vref": "v(xdut.vref)",
+    "g": "v(xdut.g)",
+    "x": "v(xdut.xbias.x)",
+}
 SETTLED_AFTER = 10e-6
 BAND = 0.01
 
@@ -36,7 +43,7 @@ def settle_time(t, v, t_start):
 
 def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["v(pd)", "v(vddd)"] + [f"v(xdut.{node})" for node in NODES]
+    names = ["v(pd)", "v(vddd)"] + list(NODES.values())
     wave = read_raw(folder / "startup", names)
     t = wave["time"]
     vddd = float(np.median(wave["v(vddd)"]))
@@ -48,8 +55,8 @@ def main() -> int:
     t_release = float(falls[0])
 
     worst = 0.0
-    for node in NODES:
-        settle, final = settle_time(t, wave[f"v(xdut.{node})"], t_release)
+    for node, vector in NODES.items():
+        settle, final = settle_time(t, wave[vector], t_release)
         print(f"{node}_final_v = {final:.5f}")
         print(f"{node}_settle_us = {settle * 1e6:.4f}")
         worst = max(worst, settle)

@@ -19,13 +19,13 @@ Vpdb pdb_src 0 dc {vdd} pwl(0 0 {t0} 0 {t0 + tedge} {vdd})
 xd1 pd_src pd drive
 xd2 pdb_src pdb drive
 
-xdut vdda 0 pd pdb vs pbias nbias vref wts_vcobias
+xdut vdda 0 pd pdb vs pbias nbias vref g g wts_vcobias
 
-* the ring's load: four starving NMOS on nbias, the rail follower's gate on vref
-xs2 vdda nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3 vdda nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4 vdda nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs5 vdda nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the ring's load: four starving units (W 2, L 8) on nbias, the rail follower's gate on vref
+xs1 vdda nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2 vdda nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3 vdda nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4 vdda nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cvref vref 0 20f
 
 .control

@@ -131,9 +131,18 @@ C {lab_pin.sym} 3020 -170 0 1 {name=l68 sig_type=std_logic lab=VSSA}
 T {feeds mcb: an nbias unit, long, so
 vpc does not follow the tail's supply shift} 3100 -225 0 0 0.2 0.2 {}
 T {input amplifier} -40 40 0 0 0.35 0.35 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=mls L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 3580 200 0 0 {name=l155 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3620 170 0 1 {name=l156 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 3620 200 0 1 {name=l157 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 3620 230 0 1 {name=l158 sig_type=std_logic lab=vda}
+T {supply switch of the loads, opened in power-down: with
+vs high and g held low the native pair conducts at Vgs = 0;
+L=0.5 for its leakage at fast_hot (0.16 uA at L=0.15);
+W/L 8 drops under 10 mV, common to both loads} 3700 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=mla L=12 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} -20 200 0 0 {name=l69 sig_type=std_logic lab=la}
-C {lab_pin.sym} 20 170 0 1 {name=l70 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 170 0 1 {name=l70 sig_type=std_logic lab=vda}
 C {lab_pin.sym} 20 200 0 1 {name=l71 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 230 0 1 {name=l72 sig_type=std_logic lab=la}
 T {load diode on the vs side, whose drain
@@ -142,7 +151,7 @@ slow_cold; W*L 384 and gm/I under half
 the pair's: 0.35 mV at the input} 100 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=mlb L=12 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 580 200 0 0 {name=l73 sig_type=std_logic lab=la}
-C {lab_pin.sym} 620 170 0 1 {name=l74 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 620 170 0 1 {name=l74 sig_type=std_logic lab=vda}
 C {lab_pin.sym} 620 200 0 1 {name=l75 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 620 230 0 1 {name=l76 sig_type=std_logic lab=ga}
 T {load copy on the x side, as mla} 700 175 0 0 0.2 0.2 {}
