@@ -4,9 +4,9 @@
 
 RECORDS_PYTHON ?= python3
 
-.PHONY: records records-contributors records-converter-tc records-converter-supply
+.PHONY: records records-contributors records-converter-tc records-converter-supply records-bias
 
-records: records-contributors records-converter-tc records-converter-supply
+records: records-contributors records-converter-tc records-converter-supply records-bias
 
 records-contributors: netlist
 	$(RECORDS_PYTHON) benches/contributors.py
@@ -16,3 +16,6 @@ records-converter-tc: netlist
 
 records-converter-supply: netlist
 	$(RECORDS_PYTHON) benches/converter_supply.py
+
+records-bias: netlist
+	$(RECORDS_PYTHON) benches/bias_record.py
