@@ -3,7 +3,7 @@ CROSSINGS_CONFIG  := benches/crossings.toml
 CROSSINGS_OUT     := $(BUILD)/crossings
 CROSSINGS_CORNERS := tt slow_cold fast_hot ss_m40_1v62 ff_125_1v62 sf_m40_1v62 sf_m40_1v98 sf_125_1v62 sf_125_1v98 \
                      fs_m40_1v62 fs_m40_1v98 fs_125_1v62 fs_125_1v98 ff_rc_high ss_rc_low
-CROSSINGS_BENCHES := vcoout startup conversion
+CROSSINGS_BENCHES := vcoout startup stability conversion
 CROSSINGS_RUNS    := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(CROSSINGS_OUT)/$(bench)__$(corner).log))
 SYSTEM_CORNERS    ?= $(filter-out tt slow_cold fast_hot,$(CROSSINGS_CORNERS))
 CROSSINGS_SYSTEM  := $(foreach corner,$(SYSTEM_CORNERS),$(CROSSINGS_OUT)/system__$(corner).log)
