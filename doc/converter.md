@@ -1,12 +1,14 @@
 # Converter record
 
 The converter is wts_vcobias and wts_vco, loaded by the output stage wts_vcoout. Its design is
-described in the design notes (westhermsense design, section "Converter"). This record holds three
-measurements of it that you can repeat with make, and the change proposed for the next cut.
+described in the design notes (westhermsense design, section "Converter"). This record holds the
+first cut's measurements that you can repeat with make, the changes proposed after them, and the
+second cut of wts_vcobias (last section).
 
 Each table is printed by a make target that runs outside CI. The targets write their decks and
-waveforms under build/records/ and run two ngspice processes at a time. Every figure below was
-made on the schematics (nothing was drawn at those commits) at the commit named with its table.
+waveforms under build/records/ and run two ngspice processes at a time. Every figure of the first
+cut was made on the schematics (nothing was drawn at those commits) at the commit named with its
+table.
 
 ## First cut
 
@@ -394,3 +396,172 @@ of weak inversion at slow_cold.
   own curve must not add to.
 - The supply shift of the next cut (failure 29) comes from the ring near its drive limit and
   stays until the ring runs well below it.
+
+
+## Second cut: wts_vcobias
+
+The second cut of wts_vcobias reads vs in closed loop (design notes, section "Converter"). Its
+own figures were made on its schematic as committed with this section, with the first cut's ring
+where a bench needs a ring. Unless a table says otherwise, they come from `make records-bias`,
+which runs wts_vcobias alone with vs from a source, the four nbias units that stand in for the
+ring's starving devices, and 20 fF on vref, at each corner's process, passives and supply.
+
+### Design figures
+
+| figure | tt | slow_cold | fast_hot | target |
+|---|---|---|---|---|
+| I_in at vs = 0.5 V (uA) | 10.05 | 9.11 | 11.08 | 10-20 at tt |
+| offset sigma, pair and load, matching constants (mV) | 0.753 | 0.756 | 0.759 | 1.0 |
+| load's share of it (mV) | 0.343 | 0.348 | 0.355 | 0.4 |
+| R sigma, heads included, 60 samples (%) | 0.062 | | | 0.1 |
+| I_nb/I_in sigma, 60 samples (%) | 0.56 | | | 0.25 for every copy to the ring |
+| I_nb supply shift at fixed vs (%/100 mV) | +0.037 | +0.033 | +0.033 | 0.08 for the whole converter |
+| I_nb/I_in, 0-100 degC (%/K) | +0.0067 | +0.0072 | +0.0065 | |
+| vref, 0-100 degC (mV/K) | -1.41 | -1.43 | -1.38 | |
+| phase margin, smallest of vs 0.35, 0.45, 0.55 V (deg) | 71.4 | 71.3 | 69.3 | 55 (row: 45) |
+| start-up from power-down (us) | 0.267 | 0.297 | 0.275 | 0.4 (row: 1) |
+| VDDA current of the cell at vs = 0.5 V (uA) | 30.0 | 27.0 | 33.4 | |
+| power-down current of the core (uA) | | | 0.044 | 1 (row: 2) |
+
+The phase margins come from `signoff sim signoff/westhermsense.toml stability --corner CORNER
+--schematic`, the start-up from the startup bench and the power-down current from the powerdown
+bench, both the same way. The VDDA current is an operating point of the cell alone (scratch deck,
+vs at 0.5 V, ga and g joined, no ring load).
+
+The offset, R and supply figures meet their targets. The copy ratio I_nb/I_in misses its share by
+a factor of about two. Its sigma is the lvt mirror's, gm/I times the threshold sigma, and pbias
+must stay 0.2 V above x at slow_cold, which holds the mirror's gm/I near 9-11 /V. At that gm/I,
+0.25 % in all takes several thousand um^2 for each side, tens of pF on pbias, which the start-up
+within 0.4 us does not allow (design failures record, item 76).
+
+### Coefficient at fixed vs
+
+The converter's coefficient at fixed input current is the current path's, I_nb/I_in, plus the
+ring's at fixed I_nb, which includes the rail and so vref. The current path gives +0.0065 to
++0.0072 %/K, the same at the three corners within 0.0007 %/K, so the ring and any correction share
+must bring the rest of +0.04 %/K. vref falls 1.4 mV/K (0.115 %/K of its value) at every corner,
+and the ring's rail takes that directly.
+
+| corner | T (degC) | I_in (uA) | I_nb (uA) | I_nb/I_in | vref (V) | x - vs (mV) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 10.3354 | 10.2168 | 0.98852 | 1.3076 | -0.059 |
+| tt | 0 | 10.1747 | 10.0942 | 0.99209 | 1.2548 | +0.048 |
+| tt | 27 | 10.0472 | 9.9884 | 0.99415 | 1.2179 | +0.129 |
+| tt | 50 | 9.9276 | 9.8842 | 0.99563 | 1.1858 | +0.204 |
+| tt | 85 | 9.7280 | 9.7067 | 0.99781 | 1.1358 | +0.332 |
+| tt | 100 | 9.6367 | 9.6244 | 0.99872 | 1.1139 | +0.394 |
+| tt | 125 | 9.4779 | 9.4806 | 1.00029 | 1.0772 | +0.511 |
+| slow_cold | -40 | 9.1081 | 8.9709 | 0.98494 | 1.3066 | -0.407 |
+| slow_cold | 0 | 8.9664 | 8.8684 | 0.98907 | 1.2530 | -0.306 |
+| slow_cold | 27 | 8.8539 | 8.7771 | 0.99132 | 1.2156 | -0.232 |
+| slow_cold | 50 | 8.7483 | 8.6872 | 0.99301 | 1.1831 | -0.163 |
+| slow_cold | 85 | 8.5722 | 8.5319 | 0.99530 | 1.1324 | -0.048 |
+| slow_cold | 100 | 8.4916 | 8.4593 | 0.99619 | 1.1104 | +0.006 |
+| slow_cold | 125 | 8.3514 | 8.3325 | 0.99774 | 1.0732 | +0.103 |
+| fast_hot | -40 | 12.0831 | 11.9850 | 0.99188 | 1.3117 | +0.214 |
+| fast_hot | 0 | 11.8955 | 11.8354 | 0.99495 | 1.2600 | +0.330 |
+| fast_hot | 27 | 11.7467 | 11.7085 | 0.99675 | 1.2239 | +0.419 |
+| fast_hot | 50 | 11.6070 | 11.5870 | 0.99828 | 1.1923 | +0.503 |
+| fast_hot | 85 | 11.3743 | 11.3791 | 1.00042 | 1.1432 | +0.653 |
+| fast_hot | 100 | 11.2679 | 11.2841 | 1.00144 | 1.1217 | +0.730 |
+| fast_hot | 125 | 11.0831 | 11.1202 | 1.00335 | 1.0855 | +0.886 |
+
+| corner | I_in, 0-100 degC (%/K) | I_nb/I_in, 0-100 degC (%/K) | its bend (% of 27 degC) | vref, 0-100 degC (mV/K) | vref (%/K) |
+|---|---|---|---|---|---|
+| tt | -0.0535 | +0.0067 | 0.092 | -1.408 | -0.1156 |
+| slow_cold | -0.0536 | +0.0072 | 0.129 | -1.426 | -0.1173 |
+| fast_hot | -0.0534 | +0.0065 | 0.047 | -1.383 | -0.1130 |
+
+I_in falls with R's own coefficient. x - vs is the amplifier's systematic offset. It follows the
+difference between the load diode's drain and ga (up to about 0.65 V), which the loop gain of about
+55 dB divides, and it moves by at most 0.7 mV from -40 to 125 degC, nearly linearly.
+
+### Supply shift at fixed vs
+
+Each corner's process and temperature, VDDA stepped. The shift is the larger of the two 90 mV steps,
+per 100 mV.
+
+| corner | I_nb at 1.71 / 1.80 / 1.89 V (uA) | I_nb (%/100 mV) | I_in (%/100 mV) | vref at 1.71 / 1.80 / 1.89 V (V) | vref (mV/100 mV) |
+|---|---|---|---|---|---|
+| tt | 9.9851 / 9.9884 / 9.9904 | +0.0367 | +0.0254 | 1.21763 / 1.21792 / 1.21816 | +0.322 |
+| slow_cold | 8.9739 / 8.9765 / 8.9790 | +0.0327 | +0.0256 | 1.30706 / 1.30738 / 1.30764 | +0.356 |
+| fast_hot | 11.1112 / 11.1145 / 11.1174 | +0.0330 | +0.0271 | 1.08479 / 1.08505 / 1.08528 | +0.289 |
+
+Two thirds to four fifths of I_nb's shift is I_in's own: the load copy's drain and the vs-side device's
+drain follow VDDA, while ga does not, so the amplifier's offset moves by about 0.12 mV per 100 mV.
+The rest is the copy ratio. vref rises 0.29-0.36 mV per 100 mV. If the ring's frequency goes as
+I_nb over its rail, the two act in opposite directions, so the whole converter's shift must be
+measured with the ring in.
+
+### Input range
+
+I_in against vs/R, where R is the string's own resistance at that point (x over I_in). The
+nonlinearity is the offset's change with vs, under 0.006 % of I_in off a straight line at every
+corner. Over 0.35-0.55 V the offset changes by 0.35-0.52 mV, a gain error of 0.2-0.25 %.
+
+| corner | vs (V) | I_in (uA) | I_in*R - vs (mV) | off the line through 0.35 and 0.55 V (% of I_in) |
+|---|---|---|---|---|
+| tt | 0.35 | 7.0400 | +0.437 | +0.0000 |
+| tt | 0.40 | 8.0422 | +0.326 | -0.0031 |
+| tt | 0.45 | 9.0447 | +0.224 | -0.0033 |
+| tt | 0.50 | 10.0472 | +0.129 | -0.0023 |
+| tt | 0.55 | 11.0499 | +0.039 | +0.0000 |
+| slow_cold | 0.35 | 6.3782 | -0.145 | +0.0000 |
+| slow_cold | 0.40 | 7.2881 | -0.236 | -0.0009 |
+| slow_cold | 0.45 | 8.1981 | -0.322 | -0.0005 |
+| slow_cold | 0.50 | 9.1081 | -0.407 | -0.0001 |
+| slow_cold | 0.55 | 10.0181 | -0.496 | +0.0000 |
+| fast_hot | 0.35 | 7.7730 | +1.292 | +0.0000 |
+| fast_hot | 0.40 | 8.8761 | +1.142 | -0.0050 |
+| fast_hot | 0.45 | 9.9794 | +1.008 | -0.0054 |
+| fast_hot | 0.50 | 11.0831 | +0.886 | -0.0030 |
+| fast_hot | 0.55 | 12.1869 | +0.773 | +0.0000 |
+
+### Offset
+
+Pair and load each count twice, once for each half. The native's matching constant carries no size
+factor, and the pair is 160 um^2 a device. The load is weighted by its gm over the pair's at each
+corner's operating point.
+
+| corner | pair (mV) | gm_load/gm_in | load (mV) | total (mV) |
+|---|---|---|---|---|
+| tt | 0.671 | 0.437 | 0.343 | 0.753 |
+| slow_cold | 0.671 | 0.443 | 0.348 | 0.756 |
+| fast_hot | 0.671 | 0.452 | 0.355 | 0.759 |
+
+| figure | sigma |
+|---|---|
+| x - vs, every device's mismatch (mV) | 0.744 |
+| I_in, resistor mismatch alone (%) | 0.0618 |
+| I_in, every device's mismatch (%) | 0.1616 |
+| I_nb/I_in (%) | 0.561 |
+| vref (mV) | 1.345 |
+
+The samples' offset sigma agrees with the constants' figure. The I_in line holds the offset and R
+together (0.744 mV over 0.5 V is 0.149 %).
+
+### Loop after th rises
+
+A scratch copy of the core (every leaf on its schematic, the first cut's ring) was run once at
+slow_cold: power-down released at 0.5 us, th and vco_en raised 0.4 us later, a window of 3.5 us
+after 1 us of hold-off, then a re-track of 0.2 us and a second th rise. While tracking, vs sits
+near 1.13 V, the loop is saturated with g at VDDA (1.61 V), and x is held at 0.74 V by pbias.
+
+| after th rises (us) | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.8 | 1.0 |
+|---|---|---|---|---|---|---|---|---|
+| vs (V) | 0.813 | 0.736 | 0.698 | 0.673 | 0.657 | 0.644 | 0.626 | 0.613 |
+| g (V) | 1.608 | 1.572 | 1.444 | 1.378 | 1.354 | 1.337 | 1.314 | 1.298 |
+| x - vs (mV) | -71.2 | +4.8 | +18.9 | +3.2 | +1.4 | +0.77 | +0.31 | +0.07 |
+
+g leaves VDDA 0.14 us after th rises, as vs nears x. x - vs stays under 1 mV from 0.56 us
+and within 0.1 mV of its value at the window's opening from 0.92 us. What is left beside the
+static offset is a lag of 10-15 ns times the slope of vs, and over the window x - vs averages -0.27 mV (vs from 0.613 to
+0.543 V). After the power-down release, g reaches its tracking value within 1 % in 0.15 us. The
+state at the second th rise (g 1.603 V, x 0.742 V, pbias 0.750 V, nbias 0.901 V) matches the first
+within 6 mV on g and 0.4 mV elsewhere, and x - vs after the two rises differs by at most 0.06 mV
+from 0.5 us on, most of it from vs itself, which the short re-track leaves 3.5 mV lower.
+
+At slow_cold the window starts with vs near 0.61 V. A copy of the stability testbench with vs at
+0.60, 0.65 and 0.70 V gave a loop gain of 53.0, 48.9 and 38.2 dB there (margins 71.5, 72.1 and
+73.9 degrees), so the loop holds over the window at that corner, and its gain falls off above
+0.65 V, where ga nears its top.

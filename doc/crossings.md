@@ -5,7 +5,7 @@ passives together. The specification's ranges also allow their crossings, and ea
 shortest bench is run once at these, outside CI. They have their own sign-off configuration,
 benches/crossings.toml, which CI does not read. You run them with:
 
-    make -j2 crossings           # vcoout, startup and conversion at every crossing
+    make -j2 crossings           # vcoout, startup, stability and conversion at every crossing
     make -j2 crossings-system    # the whole circuit, logic in d_cosim (about 5 minutes each)
 
 Each run is `signoff sim benches/crossings.toml BENCH --corner CROSSING`, and its log and deck stay
@@ -34,7 +34,8 @@ in build/crossings/. The targets collect the one-line results in build/crossings
 | bench | block | what it shows |
 |---|---|---|
 | vcoout | wts_vcoout alone | every vco edge at taps of 0.7 V (50 MHz), 1.0 V and VDDA (350 MHz), each with VDDD at 1.62 and 1.98 V, so VDDD sits above and below VDDA; its VDDD current with the taps parked |
-| startup | wts_core from power-down | pbias, nbias and vref within 1 % of their final values (row bias_startup, at most 1 us) |
+| startup | wts_core from power-down | pbias, nbias, vref, g and x within 1 % of their final values (row bias_startup, at most 1 us) |
+| stability | wts_vcobias, loaded by wts_vco and wts_vcoout | phase margin of the input loop at vs 0.35, 0.45 and 0.55 V (row input_loop_margin, at least 45 degrees) |
 | conversion | wts_core | one conversion at the crossing's temperature: the ring runs, the output stage passes its edges, vs at the window's close |
 | system | westhermsense with the logic | three conversions, result against the waveform's count (count_match) |
 
@@ -44,7 +45,7 @@ It contains no resistor or capacitor of the kit, so the passives do not move it 
 ## Results
 
 A run passes when the bench ran to its end and its figures hold: no bad case in vcoout, a
-settling time within 1 us in startup, a count with the ring inside 25-350 MHz and vs above 0.3 V
+settling time within 1 us in startup, a phase margin of 45 degrees or more in stability, a count with the ring inside 25-350 MHz and vs above 0.3 V
 in conversion, and count_err_lsb within 1 LSB in system.
 
 ### vcoout
@@ -66,20 +67,43 @@ in conversion, and count_err_lsb within 1 LSB in system.
 
 ### startup
 
-| crossing | t_settle_us | pbias / nbias / vref settled (V) | verdict | command |
+These runs are of the second cut of wts_vcobias. The settling time now also waits for g and x, and
+th stays low, so the input loop settles saturated, with g near VDDA.
+
+| crossing | t_settle_us | pbias / nbias / vref / g / x settled (V) | verdict | command |
 |---|---|---|---|---|
-| ss_m40_1v62 | 0.239 | 0.525 / 0.937 / 1.428 | pass | `signoff sim benches/crossings.toml startup --corner ss_m40_1v62` |
-| ff_125_1v62 | 0.149 | 0.882 / 0.831 / 1.200 | pass | `signoff sim benches/crossings.toml startup --corner ff_125_1v62` |
-| sf_m40_1v62 | 0.120 | 0.470 / 0.892 / 1.452 | pass | `signoff sim benches/crossings.toml startup --corner sf_m40_1v62` |
-| sf_m40_1v98 | 0.068 | 0.748 / 0.956 / 1.570 | pass | `signoff sim benches/crossings.toml startup --corner sf_m40_1v98` |
-| sf_125_1v62 | 0.168 | 0.690 / 0.835 / 1.258 | pass | `signoff sim benches/crossings.toml startup --corner sf_125_1v62` |
-| sf_125_1v98 | 0.120 | 1.011 / 0.867 / 1.304 | pass | `signoff sim benches/crossings.toml startup --corner sf_125_1v98` |
-| fs_m40_1v62 | 0.262 | 0.693 / 0.947 / 1.385 | pass | `signoff sim benches/crossings.toml startup --corner fs_m40_1v62` |
-| fs_m40_1v98 | 0.080 | 1.007 / 0.981 / 1.454 | pass | `signoff sim benches/crossings.toml startup --corner fs_m40_1v98` |
-| fs_125_1v62 | 0.172 | 0.993 / 0.840 / 1.131 | pass | `signoff sim benches/crossings.toml startup --corner fs_125_1v62` |
-| fs_125_1v98 | 0.129 | 1.321 / 0.862 / 1.157 | pass | `signoff sim benches/crossings.toml startup --corner fs_125_1v98` |
-| ff_rc_high | 0.112 | 1.220 / 0.848 / 1.226 | pass | `signoff sim benches/crossings.toml startup --corner ff_rc_high` |
-| ss_rc_low | 0.236 | 0.517 / 0.944 / 1.431 | pass | `signoff sim benches/crossings.toml startup --corner ss_rc_low` |
+| ss_m40_1v62 | 0.169 | 0.738 / 0.919 / 1.355 / 1.608 / 0.731 | pass | `signoff sim benches/crossings.toml startup --corner ss_m40_1v62` |
+| ff_125_1v62 | 0.231 | 1.075 / 0.943 / 1.156 / 1.604 / 0.981 | pass | `signoff sim benches/crossings.toml startup --corner ff_125_1v62` |
+| sf_m40_1v62 | 0.164 | 0.695 / 0.858 / 1.375 / 1.608 / 0.691 | pass | `signoff sim benches/crossings.toml startup --corner sf_m40_1v62` |
+| sf_m40_1v98 | 0.123 | 1.015 / 0.922 / 1.421 / 1.969 / 1.009 | pass | `signoff sim benches/crossings.toml startup --corner sf_m40_1v98` |
+| sf_125_1v62 | 0.196 | 0.903 / 0.908 / 1.191 / 1.603 / 0.883 | pass | `signoff sim benches/crossings.toml startup --corner sf_125_1v62` |
+| sf_125_1v98 | 0.165 | 1.215 / 0.992 / 1.241 / 1.963 / 1.191 | pass | `signoff sim benches/crossings.toml startup --corner sf_125_1v98` |
+| fs_m40_1v62 | 0.144 | 0.913 / 0.954 / 1.322 / 1.608 / 0.854 | pass | `signoff sim benches/crossings.toml startup --corner fs_m40_1v62` |
+| fs_m40_1v98 | 0.121 | 1.231 / 1.012 / 1.363 / 1.968 / 1.166 | pass | `signoff sim benches/crossings.toml startup --corner fs_m40_1v98` |
+| fs_125_1v62 | 0.251 | 1.130 / 0.988 / 1.123 / 1.606 / 0.940 | pass | `signoff sim benches/crossings.toml startup --corner fs_125_1v62` |
+| fs_125_1v98 | 0.198 | 1.438 / 1.071 / 1.171 / 1.965 / 1.246 | pass | `signoff sim benches/crossings.toml startup --corner fs_125_1v98` |
+| ff_rc_high | 0.188 | 1.409 / 0.986 / 1.182 / 1.964 / 1.298 | pass | `signoff sim benches/crossings.toml startup --corner ff_rc_high` |
+| ss_rc_low | 0.157 | 0.723 / 0.942 / 1.369 / 1.606 / 0.715 | pass | `signoff sim benches/crossings.toml startup --corner ss_rc_low` |
+
+### stability
+
+These runs are of the second cut of wts_vcobias, with the first cut's ring as its load. The row
+input_loop_margin asks 45 degrees.
+
+| crossing | phase_margin_deg | ugf_mhz | margin at vs 0.35 / 0.45 / 0.55 V (deg) | verdict | command |
+|---|---|---|---|---|---|
+| ss_m40_1v62 | 71.4 | 19.4 | 72.7 / 71.4 / 71.4 | pass | `signoff sim benches/crossings.toml stability --corner ss_m40_1v62` |
+| ff_125_1v62 | 66.6 | 7.4 | 66.6 / 68.1 / 69.0 | pass | `signoff sim benches/crossings.toml stability --corner ff_125_1v62` |
+| sf_m40_1v62 | 68.5 | 17.5 | 69.0 / 68.5 / 68.6 | pass | `signoff sim benches/crossings.toml stability --corner sf_m40_1v62` |
+| sf_m40_1v98 | 72.3 | 14.7 | 72.3 / 72.8 / 73.6 | pass | `signoff sim benches/crossings.toml stability --corner sf_m40_1v98` |
+| sf_125_1v62 | 64.2 | 7.7 | 64.2 / 65.5 / 66.3 | pass | `signoff sim benches/crossings.toml stability --corner sf_125_1v62` |
+| sf_125_1v98 | 66.6 | 7.9 | 66.6 / 68.4 / 69.5 | pass | `signoff sim benches/crossings.toml stability --corner sf_125_1v98` |
+| fs_m40_1v62 | 74.8 | 19.7 | 76.8 / 75.0 / 74.8 | pass | `signoff sim benches/crossings.toml stability --corner fs_m40_1v62` |
+| fs_m40_1v98 | 77.3 | 17.4 | 78.5 / 77.3 / 77.6 | pass | `signoff sim benches/crossings.toml stability --corner fs_m40_1v98` |
+| fs_125_1v62 | 68.7 | 7.1 | 68.7 / 70.4 / 71.4 | pass | `signoff sim benches/crossings.toml stability --corner fs_125_1v62` |
+| fs_125_1v98 | 70.4 | 7.3 | 70.4 / 72.2 / 73.3 | pass | `signoff sim benches/crossings.toml stability --corner fs_125_1v98` |
+| ff_rc_high | 67.7 | 6.5 | 67.7 / 69.6 / 70.8 | pass | `signoff sim benches/crossings.toml stability --corner ff_rc_high` |
+| ss_rc_low | 71.9 | 22.4 | 73.3 / 71.9 / 71.9 | pass | `signoff sim benches/crossings.toml stability --corner ss_rc_low` |
 
 ### conversion
 
@@ -116,6 +140,10 @@ in conversion, and count_err_lsb within 1 LSB in system.
 | ss_rc_low | 718, 718, 718 | 718, 718, 718 | 5.05 | 0 | pass | `signoff sim benches/crossings.toml system --corner ss_rc_low` |
 
 ## What the crossings found
+
+The vcoout, conversion and system tables were made before the second cut of wts_vcobias, and the
+findings below are theirs. At every crossing the second cut started within 0.26 us, and its input
+loop kept at least 64.2 degrees of margin (sf, 125 degC, 1.62 V).
 
 Every block ran at every crossing, and no run stopped or missed a figure above. The whole
 circuit's result equalled the waveform's own count in every conversion it ran. Nothing was

@@ -101,13 +101,29 @@ discharges furthest.
 The converter turns the sampled voltage vs into a ring frequency. It is two leaf cells,
 wts_vcobias and wts_vco, and its tap outputs reach the logic through wts_vcoout on VDDD.
 
-In wts_vcobias a native input device (nfet_03v3_nvt, W 1, L 0.9) reads vs with source
-degeneration (res_high_po_0p35, L 2) and feeds the diode-connected compensation branch mpd
-(pfet_01v8_lvt, W 32, L 4) at pbias through a cascode (nfet_01v8, W 4, L 0.5) whose gate sits on
-vref. The NBias up-converter mpu (W 16, L 4) copies half the input current into the nbias diode
-mnu (nfet_01v8, W 2, L 1). A third mirror mpr (W 8, L 4) feeds a pfet_01v8 diode to VSSA, whose
-source is vref, the ring's rail reference. The three mirror devices are made of equal units of
-W 8 (see Layout). mst1 and mst2 start the loop from power-down.
+In wts_vcobias (second cut) an amplifier holds the source x of a pass device at vs, so the input
+current is I_in = vs/R, and no threshold is subtracted from vs. The amplifier is a native pair
+(nfet_05v0_nvt, W 40, L 4 each) with vs on the non-inverting side and x on the inverting side. Its
+loads are pfet_01v8_lvt (W 32, L 12), with the diode on the vs side, so the drain next to vs is the
+node that moves least. The tail (nfet_01v8, W 10, L 2) mirrors a diode fed by one unit of the pbias
+row, and a 54 fF MIM capacitor on the output ga sets the loop's bandwidth. The pass device mps
+(nfet_01v8_lvt, W 16, L 0.5) pulls I_in from the compensation branch at pbias into R, four
+res_high_po segments (W 2.85, L 108 each, 50 kohm in all), which gives 10 uA at vs = 0.5 V at tt.
+
+The compensation branch mpd is four diode-connected pfet_01v8_lvt units (W 16, L 6), wide so that
+pbias leaves the pass device 0.2 V of drain at slow_cold. The NBias up-converter mpu, four more
+units, copies I_in 1:1 through the cascode muc into the nbias diode, four nfet_01v8 units of W 2,
+L 8, the ring's own starving unit. The cascode's gate vpc comes from the diode mcb, which an nbias
+unit (mnc) feeds, so every VDDA step falls across muc and not across mpu. One more unit (mpr) feeds
+the pfet_01v8 diode mr1 (W 8, L 4), whose source is vref. Every unit is its own instance. A
+correction share for the converter's coefficient can be summed at pbias. It is not built, because
+it is sized with the ring in.
+
+The pass device is an lvt device, not an nfet_01v8. With an nfet_01v8 of the same size, g must
+reach about 1.46 V at slow_cold with vs at 0.65 V, above what the loads leave to ga, and the loop
+gain there fell to 30 dB (design failures record, item 72). The start-up (mst, msv) pulls pbias and
+vpc down while sn is high, which starts the tail, the copies and vref. msn ends it once g lifts the
+pass device, so the start-up is off whenever I_in flows.
 
 In wts_vco a native follower (W 28, L 0.9) sets the ring rail vring one Vgs below vref, so VDDA
 does not set the swing. The ring has a NAND3 gated stage (run, pdb, feedback), unstarved, and four
@@ -123,18 +139,24 @@ rail vtb comes from vring through a PMOS switch (t0h) that opens in power-down, 
 | pbias | wts_vcobias | diode node of the compensation branch |
 | nbias | wts_vcobias to wts_vco | gate of the ring's NMOS starving devices |
 | vref | wts_vcobias to wts_vco | gate of the rail follower |
+| ga | wts_vcobias | output of the input amplifier, joined to g in wts_core |
+| g | wts_vcobias | gate of the pass device; the stability bench breaks the loop between ga and g |
 | run | wts_vco | ring enable at VDDA level (vco_en AND NOT pd) |
 | tap, tapb | wts_vco to wts_vcoout | buffered ring taps at the rail's swing |
 
-In power-down mpo pulls pbias to VDDA, mno and mro hold nbias and vref at VSSA, and the gated
-stage holds the ring in a fixed state, so no node floats.
+In power-down mpo pulls pbias to VDDA, mno and mro hold nbias and vref at VSSA, mto cuts the tail,
+mgo holds g at VSSA so the pass device is off, and the gated stage holds the ring in a fixed state,
+so no node floats. mls also opens the loads' supply. vs rises towards VDDA in power-down, and with
+g at VSSA the native pair would otherwise conduct from the loads into g at a Vgs of zero (item 73).
 
 The measured contributors of the first cut (mismatch, own temperature coefficient, supply shift)
 are kept in the converter record (section "First cut"). A next cut with an nfet_01v8_lvt input
 reading vs directly was built and measured (section "Next cut"). Its input runs in weak inversion
 at every corner, and it came out worse on the trimmed error, the resolution and the supply, so
-the first cut above stays in use. A further change, an nfet_01v8 input with a ring that stays
-linear over the window's current range, waits for its review (section "Amendment").
+the first cut stayed in use. A further change, an nfet_01v8 input with a ring that stays linear
+over the window's current range, was reviewed and not built (section "Amendment"). The second cut
+of wts_vcobias replaced the first, and its own figures (coefficient, supply shift, input range,
+offset and stability) are in the converter record, section "Second cut: wts_vcobias".
 
 ## Output stage and level shifters
 
@@ -550,6 +572,10 @@ this extraction, with capacitance only.
 
 ### wts_vcobias
 
+The drawn cell below is the first cut. The second cut (section Converter) is not drawn yet, so its
+schematic is simulated in every bench, and `signoff run signoff/wts_vcobias.toml` judges the old
+drawing against the new schematic until the cell is redrawn.
+
 ![wts_vcobias layout](wts_vcobias_layout.png)
 
 The three lvt mirror devices are built from one unit, a pfet_01v8_lvt of W 8 and L 4 (nf=1).
@@ -604,8 +630,8 @@ Benches (vcobias).
 | limit | >= 1.0 | >= 1.0 | >= 1.0 |
 
 The schematic's figures come from `signoff sim signoff/wts_vcobias.toml vcobias --corner CORNER
---schematic`. In `signoff/westhermsense.toml` the layout key of wts_vcobias makes every bench of
-the core simulate this extraction too. The inter-cell wire loads of wts_core stay, because no leaf
+--schematic`. While this drawing was current, the layout key of wts_vcobias in
+`signoff/westhermsense.toml` made every bench of the core simulate its extraction. The inter-cell wire loads of wts_core stay, because no leaf
 draws the wires between cells. The transfer bench at tt (`signoff sim signoff/westhermsense.toml
 transfer --corner tt -j 2`, all three leaves drawn) gave the figures below for the earlier row of
 three single devices (dummy, mpu, mpd, mpr, dummy) and for the units in common centroid.
@@ -914,19 +940,22 @@ is held at 1.62 V against VDDA at the corner's supply, so the level shifters see
 drive.
 
 The startup bench holds pd high for 1 us, then releases it. The settling time runs from the fall
-of pd at the core's pin (half VDDD) until pbias, nbias and vref each stay within 1 % of their value
-10 us after that fall. They are probed at the core level (v(xdut.pbias) and so on), since they are
-ports of wts_vcobias. A run that ends early, a node that never settles or pd falling more than once
-fails the post.
+of pd at the core's pin (half VDDD) until pbias, nbias, vref, g and x each stay within 1 % of their
+value 10 us after that fall. g and x show that the input loop has settled too. th stays low, so vs
+tracks at 1.1-1.5 V, above the amplifier's input range, and the loop settles in its saturated state
+(g at VDDA), the state in which every conversion leaves the wake. The nodes are probed at the core
+level (v(xdut.pbias), v(xdut.xbias.x) and so on). A run that ends early, a node that never settles
+or pd falling more than once fails the post.
 
 | corner | t_settle_us | slowest node |
 |---|---|---|
-| tt | 0.105 | pbias |
-| slow_cold | 0.242 | pbias |
-| fast_hot | 0.113 | nbias |
+| tt | 0.267 | nbias |
+| slow_cold | 0.297 | nbias |
+| fast_hot | 0.275 | g |
 
-These come from `signoff sim signoff/westhermsense.toml startup --corner CORNER`. The row
-bias_startup allows 1 us.
+These come from `signoff sim signoff/westhermsense.toml startup --corner CORNER --schematic` on
+the second cut of wts_vcobias with the other leaves on their schematics. The row bias_startup
+allows 1 us.
 
 ### Crossing runs
 
@@ -969,12 +998,16 @@ sense_separate with the schematic's devices. Its figures therefore come from sch
 
 The vcobias bench drives wts_vcobias alone with vs held at 0.43 V by a source, the value of the
 converter record's runs. pd and pdb come through a 2 kohm poly resistor of the kit each. nbias
-drives the gates of four nfet_01v8 (W 2, L 1) with their drains on VDDA, as the ring's starving
-devices load it, and vref carries 20 fF for the rail follower's gate. A transient first leaves
+drives the gates of four nfet_01v8 units (W 2, L 8) with their drains on VDDA, standing in for the
+ring's starving devices until the ring is in, and vref carries 20 fF for the rail follower's gate.
+ga and g are joined, as in the core. A transient first leaves
 power-down at 0.2 us with 100 ps edges and runs to 3 us. The operating point, with the controls
 at their running levels, must then lie within 5 mV of where the transient ended, or the deck
 stops with an error, because a failed operating point would otherwise go unnoticed. The deck
 prints vref_v from the operating point, and every figure is read at a port.
+
+With the second cut, `signoff sim signoff/wts_vcobias.toml vcobias --corner CORNER --schematic`
+gives vref_v of 1.2028, 1.2942 and 1.0671 V at tt, slow_cold and fast_hot.
 
 The row vref_rail requires vref_v of at least 1.0 V at every corner. The ring's rail follows
 vref, and the ring slows as it falls. A copy of the vcoblock testbench with vref forced by a
@@ -993,6 +1026,35 @@ The 25 MHz floor of the row vco_range_low is reached near 0.9 V. At 1.0 V the ri
 twice that floor, which leaves room for the smaller input current at the low end of vs. The need
 was taken at slow_cold, where the thresholds are highest, and the one limit holds for all three
 corners.
+
+### stability
+
+The stability bench breaks the converter's input loop between ga and g with every load in place:
+the pair's gates, the pass device, R, the compensation branch and its copies, and wts_vco with
+wts_vcoout on nbias and vref, the ring held (run low) so that the operating point is static. vs
+comes from a source at 0.35, 0.45 and 0.55 V. The probe is a 0 V source from ga to g with a
+current source into ga, so the closed loop sets the operating point. Two copies of the loop run in
+one AC analysis, one with the voltage injected and one with the current, and the loop gain comes
+from Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), which holds whatever loads the
+two sides of the break. Every crossing of |T| = 1 is found, with its phase interpolated in log f.
+The deck stops with an error if x is more than 5 mV from vs at the operating point, if T is not
+positive at 10 Hz, or if |T| never crosses 1.
+
+| figure | meaning |
+|---|---|
+| phase_margin_deg | smallest margin over the three values of vs and every crossing (row input_loop_margin) |
+| ugf_mhz | the crossing's frequency where that margin was found |
+| phase_margin_deg_vsNNN, ugf_mhz_vsNNN, dc_gain_db_vsNNN, crossings_vsNNN | the same at vs = NNN mV, with the loop gain at 10 Hz |
+
+`signoff sim signoff/westhermsense.toml stability --corner CORNER --schematic`:
+
+| corner | phase_margin_deg | ugf_mhz | margin at vs 0.35 / 0.45 / 0.55 V (deg) | loop gain at 10 Hz (dB) |
+|---|---|---|---|---|
+| tt | 71.4 | 10.5 | 71.4 / 72.1 / 72.8 | 55.3 / 56.0 / 56.3 |
+| slow_cold | 71.3 | 17.0 | 72.4 / 71.3 / 71.3 | 55.3 / 55.7 / 54.8 |
+| fast_hot | 69.3 | 9.3 | 69.3 / 70.9 / 72.0 | 54.1 / 55.0 / 55.6 |
+
+Every run found one crossing. The row input_loop_margin allows 45 degrees.
 
 ### vco
 
