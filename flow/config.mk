@@ -12,7 +12,7 @@ export DESIGN_NAME = wts_ctrl
 export SYNTH_HDL_FRONTEND   = slang
 export VERILOG_INCLUDE_DIRS = $(RTL_DIR)
 export VERILOG_FILES        = $(RTL_DIR)/wts_timing_pkg.sv $(RTL_DIR)/wts_sync.sv \
-                              $(RTL_DIR)/wts_counter.sv $(RTL_DIR)/wts_seq.sv \
+                              $(RTL_DIR)/wts_edge_chain.sv $(RTL_DIR)/wts_counter.sv $(RTL_DIR)/wts_seq.sv \
                               $(RTL_DIR)/wts_result.sv $(RTL_DIR)/wts_ctrl.sv
 
 # Synthesis

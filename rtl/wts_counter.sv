@@ -1,56 +1,28 @@
 // VCO edge counter
 
 module wts_counter (
-    input  logic        vco,    // ring output, 20 to 400 MHz, runs only while vco_en=1
-    input  logic        run,    // 0: clear (asynchronous), from a clk-domain flop
-    input  logic        win,    // window gate from a clk-domain flop
-    output logic        gate,   // window seen in the vco domain; stop acknowledge source
-    output logic [11:0] count   // counted vco rising edges, saturating at 4095
+    input  logic        vco,         // ring output, up to 400 MHz, runs only while vco_en=1
+    input  logic        run,         // 0: clear (asynchronous), from a clk-domain flop
+    input  logic        win,         // window gate from a clk-domain flop
+    output logic        gate,        // either chain counting; stop acknowledge source
+    output logic [11:0] count_rise,  // rising edges of vco in the window
+    output logic [11:0] count_fall   // falling edges of vco in the window
 );
+  logic gate_rise, gate_fall;
 
-  logic        lsb;
-  logic        lsb_n;
-  logic [10:0] hi;
-  logic        sat;
+  // Rising edges
+  wts_edge_chain u_rise (
+      .ring(vco), .run(run), .win(win), .gate(gate_rise), .count(count_rise)
+  );
 
-  // Window into the vco domain
-  wts_sync u_win_sync (.clk(vco), .rst_n(run), .d(win), .q(gate));
+  // Falling edges
+  // Synthesis folds the inversion into the chain's flops, which then take the falls of vco.
+  wts_edge_chain u_fall (
+      .ring(~vco), .run(run), .win(win), .gate(gate_fall), .count(count_fall)
+  );
 
-  // Saturate at 4095
-  assign sat = lsb & (&hi);
-
-  // Toggle stage
-  always_ff @(posedge vco or negedge run) begin
-    if (!run)             lsb <= 1'b0;
-    else if (gate & ~sat) lsb <= ~lsb;
-  end
-
-  // Half-rate clock
-  // The inverter is kept as a cell of its own, so that the half-rate clock can be defined on its
-  // output. The clock tree builder fails on a generated clock at the toggle stage's own output.
-  wts_clkinv u_hi_clk (.a(lsb), .y(lsb_n));
-
-  // Half-rate counter
-  // hi settles between two falls of lsb, so it has two ring periods for its carry.
-  always_ff @(posedge lsb_n or negedge run) begin
-    if (!run) hi <= '0;
-    else      hi <= hi + 11'd1;
-  end
-
-  assign count = {hi, lsb};
+  // Acknowledge once both chains have stopped
+  // Each gate falls once at the close and neither rises again before the next clear, so the OR
+  // falls once, after the later chain has frozen.
+  assign gate = gate_rise | gate_fall;
 endmodule
-
-// Kept clock inverter
-
-// Yosys folds an inverter ahead of a clock pin into the flop's edge, whatever the net's keep
-// attribute, so the inverter is a module of its own that synthesis does not flatten. It belongs to
-// the counter and stays in its file.
-/* verilator lint_off DECLFILENAME */
-(* keep_hierarchy *)
-module wts_clkinv (
-    input  logic a,
-    output logic y
-);
-  assign y = ~a;
-endmodule
-/* verilator lint_on DECLFILENAME */

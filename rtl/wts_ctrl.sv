@@ -14,7 +14,7 @@ module wts_ctrl (
     output logic        err      // no stop acknowledge: ring stalled
 );
   logic        en_s, ack, gate, win, cnt_run, release_pd, load, load_err;
-  logic [11:0] count;
+  logic [11:0] count_rise, count_fall;
 
   wts_sync u_en_sync (.clk(clk), .rst_n(rst_n), .d(en), .q(en_s));
 
@@ -24,13 +24,17 @@ module wts_ctrl (
       .release_pd(release_pd), .load(load), .load_err(load_err)
   );
 
-  wts_counter u_cnt (.vco(vco), .run(cnt_run), .win(win), .gate(gate), .count(count));
+  wts_counter u_cnt (
+      .vco(vco), .run(cnt_run), .win(win), .gate(gate),
+      .count_rise(count_rise), .count_fall(count_fall)
+  );
 
   wts_sync u_ack_sync (.clk(clk), .rst_n(rst_n), .d(gate), .q(ack));
 
   wts_result u_res (
       .clk(clk), .rst_n(rst_n), .en(en), .pd(pd), .release_pd(release_pd),
-      .load(load), .load_err(load_err), .count(count),
+      .load(load), .load_err(load_err),
+      .count_rise(count_rise), .count_fall(count_fall),
       .result(result), .valid(valid), .ovf(ovf), .err(err)
   );
 endmodule

@@ -50,7 +50,7 @@ meas tran t_pd_rise when v(pd_a)=0.9 rise=1
 let first_result_us = (t_valid - t_en)*1e6
 let wake_cycles = (t_th_fall - t_pd_fall)/50n
 echo "result = $&res"
-echo "expected = 700"
+echo "expected = 1400"
 echo "valid = $&valid_end"
 echo "ovf = $&ovf_end"
 echo "err = $&err_end"

@@ -2,8 +2,9 @@
 
 LOGIC_RTL_DIR := rtl
 LOGIC_PKG     := $(LOGIC_RTL_DIR)/wts_timing_pkg.sv
-LOGIC_RTL     := $(LOGIC_PKG) $(LOGIC_RTL_DIR)/wts_sync.sv $(LOGIC_RTL_DIR)/wts_counter.sv \
-                 $(LOGIC_RTL_DIR)/wts_seq.sv $(LOGIC_RTL_DIR)/wts_result.sv $(LOGIC_RTL_DIR)/wts_ctrl.sv
+LOGIC_RTL     := $(LOGIC_PKG) $(LOGIC_RTL_DIR)/wts_sync.sv $(LOGIC_RTL_DIR)/wts_edge_chain.sv \
+                 $(LOGIC_RTL_DIR)/wts_counter.sv $(LOGIC_RTL_DIR)/wts_seq.sv \
+                 $(LOGIC_RTL_DIR)/wts_result.sv $(LOGIC_RTL_DIR)/wts_ctrl.sv
 LOGIC_DEPS    := $(LOGIC_RTL) $(LOGIC_RTL_DIR)/wts_timing.svh
 LOGIC_TB      := tb/wts_ctrl_tb.sv
 LOGIC_BUILD   := $(BUILD)/logic

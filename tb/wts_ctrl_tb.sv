@@ -68,12 +68,12 @@ module wts_ctrl_tb;
   end
 
   // ---- edge bookkeeping ----------------------------------------------------------------------
-  int unsigned vco_total = 0;          // vco rising edges so far
+  int unsigned vco_total = 0;          // vco edges so far, rising and falling
   int unsigned vco_at_edge[MAX_EDGES]; // vco_total at each clk rising edge
   int          ck = 0;                 // index of the last clk rising edge
   time         t_posedge = 0;
 
-  always @(posedge vco) vco_total++;
+  always @(posedge vco or negedge vco) vco_total++;
 
   always @(posedge clk) begin
     ck++;
@@ -128,7 +128,7 @@ module wts_ctrl_tb;
   // Sampled at clk falling edges: register outputs then show the state after edge `ck`, and the
   // sequencer's combinational load shows whether edge ck+1 loads.
   typedef struct {
-    int ref_cnt;      // vco rising edges between the window's clk edges
+    int ref_cnt;      // vco edges, both kinds, between the window's clk edges
     int result;
     bit err, ovf, valid;
     int e_pd_fall;    // edge pd fell before this conversion (-1 for back-to-back)
@@ -219,30 +219,60 @@ module wts_ctrl_tb;
   end
 
   // Synchroniser latency (white box; zero-delay RTL shows no metastability, so this is what
-  // shows the crossings are there): the counter's gate rises on the SYNC_STAGES-th vco edge
-  // after the clk-domain window rises, and the acknowledge falls on the SYNC_STAGES-th clk edge
-  // after the gate falls. Vco edges at the very time of a clk edge are not judged (race).
-  int n_open = -1, n_ack = -1;
-  always @(posedge dut.u_seq.win) n_open = 0;
-  always @(negedge dut.u_seq.win) n_open = -1;  // a dead ring made no edge in the window
+  // shows the crossings are there): each chain's gate rises on the SYNC_STAGES-th vco edge of
+  // its own kind after the clk-domain window rises, and the acknowledge falls on the
+  // SYNC_STAGES-th clk edge after the later gate falls. Vco edges at the very time of a clk edge
+  // are not judged (race).
+  int n_open_rise = -1, n_open_fall = -1, n_ack = -1;
+  always @(posedge dut.u_seq.win) begin
+    n_open_rise = 0;
+    n_open_fall = 0;
+  end
+  always @(negedge dut.u_seq.win) begin  // a dead ring made no edge in the window
+    n_open_rise = -1;
+    n_open_fall = -1;
+  end
   always @(posedge vco) begin
-    if (n_open >= 0 && $time != t_posedge) begin
-      n_open++;
+    if (n_open_rise >= 0 && $time != t_posedge) begin
+      n_open_rise++;
       #1;
-      if (dut.u_cnt.gate != (n_open >= SYNC_STAGES))
-        mon_error($sformatf("gate=%0b on vco edge %0d after the window opened",
-                            dut.u_cnt.gate, n_open));
-      if (n_open >= SYNC_STAGES) n_open = -1;
-    end else if (n_open >= 0) begin
-      n_open = -1;  // coincident edge: do not judge this opening
+      if (dut.u_cnt.u_rise.gate != (n_open_rise >= SYNC_STAGES))
+        mon_error($sformatf("rising gate=%0b on rising vco edge %0d after the window opened",
+                            dut.u_cnt.u_rise.gate, n_open_rise));
+      if (n_open_rise >= SYNC_STAGES) n_open_rise = -1;
+    end else if (n_open_rise >= 0) begin
+      n_open_rise = -1;  // coincident edge: do not judge this opening
     end
   end
-  // and nothing is counted before the gate rises (the counter uses the synchronised gate)
-  always @(posedge dut.u_cnt.gate) begin
-    #1;
-    if (dut.u_cnt.count > 1) mon_error($sformatf("count %0d as the gate rose", dut.u_cnt.count));
+  always @(negedge vco) begin
+    if (n_open_fall >= 0 && $time != t_posedge) begin
+      n_open_fall++;
+      #1;
+      if (dut.u_cnt.u_fall.gate != (n_open_fall >= SYNC_STAGES))
+        mon_error($sformatf("falling gate=%0b on falling vco edge %0d after the window opened",
+                            dut.u_cnt.u_fall.gate, n_open_fall));
+      if (n_open_fall >= SYNC_STAGES) n_open_fall = -1;
+    end else if (n_open_fall >= 0) begin
+      n_open_fall = -1;
+    end
   end
-  always @(negedge dut.u_cnt.gate) if (rst_n && dut.u_cnt.run) n_ack = 0;
+  // and nothing is counted before a chain's gate rises (each chain uses its synchronised gate)
+  always @(posedge dut.u_cnt.u_rise.gate) begin
+    #1;
+    if (dut.u_cnt.count_rise != 0)
+      mon_error($sformatf("rising count %0d as its gate rose", dut.u_cnt.count_rise));
+  end
+  always @(posedge dut.u_cnt.u_fall.gate) begin
+    #1;
+    if (dut.u_cnt.count_fall != 0)
+      mon_error($sformatf("falling count %0d as its gate rose", dut.u_cnt.count_fall));
+  end
+  // the acknowledge follows the later chain
+  always @(negedge dut.u_cnt.gate) begin
+    if (rst_n && dut.u_cnt.run) n_ack = 0;
+    if (dut.u_cnt.u_rise.gate || dut.u_cnt.u_fall.gate)
+      mon_error("stop acknowledge fell with a chain still counting");
+  end
   always @(posedge clk) begin
     if (n_ack >= 0) begin
       n_ack++;
@@ -293,9 +323,9 @@ module wts_ctrl_tb;
     en = v;
   endtask
 
-  task automatic set_vco(input int period_ps, input int start_ps = 0);
-    vco_hi_ps = period_ps / 2;
-    vco_lo_ps = period_ps - period_ps / 2;
+  task automatic set_vco(input int period_ps, input int start_ps = 0, input int duty_pct = 50);
+    vco_hi_ps = period_ps * duty_pct / 100;
+    vco_lo_ps = period_ps - vco_hi_ps;
     vco_start_ps = start_ps;
   endtask
 
@@ -333,8 +363,10 @@ module wts_ctrl_tb;
     check(c.ref_cnt >= 0, {what, ": no reference count"});
     check(diff <= 1, $sformatf("%s: result %0d, reference %0d", what, c.result, c.ref_cnt));
     check(!c.err, {what, ": err set with a running ring"});
-    check(c.ovf == (c.ref_cnt > 4095),
+    // Within one count of the limit either flag is right, so long as a set flag saturates.
+    check(c.ref_cnt < 4095 ? !c.ovf : c.ref_cnt > 4096 ? c.ovf : 1'b1,
           $sformatf("%s: ovf %0d with reference %0d", what, c.ovf, c.ref_cnt));
+    check(!c.ovf || c.result == 4095, $sformatf("%s: ovf with result %0d", what, c.result));
     check(c.valid, {what, ": valid low after the load"});
     check(c.e_load - c.e_close >= 1 && c.e_load - c.e_close <= 6,
           $sformatf("%s: load %0d cycles after the close (budget 6)", what,
@@ -362,7 +394,11 @@ module wts_ctrl_tb;
   endtask
 
   // ---- cases --------------------------------------------------------------------------------
-  int periods_ps[8] = '{50000, 32258, 17544, 10000, 6135, 4000, 3003, 2500};  // 20..400 MHz
+  // 20 to 400 MHz, with the ring's span (about 196 to 319 MHz) and 10 % beyond it
+  int periods_ps[12] = '{50000, 32258, 17544, 10000, 6135, 5618, 5102, 4000, 3448, 3135, 2841,
+                         2500};
+  int duties_pct[3] = '{50, 30, 70};
+  int near_limit_ps[6] = '{1716, 1712, 1710, 1709, 1708, 1704};
   localparam int NPHASE = 16;
 
   initial begin : main
@@ -385,15 +421,19 @@ module wts_ctrl_tb;
     check(pd && !th && !vco_en, "power-down held after reset with en low");
     end_case();
 
-    // 1. Count against the reference: 8 frequencies, 20 to 400 MHz, 16 start phases each.
-    foreach (periods_ps[f]) begin
-      for (int p = 0; p < NPHASE; p++) begin
-        begin_case($sformatf("count %0d ps period, phase %0d/%0d", periods_ps[f], p, NPHASE));
-        set_vco(periods_ps[f], periods_ps[f] * p / NPHASE);
-        poll(c, ok);
-        if (ok) check_conv(c, "count");
-        else recover();
-        end_case();
+    // 1. Count against the reference: 12 frequencies, 20 to 400 MHz, 16 start phases each at
+    //    50 % duty and 8 each at 30 and 70 %.
+    foreach (duties_pct[d]) begin
+      foreach (periods_ps[f]) begin
+        for (int p = 0; p < NPHASE; p += (d == 0) ? 1 : 2) begin
+          begin_case($sformatf("count %0d ps period, duty %0d %%, phase %0d/%0d", periods_ps[f],
+                               duties_pct[d], p, NPHASE));
+          set_vco(periods_ps[f], periods_ps[f] * p / NPHASE, duties_pct[d]);
+          poll(c, ok);
+          if (ok) check_conv(c, "count");
+          else recover();
+          end_case();
+        end
       end
     end
 
@@ -431,24 +471,24 @@ module wts_ctrl_tb;
     else recover();
     end_case();
 
-    // 4. Ring stuck high inside the window (gate stuck at 1 in the vco domain): err, the edges
-    //    made are counted (less the SYNC_STAGES edges of the opening delay), next conversion
-    //    fine. Stops after 200 edges at 100 MHz (edge 20
-    //    of hold-off + 200 edges = inside the window).
+    // 4. Ring stuck high inside the window (gates stuck at 1 in the vco domain): err, the edges
+    //    made are counted (less the SYNC_STAGES edges of each kind of the opening delay), next
+    //    conversion fine. Stops high after 300 rising edges at 100 MHz (1 us of hold-off and
+    //    2 us into the window).
     begin_case("ring stuck high in the window");
     set_vco(10000, 777);
     stuck_after = 300;
     poll(c, ok);
     stuck_after = -1;
     if (ok) begin
-      // The gate opens SYNC_STAGES vco edges late; with no edges after the close to make up
-      // for them, a ring that stops inside the window is counted SYNC_STAGES short.
-      automatic int diff = c.result - (c.ref_cnt - SYNC_STAGES);
+      // Each chain opens SYNC_STAGES edges of its kind late; with no edges after the close to
+      // make up for them, a ring that stops inside the window is counted 2*SYNC_STAGES short.
+      automatic int diff = c.result - (c.ref_cnt - 2 * SYNC_STAGES);
       check(c.err, "err not set");
       check(c.valid, "valid not set");
       check(diff >= -1 && diff <= 1,
             $sformatf("result %0d, edges in the window %0d minus %0d", c.result, c.ref_cnt,
-                      SYNC_STAGES));
+                      2 * SYNC_STAGES));
       check(c.e_load == c.e_close + STOP_TIMEOUT_CYC,
             $sformatf("timeout load %0d cycles after the close", c.e_load - c.e_close));
     end else recover();
@@ -460,7 +500,7 @@ module wts_ctrl_tb;
     else recover();
     end_case();
 
-    // 5. Overflow: 1.25 GHz gives about 4375 edges in the window; result saturates at 4095.
+    // 5. Overflow: 1.25 GHz gives about 8750 edges in the window; result saturates at 4095.
     begin_case("overflow at 1.25 GHz");
     set_vco(800, 130);
     poll(c, ok);
@@ -479,6 +519,19 @@ module wts_ctrl_tb;
       check(!c.ovf, "ovf still set");
     end else recover();
     end_case();
+
+    // 5a. Around the limit: about 4080 to 4110 edges, where each chain nears its own
+    //     saturation at 2049, four phases each.
+    foreach (near_limit_ps[f]) begin
+      for (int p = 0; p < 4; p++) begin
+        begin_case($sformatf("near the limit, %0d ps period, phase %0d/4", near_limit_ps[f], p));
+        set_vco(near_limit_ps[f], near_limit_ps[f] * p / 4 + 37);
+        poll(c, ok);
+        if (ok) check_conv(c, "near the limit");
+        else recover();
+        end_case();
+      end
+    end
 
     // 6. Back-to-back: en held for four conversions at 250 MHz; pd never rises, valid never
     //    falls, each count within +-1 (timeline checked by the monitor: re-track RETRACK_CYC).
