@@ -9,15 +9,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from westhermsense.conversion import TIMING_FILE  # noqa: E402
-from westhermsense.measure import count_rising_edges, read_raw, rising_edges  # noqa: E402
+from westhermsense.measure import count_edges, falling_edges, read_raw, rising_edges  # noqa: E402
 from westhermsense.timing import read_timing  # noqa: E402
 
 BITS = [f"v(r{n})" for n in range(12)]
 NAMES = ["v(clk)", "v(en)", "v(pd)", "v(th)", "v(vco)", "v(vdda)", "v(ia)", "v(valid)", "v(err)", "v(ovf)"] + BITS
-
-
-def falling_edges(t, v, threshold):
-    return rising_edges(t, -np.asarray(v), -threshold)
 
 
 def level(t, v, when, threshold):
@@ -50,7 +46,7 @@ def main() -> int:
         clk_before = clk_edges[clk_edges <= th_rises[k]]
         t_open = float(clk_before[-1]) + timing["HOLDOFF_CYC"] * tclk
         t_close = t_open + timing["WINDOW_CYC"] * tclk
-        counts.append(count_rising_edges(t, wave["v(vco)"], t_open, t_close, half_d))
+        counts.append(count_edges(t, wave["v(vco)"], t_open, t_close, half_d))
         read_at = float(th_falls[k]) - 1e-9
         results.append(sum(level(t, wave[bit], read_at, half_d) << n for n, bit in enumerate(BITS)))
         clk_fall = clk_edges[clk_edges <= th_falls[k]]

@@ -9,14 +9,18 @@ from westhermsense.measure import (
     TruncatedWaveform,
     WaveformError,
     WindowError,
+    count_edges,
     count_rising_edges,
+    edges,
+    falling_edges,
     mean_frequency,
     read_raw,
     rising_edges,
 )
 
 # The deck tests/cases/square_wave.cir: period 10 ns, v(a) crosses 0.9 V
-# rising at 3 ns + k*10 ns. In (100 ns, 900 ns] that is k = 10..89.
+# rising at 3 ns + k*10 ns and falling at 8 ns + k*10 ns. In (100 ns, 900 ns]
+# that is k = 10..89 for both.
 PERIOD = 10e-9
 WINDOW = (100e-9, 900e-9)
 EDGES_IN_WINDOW = 80
@@ -34,10 +38,25 @@ def test_measure_recovers_known_square_wave(square_wave_files, kind, vector):
 
 def test_measure_source_edges_fall_where_the_pulse_puts_them(square_wave_files):
     wave = read_raw(square_wave_files["binary"], ["v(a)"])
-    edges = rising_edges(wave["time"], wave["v(a)"], 0.9)
+    rises = rising_edges(wave["time"], wave["v(a)"], 0.9)
     expected = 3e-9 + PERIOD * np.arange(100)
-    assert len(edges) == 100
-    assert np.max(np.abs(edges - expected)) < 1e-15
+    assert len(rises) == 100
+    assert np.max(np.abs(rises - expected)) < 1e-15
+    falls = falling_edges(wave["time"], wave["v(a)"], 0.9)
+    expected = 8e-9 + PERIOD * np.arange(100)
+    assert len(falls) == 100
+    assert np.max(np.abs(falls - expected)) < 1e-15
+
+
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+@pytest.mark.parametrize("vector", ["v(a)", "v(b)"])
+def test_measure_counts_both_edges_of_a_known_square_wave(square_wave_files, kind, vector):
+    wave = read_raw(square_wave_files[kind], [vector])
+    t, v = wave["time"], wave[vector]
+    assert count_edges(t, v, *WINDOW, threshold=0.9) == 2 * EDGES_IN_WINDOW
+    # opening between a rise (103 ns) and a fall (108 ns): 79 rises from 113 ns and 80 falls
+    # from 108 ns, so a count that took two rises in place of each period would read 158
+    assert count_edges(t, v, 104e-9, 900e-9, threshold=0.9) == 159
 
 
 def test_measure_binary_and_ascii_hold_the_same_vectors(square_wave_files):
@@ -72,7 +91,7 @@ def _count_after_cut(path, tmp_path, length):
     cut = tmp_path / f"cut_{length}.raw"
     cut.write_bytes(path.read_bytes()[:length])
     wave = read_raw(cut, ["v(a)"])
-    return count_rising_edges(wave["time"], wave["v(a)"], *WINDOW, threshold=0.9)
+    return count_edges(wave["time"], wave["v(a)"], *WINDOW, threshold=0.9)
 
 
 def test_measure_binary_truncated_file_is_an_error(square_wave_files, tmp_path):
@@ -108,7 +127,7 @@ def test_measure_ascii_truncated_file_is_an_error(square_wave_files, tmp_path):
 
 def test_measure_ascii_file_without_its_final_blank_line_is_whole(square_wave_files, tmp_path):
     path = square_wave_files["ascii"]
-    assert _count_after_cut(path, tmp_path, len(path.read_bytes()) - 1) == EDGES_IN_WINDOW
+    assert _count_after_cut(path, tmp_path, len(path.read_bytes()) - 1) == 2 * EDGES_IN_WINDOW
 
 
 def test_measure_data_after_the_declared_points_is_an_error(square_wave_files, tmp_path):
@@ -177,6 +196,26 @@ def test_measure_waveform_starting_inside_the_band_has_no_first_edge():
     np.testing.assert_allclose(rising_edges(t, v, 0.9, hysteresis=0.05), [2.5])
 
 
+def test_measure_falling_edges_of_an_uneven_duty_cycle():
+    # 30 % high: rises at 0.5 + 10k, falls at 3.5 + 10k
+    t = np.arange(0.0, 100.0, 1.0)
+    v = np.where((t % 10.0) < 1.0, 0.0, np.where((t % 10.0) < 4.0, 1.8, 0.0))
+    np.testing.assert_allclose(rising_edges(t, v, 0.9), 0.5 + 10.0 * np.arange(10))
+    np.testing.assert_allclose(falling_edges(t, v, 0.9), 3.5 + 10.0 * np.arange(10))
+    # (2, 95]: rises at 10.5 .. 90.5 (9), falls at 3.5 .. 93.5 (10)
+    assert count_rising_edges(t, v, 2.0, 95.0, threshold=0.9) == 9
+    assert count_edges(t, v, 2.0, 95.0, threshold=0.9) == 19
+
+
+def test_measure_edges_alternate_through_the_band():
+    t = np.arange(10.0)
+    # rise, dip inside the band and back, fall clear, rise to the band only, fall, rise
+    v = np.array([0.0, 1.0, 0.87, 1.0, 0.0, 0.88, 0.0, 1.0, 1.0, 0.0])
+    np.testing.assert_allclose(rising_edges(t, v, 0.9, hysteresis=0.05), [0.9, 6.9])
+    np.testing.assert_allclose(falling_edges(t, v, 0.9, hysteresis=0.05), [3.1, 8.1])
+    np.testing.assert_allclose(edges(t, v, 0.9, hysteresis=0.05), [0.9, 3.1, 6.9, 8.1])
+
+
 def test_measure_window_is_open_at_start_and_closed_at_stop():
     t = np.arange(11.0)
     v = np.tile([0.0, 1.8], 6)[:11]          # edges at 0.5, 2.5, 4.5, 6.5, 8.5
@@ -190,6 +229,8 @@ def test_measure_window_outside_the_waveform_is_an_error(window):
     v = np.tile([0.0, 1.8], 6)[:11]
     with pytest.raises(WindowError):
         count_rising_edges(t, v, *window, threshold=0.9)
+    with pytest.raises(WindowError):
+        count_edges(t, v, *window, threshold=0.9)
     with pytest.raises(WindowError):
         mean_frequency(t, v, *window, threshold=0.9)
 

@@ -28,10 +28,11 @@ def linear_ring(temp, vdda=1.8, f0=130e6, gain=2.0):
 
 
 def exact_count(temp, start=0.60, drop=0.02, tc=-1.5e-3, f0=130e6, gain=2.0):
-    """The same count in closed form: integral of ln(1 + t/tau) is (tau + t) ln(1 + t/tau) - t."""
+    """The same count in closed form, two edges a period: integral of ln(1 + t/tau) is
+    (tau + t) ln(1 + t/tau) - t."""
     a = start + tc * (temp - 27.0)
     log_integral = (TAU_S + WINDOW_S) * math.log1p(WINDOW_S / TAU_S) - WINDOW_S
-    return f0 * ((1 + gain * (a - 0.5)) * WINDOW_S - gain * drop * log_integral)
+    return 2 * f0 * ((1 + gain * (a - 0.5)) * WINDOW_S - gain * drop * log_integral)
 
 
 def blocks(f0=130e6, tc=-1.5e-3, supplies=(1.71, 1.8, 1.89)):
@@ -51,9 +52,16 @@ def test_count_recovers_closed_form():
         assert counted == pytest.approx(exact_count(temp), rel=2e-5)
 
 
+def test_count_takes_both_edges():
+    # 100 MHz held for 3.5 us: 350 periods, 700 edges
+    flat = Discharge(27.0, 1.8, np.linspace(0.0, WINDOW_S, 11), np.full(11, 0.5))
+    ring = RingCurve(27.0, 1.8, VS_GRID, np.full(len(VS_GRID), 100e6))
+    assert window_count(flat, ring) == pytest.approx(700.0, rel=1e-12)
+
+
 def test_slope_sign_and_factor():
     slope, offset, curvature = Model(blocks()).polynomial()
-    expected = 130e6 * 2.0 * -1.5e-3 * WINDOW_S
+    expected = 2 * 130e6 * 2.0 * -1.5e-3 * WINDOW_S
     assert slope == pytest.approx(expected, rel=1e-3)
     assert offset == pytest.approx(exact_count(27.0), rel=1e-5)
     assert abs(curvature) < 1e-6 * abs(slope)
@@ -74,16 +82,16 @@ def test_trim_of_a_straight_transfer_reads_true():
 
 def test_supply_shift_and_spread():
     model = Model(blocks())
-    # vs moves 1 mV per 100 mV of VDDA: 0.26 MHz * 3.5 us = 0.91 LSB against 1.365 LSB/degC
-    assert model.supply_shift_c_per_100mv((1.71, 1.8, 1.89)) == pytest.approx(130e6 * 2.0 * 1e-3 * WINDOW_S / 1.365, rel=2e-3)
+    # vs moves 1 mV per 100 mV of VDDA: 2 * 0.26 MHz * 3.5 us = 1.82 LSB against 2.73 LSB/degC
+    assert model.supply_shift_c_per_100mv((1.71, 1.8, 1.89)) == pytest.approx(2 * 130e6 * 2.0 * 1e-3 * WINDOW_S / 2.73, rel=2e-3)
     count = exact_count(27.0)
-    assert model.mismatch_sigma_c() == pytest.approx(0.05 * count / 1.365, rel=2e-3)
+    assert model.mismatch_sigma_c() == pytest.approx(0.05 * count / 2.73, rel=2e-3)
 
 
 def test_noise_maps_through_the_gain():
     model = Model(blocks())
-    # 250 uV on vs: 130 MHz * 2/V * 3.5 us * 250 uV = 0.2275 LSB
-    assert model.noise_c_rms() == pytest.approx(0.2275 / 1.365, rel=2e-3)
+    # 250 uV on vs: 2 * 130 MHz * 2/V * 3.5 us * 250 uV = 0.455 LSB
+    assert model.noise_c_rms() == pytest.approx(0.455 / 2.73, rel=2e-3)
     assert log_regime_noise_v(1.5, 27.0, 83e-15) == pytest.approx(1.935e-4, rel=2e-3)
 
 

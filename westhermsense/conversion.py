@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import count_rising_edges, mean_frequency, read_raw, rising_edges
+from .measure import count_edges, mean_frequency, read_raw, rising_edges
 from .timing import read_timing
 
 TIMING_FILE = Path(__file__).resolve().parent.parent / "rtl" / "wts_timing.svh"
@@ -44,7 +44,10 @@ class Conversion:
 
 def convert(path, supply_node: str = "v(vddd)", vco: str = "v(vco)", th: str = "v(th)",
             vs: str = "v(xdut.vs)", timing_file=TIMING_FILE) -> list[Conversion]:
-    """Every conversion in one raw file: VCO rising edges counted at half the logic supply.
+    """Every conversion in one raw file: VCO edges of both kinds counted at half the logic supply.
+
+    The count takes the ring's rising and falling edges, as the logic does; the frequency is the
+    mean of its rising edges.
 
     Raises if the file is truncated, a vector is missing, a window runs past the waveform's
     end, or th never rises (a bench that converted nothing is an error, not a zero count).
@@ -59,7 +62,7 @@ def convert(path, supply_node: str = "v(vddd)", vco: str = "v(vco)", th: str = "
         raise ValueError(f"{path}: th never rises, so no conversion was made")
     result = []
     for window in found:
-        count = count_rising_edges(t, wave[vco], window.t_open, window.t_close, half_supply)
+        count = count_edges(t, wave[vco], window.t_open, window.t_close, half_supply)
         f_hz = mean_frequency(t, wave[vco], window.t_open, window.t_close, half_supply)
         vs_close = float(np.interp(window.t_close, t, wave[vs]))
         result.append(Conversion(window, count, f_hz, vs_close))

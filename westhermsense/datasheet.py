@@ -963,9 +963,9 @@ def _document(**data) -> str:
     add("")
     add("westhermsense is a duty-cycled on-die temperature sensor, a hard macro for SKY130. A "
         "sub-threshold NMOS stack discharges a sampled node, whose voltage biases a "
-        "current-starved ring oscillator. The control logic counts the ring's rising edges in a "
-        "window timed by the 20 MHz chip clock and returns a 12-bit count. The host converts "
-        "the count to degC with a two-point trim.")
+        "current-starved ring oscillator. The control logic counts the ring's rising and falling "
+        "edges in a window timed by the 20 MHz chip clock and returns a 12-bit count. The host "
+        "converts the count to degC with a two-point trim.")
     add("")
     add(f"Every measured figure in this datasheet comes from the {run}, whose signoff verdict was "
         f"{data['report']['verdict']}. The netlist column says what was simulated: the drawn "
@@ -1014,7 +1014,8 @@ def _document(**data) -> str:
         "Release it with en low and clk running.")
     add("")
     add("To take a reading, raise en. The logic wakes the core, lets the sampled node track, "
-        "holds it, and counts the ring's edges for one window. When the conversion ends, "
+        "holds it, and counts the ring's rising and falling edges for one window. When the "
+        "conversion ends, "
         "result, ovf and err are loaded and valid rises. While en stays high, the conversions "
         "repeat back to back and each one loads a new result. Drop en after reading the result, "
         "and the core is powered down after the running conversion, so it draws its power-down "
@@ -1041,7 +1042,7 @@ def _document(**data) -> str:
         ["wake", "pd low, th low: the bias starts and the sampled node tracks", "WAKE_CYC"],
         ["re-track", "between back-to-back conversions, th low", "RETRACK_CYC"],
         ["hold-off", "th and vco_en high: the node is held and the ring settles", "HOLDOFF_CYC"],
-        ["window", "the ring's rising edges are counted", "WINDOW_CYC"],
+        ["window", "the ring's rising and falling edges are counted", "WINDOW_CYC"],
         ["stop", "wait for the ring's stop acknowledge, at most", "STOP_TIMEOUT_CYC"],
         ["load hold", "from the load to the fall of th and vco_en", "LOAD_HOLD_CYC"],
     ]

@@ -14,7 +14,10 @@ __all__ = [
     "TooFewEdges",
     "read_raw",
     "rising_edges",
+    "falling_edges",
+    "edges",
     "count_rising_edges",
+    "count_edges",
     "mean_frequency",
 ]
 
@@ -210,23 +213,10 @@ def rising_edges(t, v, threshold: float, hysteresis: float = HYSTERESIS_V) -> np
     below the lower one. The edge time interpolates linearly between the
     sample before the crossing and the sample at/above the threshold.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise ValueError("t and v must be 1-D arrays of the same length")
-    if hysteresis < 0:
-        raise ValueError(f"hysteresis must be >= 0 V, not {hysteresis}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("t and v must be finite")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("t must not decrease")
-
+    t, v = _checked(t, v, hysteresis)
     high = v >= threshold
     low = v < threshold - hysteresis
-    index = np.arange(len(v))
-    # Index of the last sample, at or before each one, that was high or low.
-    last_marked = np.maximum.accumulate(np.where(high | low, index, -1))
-    before = np.concatenate(([-1], last_marked[:-1]))
+    before = _last_marked_before(high, low)
     armed = np.zeros(len(v), dtype=bool)
     has_mark = before >= 0
     armed[has_mark] = low[before[has_mark]]
@@ -237,7 +227,58 @@ def rising_edges(t, v, threshold: float, hysteresis: float = HYSTERESIS_V) -> np
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def _edges_in_window(t, v, t_start, t_stop, threshold, hysteresis) -> np.ndarray:
+def falling_edges(t, v, threshold: float, hysteresis: float = HYSTERESIS_V) -> np.ndarray:
+    """Times (s) at which ``v`` falls through ``threshold`` (V).
+
+    The mirror of ``rising_edges`` on the same two levels: a sample below
+    ``threshold - hysteresis`` makes a falling edge when the last sample
+    before it that was either at/above ``threshold`` or below
+    ``threshold - hysteresis`` was at/above ``threshold``. The edge lies
+    where ``v`` last fell through ``threshold`` on the way down, between that
+    high sample and the next one, so rising and falling edges alternate.
+    """
+    t, v = _checked(t, v, hysteresis)
+    high = v >= threshold
+    low = v < threshold - hysteresis
+    before = _last_marked_before(high, low)
+    armed = np.zeros(len(v), dtype=bool)
+    has_mark = before >= 0
+    armed[has_mark] = high[before[has_mark]]
+    k = before[low & armed]
+    # Between the high sample k and the low sample every sample lies below
+    # the threshold, so v[k] >= threshold > v[k+1].
+    t0, t1, v0, v1 = t[k], t[k + 1], v[k], v[k + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges(t, v, threshold: float, hysteresis: float = HYSTERESIS_V) -> np.ndarray:
+    """Times (s) of the rising and the falling edges of ``v``, in order."""
+    return np.sort(np.concatenate((rising_edges(t, v, threshold, hysteresis),
+                                   falling_edges(t, v, threshold, hysteresis))))
+
+
+def _checked(t, v, hysteresis) -> tuple[np.ndarray, np.ndarray]:
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError("t and v must be 1-D arrays of the same length")
+    if hysteresis < 0:
+        raise ValueError(f"hysteresis must be >= 0 V, not {hysteresis}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("t and v must be finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    return t, v
+
+
+def _last_marked_before(high, low) -> np.ndarray:
+    """Index of the last sample before each one that was high or low, -1 for none."""
+    index = np.arange(len(high))
+    last_marked = np.maximum.accumulate(np.where(high | low, index, -1))
+    return np.concatenate(([-1], last_marked[:-1]))
+
+
+def _window_checked(t, t_start, t_stop) -> None:
     t = np.asarray(t, dtype=float)
     if len(t) == 0:
         raise WindowError("empty waveform")
@@ -248,8 +289,10 @@ def _edges_in_window(t, v, t_start, t_stop, threshold, hysteresis) -> np.ndarray
             f"window ({t_start}, {t_stop}] s is not inside the waveform "
             f"[{t[0]}, {t[-1]}] s"
         )
-    edges = rising_edges(t, v, threshold, hysteresis)
-    return edges[(edges > t_start) & (edges <= t_stop)]
+
+
+def _in_window(found, t_start, t_stop) -> np.ndarray:
+    return found[(found > t_start) & (found <= t_stop)]
 
 
 def count_rising_edges(
@@ -261,7 +304,21 @@ def count_rising_edges(
     Raises ``WindowError`` if the window starts before the waveform or
     reaches past its end.
     """
-    return int(len(_edges_in_window(t, v, t_start, t_stop, threshold, hysteresis)))
+    _window_checked(t, t_start, t_stop)
+    return int(len(_in_window(rising_edges(t, v, threshold, hysteresis), t_start, t_stop)))
+
+
+def count_edges(
+    t, v, t_start: float, t_stop: float, threshold: float,
+    hysteresis: float = HYSTERESIS_V,
+) -> int:
+    """Number of edges of both kinds with t_start < t_edge <= t_stop (times in s).
+
+    This is the count of a conversion: the logic takes the ring's rising and
+    falling edges. Raises ``WindowError`` as ``count_rising_edges`` does.
+    """
+    _window_checked(t, t_start, t_stop)
+    return int(len(_in_window(edges(t, v, threshold, hysteresis), t_start, t_stop)))
 
 
 def mean_frequency(
@@ -273,10 +330,11 @@ def mean_frequency(
     f = (n - 1) / (t_last - t_first) over the n edges with
     t_start < t_edge <= t_stop. Raises ``TooFewEdges`` if n < 2.
     """
-    edges = _edges_in_window(t, v, t_start, t_stop, threshold, hysteresis)
-    if len(edges) < 2:
+    _window_checked(t, t_start, t_stop)
+    found = _in_window(rising_edges(t, v, threshold, hysteresis), t_start, t_stop)
+    if len(found) < 2:
         raise TooFewEdges(
-            f"{len(edges)} rising edge(s) in ({t_start}, {t_stop}] s; "
+            f"{len(found)} rising edge(s) in ({t_start}, {t_stop}] s; "
             "a frequency needs two"
         )
-    return float((len(edges) - 1) / (edges[-1] - edges[0]))
+    return float((len(found) - 1) / (found[-1] - found[0]))

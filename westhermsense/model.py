@@ -33,6 +33,9 @@ KELVIN = 273.15
 #: Temperatures of the model's own transfer, degC.
 SWEEP_C = tuple(float(t) for t in range(-40, 126, 5))
 
+#: Edges the counter takes in each ring period: the rising and the falling one.
+EDGES_PER_PERIOD = 2
+
 
 class BlockResultError(ValueError):
     """A block result that is missing, garbled or does not cover what the model needs."""
@@ -128,10 +131,10 @@ class RingCurve:
 
 
 def window_count(discharge: Discharge, ring: RingCurve) -> float:
-    """N = integral of f(vs(t)) dt over the window: the expected count of ring edges."""
+    """N = 2 times the integral of f(vs(t)) dt over the window: the expected count of ring edges."""
     f = ring.frequency(discharge.vs_v)
     t = discharge.t_s
-    return float(np.sum(0.5 * (f[1:] + f[:-1]) * np.diff(t)))
+    return EDGES_PER_PERIOD * float(np.sum(0.5 * (f[1:] + f[:-1]) * np.diff(t)))
 
 
 @dataclass(frozen=True)
@@ -163,8 +166,9 @@ def _one(items, temp_c, vdda_v, what):
 class Model:
     """Count, trim and figures of one corner, built from its block results.
 
-    N(T, VDDA) = integral over the window of f(vs(t, T, VDDA), T, VDDA) dt, evaluated at each
-    temperature the blocks were simulated at and joined by a monotone cubic in T.
+    N(T, VDDA) = 2 times the integral over the window of f(vs(t, T, VDDA), T, VDDA) dt (the ring's
+    rising and falling edges), evaluated at each temperature the blocks were simulated at and
+    joined by a monotone cubic in T.
     """
 
     def __init__(self, blocks: Blocks):
