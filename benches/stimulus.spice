@@ -4,7 +4,9 @@
 .param rdrive = 2k
 .param tth = {t0 + wake_cyc*tclk}
 .param tclose = {tth + (holdoff_cyc + window_cyc)*tclk}
-.param tstop = {tclose + 0.05u}
+* End 1 ns after the close. The posts count to th's crossing plus the window, which lags tclose
+* by th's edge (64 ps), and the ring's edges after that only cost time.
+.param tstop = {tclose + 1n}
 .csparam tstop = {tstop}
 
 * controls as the logic drives them: 100 ps edges behind a standard cell's output impedance

@@ -226,8 +226,8 @@ already high, so it carries no current there.
 ## Logic
 
 The control logic, wts_ctrl, is synthesisable SystemVerilog in `rtl/` and runs on VDDD from the
-20 MHz chip clock. It sequences one conversion, counts the ring's rising edges inside a window of
-the chip clock and holds the result for the host.
+20 MHz chip clock. It sequences one conversion, counts the ring's rising and falling edges inside
+a window of the chip clock and holds the result for the host.
 
 | port | dir | meaning |
 |---|---|---|
@@ -238,7 +238,7 @@ the chip clock and holds the result for the host.
 | pd, th, vco_en | out | to the core: power-down, track (0) or hold (1), ring runs |
 | result[11:0] | out | count of the last conversion, saturating at 4095 |
 | valid | out | high from the first result after a power-down release until the next release |
-| ovf, err | out | counter saturated; no stop acknowledge from the ring (stalled) |
+| ovf, err | out | more than 4095 edges (result saturated); no stop acknowledge from the ring (stalled) |
 
 ### Sequence
 
@@ -269,18 +269,26 @@ always runs to its load. pd, th and vco_en are flop outputs and change on clk ri
 | signal | from | to | how it crosses |
 |---|---|---|---|
 | en | host | clk | two-flop synchroniser |
-| win | clk | vco | two-flop synchroniser inside the counter |
-| gate (stop acknowledge) | vco | clk | two-flop synchroniser |
-| cnt_run | clk | vco | asynchronous clear only, released while gate is 0 |
-| count[11:0] | vco | clk | sampled only after the acknowledge (static), or flagged by err |
+| win | clk | vco, each edge | a two-flop synchroniser in each chain, clocked by its own edge of vco |
+| gate (stop acknowledge) | vco, both edges | clk | OR of the chains' gates into a two-flop synchroniser |
+| cnt_run | clk | vco | asynchronous clear only, released while both gates are 0 |
+| count_rise, count_fall | vco | clk | summed and sampled only after the acknowledge (static), or flagged by err |
 
-The counter is a toggle stage at the ring's frequency followed by an 11-bit synchronous counter
-clocked by the toggle's falls, so the upper bits have two ring periods to settle their carry.
-The window reaches the vco domain through a synchroniser, so opening and closing are delayed by
-the same number of ring edges, and the count equals the ring's rising edges between the clk
-edges that open and close the window within one. A ring that stops inside the window makes no
-edges after the close to make up for the opening delay, so its count is two short, and the
-timeout sets err. The counter stops toggling at 4095, and ovf is decoded from the loaded count.
+The counter (wts_counter) holds two equal chains (wts_edge_chain). u_rise counts the rising edges
+of vco and u_fall its falling edges, because its flops are clocked by the inverted ring. Each chain
+is a toggle stage at the ring's frequency followed by an 11-bit synchronous counter clocked by the
+toggle's falls, so the upper bits have two ring periods to settle their carry. The window reaches
+each chain through its own synchroniser, so opening and closing are delayed by the same number of
+edges of that chain's kind, and each chain's count equals its own edges between the clk edges
+that open and close the window within one. The result register loads the sum of the two counts,
+which is the number of both kinds of edges. The acknowledge is the OR of the two gates, so it
+falls only after the later chain has frozen. A ring that stops inside the window makes no edges
+after the close to make up for the opening delay, so its count is four short (two of each kind),
+and the timeout sets err.
+
+A chain stops toggling at 2049 (lsb and hi[10] set), because the other chain then holds at least
+2048 and the sum has passed 4095. The result register saturates the sum at 4095 and sets ovf when
+the sum exceeds 4095, so a count of exactly 4095 is still a valid result.
 
 valid is the stored valid gated by NOT (en AND pd). A host that raises en while the core is
 powered down therefore sees valid fall at once, before the sequencer has synchronised en, and
@@ -306,13 +314,26 @@ down from t = 0.
 the count, the stop handshake and valid against a bench model of the ring, which starts a set
 delay after vco_en rises and rests at 0 afterwards, and can also be dead (never starts), stuck
 (stops high after some edges) or free-running. The reference count is the difference between the
-bench's own running totals of ring edges at the clk edges that open and close the window, taken
-from the timeline and not from the design, and the design must match it within one. Each check
-belongs to a case, failing cases stay in and are counted, and the last lines are the figures,
-ending with `failures = N` and `cases = N`. `make logic-lint` runs Verilator's lint,
+bench's own running totals of ring edges, rising and falling, at the clk edges that open and close
+the window, taken from the timeline and not from the design, and the design must match it within
+one. Each check belongs to a case, failing cases stay in and are counted, and the last lines are
+the figures, ending with `failures = N` and `cases = N`.
+
+| cases | ring |
+|---|---|
+| count | 12 frequencies from 20 to 400 MHz (178, 196, 290, 319 and 352 MHz among them), 16 start phases at 50 % duty and 8 each at 30 and 70 % |
+| free-running | 200 MHz ideal source that ignores vco_en, 8 phases |
+| stalled, stuck | never starts; stops high inside the window; each followed by a good conversion |
+| overflow, near the limit | 1.25 GHz; 583 to 587 MHz (4079 to 4108 edges), 4 phases each |
+| back-to-back, en toggles | four held conversions; en dropped in the window, in the wake, and dropped and raised again |
+| second wake-up | en raised at 8 offsets across the clk period (row stale_valid) |
+| reset | rst_n pulled inside a conversion |
+
+The ring's span over the corners is about 196 to 319 MHz, so the sweep covers it with more than
+10 % to spare at both ends. `make logic-lint` runs Verilator's lint,
 `make logic-synth` a Yosys synthesis that fails on any latch, `make cosim` builds the d_cosim
 library and `make cosim-smoke` runs `tb/cosim_smoke.sp` (a 200 MHz ideal ring, expected count
-700 within one).
+1400 within one).
 
 ### Reset test
 
@@ -346,16 +367,23 @@ bench `flow` runs the same target.
 | repair after the tree | in POST_CTS_TCL: the SDC read again with the tree built, repair_timing, detailed_placement |
 | run | OR_SEED = 42, NUM_CORES = 2 |
 
-The toggle stage drives the counter's upper bits through a kept inverter (module wts_clkinv,
-instance u_cnt.u_hi_clk), so that the half-rate clock is defined on a cell after the register.
-The clock tree builder fails on a generated clock at the register's own output. PRE_CTS_TCL marks
-the inverter dont_touch, because the flow would otherwise replace it with one copy for each flop.
+Each chain's toggle stage drives its upper bits through a kept inverter (module wts_clkinv,
+instances u_cnt.u_rise.u_hi_clk and u_cnt.u_fall.u_hi_clk), so that each half-rate clock is
+defined on a cell after the register. The clock tree builder fails on a generated clock at the
+register's own output. PRE_CTS_TCL marks both inverters dont_touch, because the flow would
+otherwise replace each with one copy for each flop. Synthesis folds the inverted ring into the
+falling chain's flops, which are mapped to the kit's falling-edge flop (sky130_fd_sc_hd__dfrtn),
+so both chains hang on the one vco tree.
 
 | clock | defined on | period |
 |---|---|---|
 | clk | port clk | 50 ns |
-| vco | port vco | 2.5 ns (400 MHz, the highest the logic bench runs) |
-| vco_half | u_cnt.u_hi_clk/_0_/Y, generated from vco divided by 2 | 5 ns |
+| vco | port vco | 2.5 ns (400 MHz, the highest the logic bench runs), both edges used |
+| vco_half | u_cnt.u_rise.u_hi_clk/_0_/Y, generated from vco divided by 2 | 5 ns |
+| vco_fall_half | u_cnt.u_fall.u_hi_clk/_0_/Y, generated from vco's edges 2, 4 and 6 (its falls) | 5 ns |
+
+The two chains share no path inside the vco domain, so no path runs from a rising to a falling
+edge of vco and the ring's duty cycle does not enter the timing.
 
 Every clock has 0.1 ns of setup and 0.05 ns of hold uncertainty, and cells and nets are derated by
 5 % (early 0.95, late 1.05). rst_n and en have input budgets of 10 ns (max) and 1 ns (min), and
@@ -366,21 +394,21 @@ like any other input, with recovery and removal checks.
 | path | exception | why it is safe |
 |---|---|---|
 | en into u_en_sync | no hold check | en is asynchronous and the synchroniser resolves it, while the port budget bounds its setup |
-| win (clk) into u_win_sync (vco) | at most 2.5 ns, no hold check | one flop into a two-flop synchroniser |
-| cnt_run (clk) to the counter's clears | at most 2.5 ns, no removal check | released in HOLD, 20 cycles before the window opens, while win, gate and lsb are 0, so the release changes no flop |
-| gate (vco) into u_ack_sync (clk) | at most 2.5 ns, no hold check | one flop into a two-flop synchroniser |
-| count (vco, vco_half) to result and ovf (clk) | at most 50 ns, no hold check | the count changes last on the ring edge at which gate falls, and the result loads two clk edges after u_ack_sync samples that fall, so the bus has been static for almost two clk periods |
-| hi (vco_half) to lsb (vco) | two ring periods for setup | hi is masked at the first ring edge, as described below |
+| win (clk) into each chain's u_win_sync (vco, rising or falling) | at most 2.5 ns, no hold check | one flop into a two-flop synchroniser |
+| cnt_run (clk) to the counter's clears | at most 2.5 ns, no removal check | released in HOLD, 20 cycles before the window opens, while win, both gates and both lsb are 0, so the release changes no flop |
+| gate (vco, both edges) into u_ack_sync (clk) | at most 2.5 ns, no hold check | the OR of two flops, each falling once at the close, into a two-flop synchroniser |
+| counts (vco, vco_half, vco_fall_half) to result and ovf (clk) | at most 50 ns, no hold check | each count changes last on the ring edge at which its gate falls, and the result loads two clk edges after u_ack_sync samples the later fall, so both buses have been static for almost two clk periods |
+| hi (vco_half, vco_fall_half) to lsb (vco) | two ring periods for setup | hi is masked at the chain's first ring edge, as described below |
 
 The bounds ignore clock latency (OpenSTA's `-ignore_clock_latency`, its form of `-datapath_only`).
 A result loaded on the timeout may hold a moving count, and err flags it.
 
-hi changes just after a fall of lsb. At the next ring edge lsb is 0, so sat = lsb AND (&hi) is 0
-whatever hi holds, and hi is first needed one ring edge later. This holds only while lsb masks the
-decode without a glitch. In the routed netlist of the run below, the decode enters lsb's next
-state at the AND input of an a21oi cell whose other input is lsb AND gate, so it can't reach D
-while lsb is 0. The bench does not check this, so you must check it again whenever synthesis
-maps the counter differently.
+In each chain hi changes just after a fall of lsb. At the chain's next ring edge lsb is 0, so
+sat = lsb AND hi[10] is 0 whatever hi holds, and hi is first needed one ring edge later. This holds
+only while lsb masks the decode without a glitch. In the routed netlist of the run below, each
+chain's hi[10] enters lsb's next state at a nor2 cell whose other input is NAND(lsb, gate), which
+is 1 while lsb is 0, so hi[10] can't reach D then. The bench does not check this, so you must
+check it again whenever synthesis maps the counter differently.
 
 The figures come from `signoff sim signoff/westhermsense.toml flow --corner tt` on commit 32cc399.
 The flow's own final report, with both corners in one session, gave a worst setup slack of 0.33 ns.
@@ -401,8 +429,8 @@ It is product code with its own tests in `tests/` (own inputs in `tests/cases/`)
 
 | module | what it does |
 |---|---|
-| measure | reads ngspice raw files (binary or ASCII) and returns vectors by lower-cased name; finds rising edges by linear interpolation, with a small hysteresis so that noise near the threshold does not count twice; counts edges and gives the mean frequency in a window |
-| conversion | finds each conversion's window from the rising edges of th (opens HOLDOFF_CYC cycles after th rises, stays open WINDOW_CYC cycles) and counts the ring's edges at half VDDD in it |
+| measure | reads ngspice raw files (binary or ASCII) and returns vectors by lower-cased name; finds rising and falling edges by linear interpolation, with a small hysteresis so that noise near the threshold does not count twice and the two kinds alternate; counts edges of one or both kinds and gives the mean frequency of the rising edges in a window |
+| conversion | finds each conversion's window from the rising edges of th (opens HOLDOFF_CYC cycles after th rises, stays open WINDOW_CYC cycles) and counts the ring's rising and falling edges at half VDDD in it, as the logic does |
 | trim | two-point trim F = mT + b from the counts at 0 and 100 degC; a swapped pair of points is an error |
 | transfer | direction, resolution (smallest count step per degC, negative where the transfer turns back) and trimmed error of a seven-temperature transfer |
 | worst | the worst case of labelled figures (largest magnitude), the same whatever the order of the inputs |
@@ -428,9 +456,10 @@ model.json is needed too.
 ## Model
 
 The model in `westhermsense/model.py` gives the count as the number of ring edges that the
-window holds, which is the integral of the ring's frequency over the window:
+window holds. The logic takes two edges a period, so that is twice the integral of the ring's
+frequency over the window:
 
-    N(T, VDDA) = integral from t_open to t_close of f(vs(t; T, VDDA); T, VDDA) dt
+    N(T, VDDA) = 2 * integral from t_open to t_close of f(vs(t; T, VDDA); T, VDDA) dt
 
 Both inputs come from block simulations that the model testbench (`benches/model.py`, bench
 `model`) makes at the corner it runs at, through the corner's header and netlist, so the drawn
@@ -883,7 +912,8 @@ shared stimulus (benches/stimulus.spice) releases pd at 0.2 us and raises th and
 cycles later. The counting window is not driven. The posts take it from the th edge in the
 waveform, opening HOLDOFF_CYC cycles after th rises and closing WINDOW_CYC cycles later, as the
 logic does. The cycle counts come from rtl/wts_timing.svh through benches/wts_timing.spice.
-VCO rising edges are counted at half VDDD on the vco pin, which the output stage drives on VDDD.
+VCO edges of both kinds are counted at half VDDD on the vco pin, which the output stage drives on
+VDDD, because the logic takes the rising and the falling edges.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -901,13 +931,11 @@ th falls. t_valid_us runs from the fall of pd to the load of the first result th
 1 LSB of the third. p_conv_mw is the mean VDDA power from the fall of pd to the first load. A run
 with fewer than three conversions, a missing edge or an unreadable bus fails.
 
-The spread bench runs once for each mismatch sample, and each sample simulates its own conversion
-at 27 degC. The two mismatch-free conversions at 0 and 100 degC that give the nominal trim are the
-same for every sample, so they are simulated once in each run of the bench, by the first sample
-to need them, in a folder beside the samples' folders. The other samples wait for that folder's
-lock and read its counts. The folder is named by a hash of the header (without its sample number
-and seed), the netlist and the decks, so a sample reads only counts made from the same circuit at
-the same corner. Nothing is shared with another bench or another run.
+The spread bench runs once for each mismatch sample. Each sample simulates its own conversion at
+27 degC, and then, in one ngspice process, the two mismatch-free conversions at 0 and 100 degC that
+give the nominal trim. Everything is simulated and read in the sample's own folder, and no sample
+reads what another sample or run wrote, although the trim points come out the same in every
+sample.
 
 The powerdown bench takes the mean VDDA current over the last 2 us of 10 us in power-down. VDDD
 is held at 1.62 V against VDDA at the corner's supply, so the level shifters see their weakest
