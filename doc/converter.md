@@ -432,7 +432,7 @@ The offset, R and supply figures meet their targets. The copy ratio I_nb/I_in mi
 a factor of about two. Its sigma is the lvt mirror's, gm/I times the threshold sigma, and pbias
 must stay 0.2 V above x at slow_cold, which holds the mirror's gm/I near 9-11 /V. At that gm/I,
 0.25 % in all takes several thousand um^2 for each side, tens of pF on pbias, which the start-up
-within 0.4 us does not allow (design failures record, item 76).
+within 0.4 us does not allow (design failures record, item 74).
 
 ### Coefficient at fixed vs
 

@@ -536,3 +536,21 @@ of attempts 2 and 3 were computed from the counts that run printed.
     was already missed, and the trimmed error at fast_hot follows the converter's own curve
     (model_trimmed_error 5.20 degC there), so the next converter cut, not the ring's layout, is
     where it must be met.
+
+## Converter, second cut: wts_vcobias
+
+72. **An nfet_01v8 pass device left the loop without gain at slow_cold.** With the pass device
+    an nfet_01v8 of the size that was kept, g had to reach about 1.46 V at slow_cold with vs at
+    0.65 V, above what the lvt loads leave to ga, and the loop gain fell to 30 dB. Fix: the pass
+    device is an nfet_01v8_lvt (W 16, L 0.5), whose lower threshold keeps g inside the loads'
+    range. Its mismatch lies inside the loop, as the plan asks of the pass device.
+73. **The native pair conducted in power-down.** vs rises towards VDDA in power-down, and with g
+    held at VSSA the native pair, whose threshold is near zero, carried current from the loads into
+    g at a Vgs of zero. Fix: a load supply switch (mls) opens the loads' supply in power-down, so
+    the pair has no path.
+74. **The copy ratio I_nb/I_in misses its share of the spread.** Sixty samples of the cell alone
+    at tt give 0.56 % sigma against 0.25 % for every copy to the ring. The sigma is the lvt
+    mirror's, gm/I times its threshold sigma, and pbias must stay 0.2 V above x at slow_cold, which
+    holds gm/I near 9-11 /V. At that gm/I, 0.25 % takes several thousand um^2 a side and tens of
+    pF on pbias, which the 0.4 us wake does not allow. Kept as it is; its share of the untrimmed
+    spread is measured by the spread bench on the whole circuit.
