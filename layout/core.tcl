@@ -19,7 +19,7 @@ proc diff_contact {contact cx y1 y2} {
 }
 
 # Draw one diffusion strip: contact, gate, contact, ... (gate lengths in order)
-# Kinds: n, p, plvt (pfet_01v8_lvt) and nvt (native nfet_03v3_nvt).
+# Kinds: n, nlvt, p, plvt (the lvt devices), nvt (native nfet_03v3_nvt) and nvt5 (nfet_05v0_nvt).
 # Returns the centres of the contact columns.
 proc strip {kind x0 y0 width lengths} {
     set gate ""
@@ -28,6 +28,8 @@ proc strip {kind x0 y0 width lengths} {
         p    { set diff pdiff; set contact pdiffc }
         plvt { set diff pdiff; set contact pdiffc; set gate pfetlvt }
         nvt  { set diff mvndiff; set contact mvndiffc; set gate nnfet }
+        nvt5 { set diff mvndiff; set contact mvndiffc; set gate mvnnfet }
+        nlvt { set diff ndiff; set contact ndiffc; set gate nfetlvt }
     }
     set pitch 0.46
     set x $x0
@@ -311,187 +313,394 @@ proc column {x y1 y2} {
     rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
+# Channel tracks and drops of wts_vcobias
+# A drop is a metal1 column from a terminal to its track, with a via1 on the track. Drops of
+# different nets are checked against each other, because a short here only shows in LVS.
+proc track_reset {} {
+    global track_y track_x drops
+    array unset track_y
+    array unset track_x
+    set drops {}
+}
+
+proc claim {net x y1 y2} {
+    global drops
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    foreach d $drops {
+        foreach {other xo lo hi} $d {}
+        if {$other ne $net && abs($x - $xo) < 0.42 && $low < $hi + 0.3 && $high > $lo - 0.3} {
+            error "layout: $net at $x ($low, $high) meets $other at $xo ($lo, $hi)"
+        }
+    }
+    lappend drops [list $net $x $low $high]
+}
+
+proc drop {net x y channel} {
+    global track_y track_x
+    set yt $track_y($channel,$net)
+    claim $net $x $y $yt
+    column $x $y $yt
+    via1 $x $yt
+    lappend track_x($channel,$net) $x
+}
+
+# Run a net between the two channels on metal3
+proc riser {net x} {
+    global track_y track_x
+    set y1 $track_y(low,$net)
+    set y2 $track_y(high,$net)
+    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    via2 $x $y1
+    via2 $x $y2
+    lappend track_x(low,$net) $x
+    lappend track_x(high,$net) $x
+}
+
+proc draw_tracks {} {
+    global track_y track_x
+    foreach key [array names track_x] {
+        set xs [lsort -real $track_x($key)]
+        set y $track_y($key)
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.15}]
+    }
+}
+
+# Add a gate contact on a poly bar and drop it to its track
+proc gate_drop {net x y channel} {
+    poly_contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    drop $net $x $y $channel
+}
+
 proc wts_vcobias {} {
-    # Mirror row in the VDDA well: W 8 units as D U D R D U D between two dummies
-    set pitch 6.52
-    set lengths {4.0}
-    set width 8.0
-    set row -16.0
-    set top [expr {$row + $width}]
-    set bar [expr {$top + 1.2}]
-    set order {dummy mpd mpu mpd mpr mpd mpu mpd dummy}
-    set units {}
+    track_reset
+    global track_y track_x
+
+    # Tracks of the low channel, between the NMOS row and the PMOS row
+    set y 21.6
+    foreach net {sw g tail tb pbias pdb pd vref sn vpc nbias ga la pu vda} {
+        set track_y(low,$net) $y
+        set y [expr {$y + 0.9}]
+    }
+
+    # Tracks of the high channel, under the mirror row
+    set y 54.4
+    foreach net {vref tb pu pbias} {
+        set track_y(high,$net) $y
+        set y [expr {$y + 0.9}]
+    }
+    set right 158.0
+
+    # NMOS row: tops at 20, gate bars at 20.4-20.8 above, VSSA bar below
+    set top 20.0
+    set bar_lo 20.4
+    set bar_hi 20.8
+    set bar_y 20.6
+    set vssa -1.6
+    tap_bar 0.0 -1.9 $right -1.3
+
+    # Native pair A B B A with a dummy each side
+    set nat [strip nvt5 6.52 0.0 20.0 {4.0 4.0 4.0 4.0}]
+    foreach xd {1.0 25.42} {
+        set cols [strip nvt5 $xd 0.0 20.0 {4.0}]
+        rect poly [expr {$xd + 0.46}] -0.9 [expr {$xd + 4.46}] 0.0
+        poly_contact [expr {$xd + 0.6}] -0.82 [expr {$xd + 4.32}] -0.65
+        rect metal1 [expr {$xd + 0.115}] -0.88 [expr {$xd + 4.805}] -0.59
+        foreach cx $cols {
+            claim VSSA $cx $vssa 0.0
+            column $cx $vssa 0.0
+        }
+    }
+    foreach cx $nat net {la tail ga tail la} {
+        drop $net $cx $top low
+    }
+
+    # vs on the outer gates through a bar below, out to the left edge on metal2
+    set g0 6.98
+    set g3 [expr {6.98 + 3 * 4.46}]
+    foreach gx [list $g0 $g3] {
+        rect poly $gx -0.8 [expr {$gx + 4.0}] 0.0
+    }
+    rect poly $g0 -0.8 [expr {$g3 + 4.0}] -0.4
+    poly_contact 7.1 -0.685 7.6 -0.515
+    via1 7.35 -0.6
+    rect metal2 0.0 -0.75 7.51 -0.45
+
+    # x on the inner gates through a bar above, on to the pass device's source
+    set mps [strip nlvt 31.84 4.0 16.0 {0.5}]
+    set xs [lindex $mps 0]
+    foreach gx [list [expr {$g0 + 4.46}] [expr {$g0 + 8.92}]] {
+        rect poly $gx $top [expr {$gx + 4.0}] $bar_hi
+    }
+    rect poly [expr {$g0 + 4.46}] $bar_lo [expr {$xs + 0.165}] $bar_hi
+    poly_contact [expr {$xs - 0.085}] [expr {$bar_y - 0.085}] [expr {$xs + 0.085}] [expr {$bar_y + 0.085}]
+    claim x $xs 4.0 $bar_y
+    column $xs $top $bar_y
+
+    # Pass device: gate contact below, drain up to pbias, source down to R on metal2
+    rect poly 32.3 3.25 32.8 4.0
+    gate_drop g 32.55 3.435 low
+    drop pbias [lindex $mps 1] $top low
+    via1 $xs 4.3
+
+    # Tail mirror: tb, VSSA, tail, VSSA, tb with every gate on tb
+    set tm [strip n 34.5 15.0 5.0 {2.0 2.0 2.0 2.0}]
+    foreach gx {34.96 37.42 39.88 42.34} {
+        rect poly $gx $top [expr {$gx + 2.0}] $bar_hi
+    }
+    rect poly 34.96 $bar_lo 44.34 $bar_hi
+    gate_drop tb 35.96 $bar_y low
+    foreach cx $tm net {tb VSSA tail VSSA tb} {
+        if {$net eq "VSSA"} {
+            claim VSSA $cx $vssa 15.0
+            column $cx $vssa 15.0
+        } else {
+            drop $net $cx $top low
+        }
+    }
+
+    # Power-down switches mno, mto, mgo, mro on one pd bar
+    set y0 [expr {$top - 0.42}]
+    foreach x0 {46.0 48.0 50.0 52.0} net {nbias tb g vref} {
+        set cols [strip n $x0 $y0 0.42 {0.15}]
+        claim VSSA [lindex $cols 0] $vssa $y0
+        column [lindex $cols 0] $vssa $y0
+        drop $net [lindex $cols 1] $top low
+        rect poly [expr {$x0 + 0.46}] $top [expr {$x0 + 0.61}] $bar_hi
+    }
+    rect poly 46.46 $bar_lo 52.61 $bar_hi
+    gate_drop pd 47.5 $bar_y low
+
+    # Start-up: msn, then mst and msv on sw, then msw
+    set cols [strip n 54.0 $y0 0.42 {1.0}]
+    claim VSSA [lindex $cols 0] $vssa $y0
+    column [lindex $cols 0] $vssa $y0
+    drop sn [lindex $cols 1] $top low
+    rect poly 54.46 $top 55.46 $bar_hi
+    gate_drop g 54.96 $bar_y low
+    set cols [strip n 57.0 $y0 0.42 {1.0 1.0}]
+    foreach cx $cols net {pbias sw vpc} {
+        drop $net $cx $top low
+    }
+    rect poly 57.46 $top 58.46 $bar_hi
+    rect poly 58.92 $top 59.92 $bar_hi
+    rect poly 57.46 $bar_lo 59.92 $bar_hi
+    gate_drop sn 57.96 $bar_y low
+    set cols [strip n 61.5 $y0 0.42 {0.15}]
+    claim VSSA [lindex $cols 0] $vssa $y0
+    column [lindex $cols 0] $vssa $y0
+    drop sw [lindex $cols 1] $top low
+    rect poly 61.62 $bar_lo 62.11 $bar_hi
+    rect poly 61.96 $top 62.11 $bar_hi
+    gate_drop pdb 61.785 $bar_y low
+
+    # nbias units X B B C B B X, one bar on the five gates
+    set order {dummy nbias nbias vpc nbias nbias dummy}
+    set y0 18.0
+    set i 0
     foreach kind $order {
-        set x0 [expr {[llength $units] * $pitch}]
-        lappend units [list $kind $x0 [strip plvt $x0 $row $width $lengths]]
-    }
-    set end [expr {8 * $pitch + 4.92}]
-
-    # Place the power-down pull-up mpo right of the row, in the same well
-    set xo [expr {$end + 0.6}]
-    set mpo [strip p $xo -12.0 0.42 {0.15}]
-    set well [expr {$xo + 1.57}]
-    rect nwell -0.5 [expr {$row - 0.5}] $well [expr {$bar + 0.7}]
-
-    # Tap the well above the row and in every gap, so each unit sees the same neighbours
-    tap_bar 0.0 $bar [expr {$xo + 1.07}] [expr {$bar + 0.4}] 1 n
-    foreach gap {1 2 3 4 5 6 7 8} {
-        tap_bar [expr {$gap * $pitch - 1.01}] $row [expr {$gap * $pitch - 0.59}] [expr {$bar + 0.4}] 1 n
-    }
-
-    # Tie the dummies' gates, sources and drains to VDDA
-    foreach x0 [list 0.0 [expr {8 * $pitch}]] {
-        rect poly [expr {$x0 + 0.46}] $top [expr {$x0 + 4.46}] [expr {$top + 0.75}]
-        poly_contact [expr {$x0 + 0.6}] [expr {$top + 0.5}] [expr {$x0 + 4.32}] [expr {$top + 0.67}]
-        rect metal1 [expr {$x0 + 0.115}] [expr {$top + 0.44}] [expr {$x0 + 4.805}] [expr {$top + 0.73}]
-        column [expr {$x0 + 0.23}] $top [expr {$bar + 0.2}]
-        column [expr {$x0 + 4.69}] $top [expr {$bar + 0.2}]
-    }
-
-    # Join the unit gates on one poly bar below the row; sources up to the VDDA bar
-    set right [expr {$end + 9.55}]
-    set t_pbias -18.0
-    set t_nbias -18.8
-    set t_vref -19.6
-    set t_pdb -25.6
-    set t_pd -26.3
-    set first [expr {$pitch + 0.46}]
-    set last [expr {7 * $pitch + 4.46}]
-    rect poly $first -17.0 $last -16.55
-    foreach unit $units {
-        foreach {kind x0 columns} $unit {}
+        set x0 [expr {64.0 + $i * 9.52}]
+        set cols [strip n $x0 $y0 2.0 {8.0}]
+        claim VSSA [lindex $cols 0] $vssa $y0
+        column [lindex $cols 0] $vssa $y0
         if {$kind eq "dummy"} {
-            continue
+            rect poly [expr {$x0 + 0.46}] 17.3 [expr {$x0 + 8.46}] $y0
+            poly_contact [expr {$x0 + 0.6}] 17.4 [expr {$x0 + 8.32}] 17.57
+            rect metal1 [expr {$x0 + 0.115}] 17.34 [expr {$x0 + 8.805}] 17.63
+            claim VSSA [lindex $cols 1] $vssa $y0
+            column [lindex $cols 1] $vssa $y0
+        } else {
+            rect poly [expr {$x0 + 0.46}] $top [expr {$x0 + 8.46}] $bar_hi
+            drop $kind [lindex $cols 1] $top low
         }
-        rect poly [expr {$x0 + 0.46}] -17.0 [expr {$x0 + 4.46}] $row
-        column [lindex $columns 0] $top [expr {$bar + 0.2}]
-        set drain [lindex $columns 1]
-        switch $kind {
-            mpd { set track $t_pbias }
-            mpu { set track $t_nbias }
-            mpr { set track $t_vref }
+        incr i
+    }
+    rect poly 73.98 $bar_lo [expr {64.0 + 5 * 9.52 + 8.46}] $bar_hi
+    gate_drop nbias 87.0 $bar_y low
+
+    # vref diode mr1 in its own well, source and body on vref
+    set x0 142.5
+    set y0 12.0
+    set cols [strip p $x0 $y0 8.0 {4.0}]
+    rect nwell 141.0 10.6 148.4 20.7
+    tap_bar 141.5 11.1 141.9 20.2 1 n
+    rect metal1 141.525 20.0 [expr {[lindex $cols 0] + 0.115}] 20.29
+    drop vref [lindex $cols 0] $top low
+    rect poly [expr {$x0 + 0.46}] 11.2 [expr {$x0 + 4.46}] $y0
+    poly_contact [expr {$x0 + 3.0}] 11.3 [expr {$x0 + 4.2}] 11.47
+    rect metal1 [expr {$x0 + 2.94}] 11.24 [expr {[lindex $cols 1] + 0.115}] 11.53
+    claim VSSA [lindex $cols 1] $vssa $y0
+    column [lindex $cols 1] $vssa $y0
+
+    # Compensation capacitor on ga, bottom plate on VSSA
+    rect metal3 150.0 4.0 157.0 11.0
+    rect mimcap 151.0 5.0 156.0 10.0
+    rect mimcapcontact 151.2 5.2 155.8 9.8
+    rect metal4 151.195 5.195 155.805 9.805
+    set xg 153.5
+    set yg $track_y(low,ga)
+    via2 $xg $yg
+    via3 $xg $yg
+    rect metal4 [expr {$xg - 0.3}] 9.5 [expr {$xg + 0.3}] $yg
+    lappend track_x(low,ga) $xg
+    via2 150.4 4.4
+    via1 150.4 4.4
+    column 150.4 $vssa 4.4
+
+    # R: four res_high_po segments between two dummies; Magic adds 0.16 um to the drawn body
+    set xr0 31.0
+    set head 2.16
+    set body 107.84
+    set xr1 [expr {$xr0 + $head + $body}]
+    set xr2 [expr {$xr1 + $head}]
+    set rows {}
+    foreach k {0 1 2 3 4 5} {
+        set yt [expr {-2.9 - $k * 3.85}]
+        set yb [expr {$yt - 2.85}]
+        rect xpc $xr0 $yb [expr {$xr0 + $head}] $yt
+        rect xhrpoly [expr {$xr0 + $head}] $yb $xr1 $yt
+        rect xpc $xr1 $yb $xr2 $yt
+        rect locali $xr0 $yb [expr {$xr0 + $head}] $yt
+        rect locali $xr1 $yb $xr2 $yt
+        lappend rows [list $yb $yt]
+    }
+
+    # Join the segments: x, s1, s2 at the right, s3 at the left, s4 at the right, VSSA at the left
+    tap_bar 29.6 -26.0 30.2 -1.3
+    tap_bar [expr {$xr2 + 0.6}] -26.0 [expr {$xr2 + 1.2}] -1.3
+    foreach k {0 5} {
+        foreach {yb yt} [lindex $rows $k] {}
+        rect locali 29.9 [expr {$yb + 0.5}] [expr {$xr0 + 0.5}] [expr {$yt - 0.5}]
+        rect locali [expr {$xr2 - 0.5}] [expr {$yb + 0.5}] [expr {$xr2 + 0.9}] [expr {$yt - 0.5}]
+    }
+    foreach {k side} {1 right 2 left 3 right} {
+        set yt [lindex $rows $k 1]
+        set yb [lindex $rows [expr {$k + 1}] 0]
+        if {$side eq "right"} {
+            rect locali [expr {$xr1 + 0.3}] [expr {$yb + 0.5}] [expr {$xr2 - 0.3}] [expr {$yt - 0.5}]
+        } else {
+            rect locali [expr {$xr0 + 0.3}] [expr {$yb + 0.5}] [expr {$xr0 + $head - 0.3}] [expr {$yt - 0.5}]
         }
-        column $drain [expr {$track - 0.16}] $row
-        via1 $drain $track
+    }
+    foreach {yb yt} [lindex $rows 4] {}
+    rect locali 29.9 [expr {$yb + 0.5}] [expr {$xr0 + 0.5}] [expr {$yt - 0.5}]
+    foreach {yb yt} [lindex $rows 1] {}
+    set yx [expr {($yb + $yt) / 2.0}]
+    mcon $xs $yx
+    via1 $xs $yx
+    claim x $xs $yx 4.3
+    rect metal2 [expr {$xs - 0.15}] $yx [expr {$xs + 0.15}] 4.3
+
+    # PMOS row: loads, cascode, its gate diode, load switch, start-up bias and pull-up
+    set yp 36.0
+    set pad [expr {$yp - 0.8}]
+    set vdda_b 53.2
+    tap_bar 0.0 53.0 105.0 53.4 1 n
+    set ld [strip plvt 4.52 $yp 16.0 {12.0 12.0 12.0 12.0}]
+    foreach cx $ld net {la vda ga vda la} {
+        drop $net $cx $yp low
+    }
+    foreach gx {4.98 17.44 29.9 42.36} {
+        rect poly $gx [expr {$pad - 0.2}] [expr {$gx + 12.0}] $yp
+    }
+    rect poly 4.98 [expr {$pad - 0.2}] 54.36 [expr {$pad + 0.2}]
+    gate_drop la 10.0 $pad low
+    foreach xd {1.0 55.42} {
+        set cols [strip plvt $xd $yp 16.0 {2.0}]
+        set yt [expr {$yp + 16.0}]
+        rect poly [expr {$xd + 0.46}] $yt [expr {$xd + 2.46}] [expr {$yt + 0.75}]
+        poly_contact [expr {$xd + 0.6}] [expr {$yt + 0.5}] [expr {$xd + 2.32}] [expr {$yt + 0.67}]
+        rect metal1 [expr {$xd + 0.115}] [expr {$yt + 0.44}] [expr {$xd + 2.805}] [expr {$yt + 0.73}]
+        foreach cx $cols {
+            column $cx $yt $vdda_b
+        }
+    }
+    set muc [strip plvt 60.0 $yp 16.0 {2.0 2.0}]
+    foreach cx $muc net {pu nbias pu} {
+        drop $net $cx $yp low
+    }
+    foreach gx {60.46 62.92} {
+        rect poly $gx [expr {$pad - 0.2}] [expr {$gx + 2.0}] $yp
+    }
+    rect poly 60.46 [expr {$pad - 0.2}] 64.92 [expr {$pad + 0.2}]
+    gate_drop vpc 61.46 $pad low
+
+    # Small PMOS: kind, x0, width, length, then the nets of source, drain and gate
+    foreach {kind x0 width length source drain gate gx} {
+        plvt 67.0 1.5 8.0 VDDA vpc vpc 71.46
+        p 77.5 4.0 0.5 VDDA vda pd 78.21
+        p 80.5 0.42 8.0 VDDA sn vref 84.96
+        p 93.0 0.42 0.15 VDDA pbias pdb 93.285
+    } {
+        set cols [strip $kind $x0 $yp $width [list $length]]
+        set yt [expr {$yp + $width}]
+        column [lindex $cols 0] $yt $vdda_b
+        drop $drain [lindex $cols 1] $yp low
+        rect poly [expr {$x0 + 0.46}] [expr {$pad - 0.2}] [expr {$x0 + 0.46 + $length}] $yp
+        rect poly [expr {$gx - 0.165}] [expr {$pad - 0.2}] [expr {$x0 + 0.46 + $length}] [expr {$pad + 0.2}]
+        gate_drop $gate $gx $pad low
+    }
+    rect nwell -0.5 35.5 105.5 77.4
+
+    # Mirror row: X D U D U T R U D U D X, W 16 L 6 units, taps in every gap
+    set order {dummy pbias pu pbias pu tb vref pu pbias pu pbias dummy}
+    set pitch 8.52
+    set yr 59.0
+    set yt [expr {$yr + 16.0}]
+    set vdda_t [expr {$yt + 1.4}]
+    tap_bar 0.0 [expr {$yt + 1.2}] 105.0 [expr {$yt + 1.6}] 1 n
+    set i 0
+    foreach kind $order {
+        set x0 [expr {1.0 + $i * $pitch}]
+        set cols [strip plvt $x0 $yr 16.0 {6.0}]
+        if {$i > 0} {
+            tap_bar [expr {$x0 - 1.01}] $yr [expr {$x0 - 0.59}] [expr {$yt + 1.6}] 1 n
+        }
+        column [lindex $cols 0] $yt $vdda_t
+        if {$kind eq "dummy"} {
+            rect poly [expr {$x0 + 0.46}] $yt [expr {$x0 + 6.46}] [expr {$yt + 0.75}]
+            poly_contact [expr {$x0 + 0.6}] [expr {$yt + 0.5}] [expr {$x0 + 6.32}] [expr {$yt + 0.67}]
+            rect metal1 [expr {$x0 + 0.115}] [expr {$yt + 0.44}] [expr {$x0 + 6.805}] [expr {$yt + 0.73}]
+            column [lindex $cols 1] $yt $vdda_t
+        } else {
+            rect poly [expr {$x0 + 0.46}] 58.0 [expr {$x0 + 6.46}] $yr
+            drop $kind [lindex $cols 1] $yr high
+        }
+        incr i
+    }
+    rect poly [expr {1.0 + $pitch + 0.46}] 58.0 [expr {1.0 + 10 * $pitch + 6.46}] 58.4
+    gate_drop pbias [expr {1.0 + 5 * $pitch + 3.46}] 58.2 high
+    foreach x {0.3 104.5} {
+        rect metal1 [expr {$x - 0.2}] 53.0 [expr {$x + 0.2}] [expr {$yt + 1.6}]
     }
 
-    # Contact the gate bar from the mpd unit left of centre, for pbias
-    set xpbias [lindex [lindex $units 3] 2 1]
-    poly_contact [expr {$xpbias - 0.83}] -16.9 [expr {$xpbias + 0.27}] -16.73
-
-    # Wiring channel: pbias, nbias and vref on metal2 out to the right edge
-    foreach y [list $t_pbias $t_nbias $t_vref] x1 {6.03 9.53 5.37} {
-        rect metal2 $x1 [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    # Link the channels
+    foreach net {pbias tb vref pu} x {94.5 95.5 96.5 97.5} {
+        riser $net $x
     }
 
-    # Wire mpo: VDDA up to the bar, pbias down to the channel, pdb from below
-    column [lindex $mpo 0] -12.0 [expr {$bar + 0.2}]
-    column [lindex $mpo 1] -18.16 -11.58
-    via1 [lindex $mpo 1] $t_pbias
-    rect poly [expr {$xo + 0.46}] -12.83 [expr {$xo + 0.61}] -11.58
-    poly_contact [expr {$xo - 0.05}] -12.75 [expr {$xo + 0.4}] -12.58
-    column [expr {$xo + 0.1}] -25.76 -12.52
-    via1 [expr {$xo + 0.1}] $t_pdb
-
-    # Input: native mi1 with vs from the left edge, r1 to VSSA, cascode mcas
-    set mi1 [strip nvt 1.0 -24.5 1.0 {0.9}]
-    rect poly 1.46 -25.4 2.36 -24.5
-    poly_contact 1.5 -25.3 2.3 -25.13
-    rect metal1 -0.5 -25.36 2.36 -25.07
-    set xnd [lindex $mi1 0]
-    column $xnd -24.5 -22.44
-    via1 $xnd -22.6
-    set xns [lindex $mi1 1]
-    rect locali [expr {$xns - 0.085}] -23.5 [expr {$xns + 0.085}] -21.3
-    rect locali [expr {$xns - 0.085}] -21.5 4.1 -21.3
-
-    # r1: 1.84 um of body between the heads extracts as L 2
-    rect xpc 3.75 -22.4 4.1 -20.24
-    rect xhrpoly 3.75 -24.24 4.1 -22.4
-    rect xpc 3.75 -26.4 4.1 -24.24
-    rect locali 3.75 -22.4 4.1 -20.24
-    rect locali 3.75 -27.2 4.1 -24.24
-
-    set mcas [strip n 5.0 -25.0 4.0 {0.5}]
-    via1 [lindex $mcas 0] -22.6
-    rect metal2 [expr {$xnd - 0.16}] -22.75 [expr {[lindex $mcas 0] + 0.16}] -22.45
-    rect poly 5.46 -21.0 5.96 -20.35
-    poly_contact 5.45 -20.6 5.62 -20.43
-    column 5.535 -20.66 -19.44
-    via1 5.535 $t_vref
-    column [lindex $mcas 1] -21.0 -17.84
-    via1 [lindex $mcas 1] $t_pbias
-
-    # nbias diode mnu, switches mno and mro
-    set mnu [strip n 8.0 -24.0 2.0 {1.0}]
-    rect poly 8.46 -22.0 9.46 -21.4
-    poly_contact 8.8 -21.65 9.3 -21.48
-    rect metal1 8.74 -21.71 [lindex $mnu 1] -21.42
-    column [lindex $mnu 1] -24.0 -18.64
-    via1 [lindex $mnu 1] $t_nbias
-    set mno [strip n 11.0 -24.0 0.42 {0.15}]
-    column [lindex $mno 1] -23.58 -18.64
-    via1 [lindex $mno 1] $t_nbias
-    set mro [strip n 13.5 -24.0 0.42 {0.15}]
-    column [lindex $mro 1] -23.58 -19.44
-    via1 [lindex $mro 1] $t_vref
-    foreach x0 {11.0 13.5} {
-        rect poly [expr {$x0 + 0.46}] -24.9 [expr {$x0 + 0.61}] -24.0
-        poly_contact [expr {$x0 + 0.58}] -24.82 [expr {$x0 + 0.75}] -24.65
-        column [expr {$x0 + 0.665}] -26.46 -24.59
-        via1 [expr {$x0 + 0.665}] $t_pd
+    # Ports of the low channel out to the right edge
+    foreach net {pd pdb pbias nbias vref ga g} {
+        lappend track_x(low,$net) [expr {$right - 0.16}]
     }
-
-    # Start-up: mst2 and mst1 share the xst diffusion
-    set mst [strip n 16.0 -24.0 0.42 {0.15 2.0}]
-    column [lindex $mst 0] -23.58 -19.44
-    via1 [lindex $mst 0] $t_vref
-    rect poly 16.46 -24.9 16.61 -24.0
-    poly_contact 16.58 -24.82 16.75 -24.65
-    column 16.665 -25.76 -24.59
-    via1 16.665 $t_pdb
-    rect poly 17.07 -23.58 19.07 -22.65
-    poly_contact 17.5 -22.9 18.6 -22.73
-    column 18.5 -22.96 -17.84
-    via1 18.5 $t_pbias
-    set xvdd [lindex $mst 2]
-    set xgap [expr {3 * $pitch - 0.8}]
-    column $xvdd -23.58 -15.5
-    rect metal1 [expr {$xgap - 0.175}] -15.86 [expr {$xvdd + 0.115}] -15.5
-
-    # pd and pdb out to the right edge
-    rect metal2 16.505 [expr {$t_pdb - 0.15}] $right [expr {$t_pdb + 0.15}]
-    rect metal2 11.505 [expr {$t_pd - 0.15}] $right [expr {$t_pd + 0.15}]
-
-    # vref diode mr1 in its own well on vref, beside the mirror row
-    set x0 [expr {$well + 1.8}]
-    set y0 $row
-    set mr1 [strip p $x0 $y0 12.0 $lengths]
-    set cap [expr {$y0 + 12.9}]
-    rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x0 + 5.42}] [expr {$cap + 0.7}]
-    tap_bar $x0 $cap [expr {$x0 + 4.92}] [expr {$cap + 0.4}] 1 n
-    column [lindex $mr1 0] -19.76 [expr {$cap + 0.2}]
-    via1 [lindex $mr1 0] $t_vref
-    rect poly [expr {$x0 + 0.46}] [expr {$y0 - 0.83}] [expr {$x0 + 4.46}] $y0
-    poly_contact [expr {$x0 + 0.9}] [expr {$y0 - 0.75}] [expr {$x0 + 4.2}] [expr {$y0 - 0.58}]
-    rect metal1 [expr {$x0 + 0.84}] [expr {$y0 - 0.81}] [expr {[lindex $mr1 1] + 0.115}] [expr {$y0 - 0.52}]
-    column [lindex $mr1 1] -27.2 $y0
-
-    # VSSA bar under the NMOS row, sources down to it
-    tap_bar -0.5 -27.5 $right -26.9
-    foreach x [list [lindex $mnu 0] [lindex $mno 0] [lindex $mro 0]] {
-        column $x -27.2 -22.0
-    }
+    draw_tracks
 
     # Label the ports
-    port_label VDDA metal1 0.5 [expr {$bar + 0.1}] 1.5 [expr {$bar + 0.3}] 1
-    port_label VSSA metal1 0.5 -27.3 1.5 -27.1 2
-    port_label pd metal2 [expr {$right - 0.6}] [expr {$t_pd - 0.1}] $right [expr {$t_pd + 0.1}] 3
-    port_label pdb metal2 [expr {$right - 0.6}] [expr {$t_pdb - 0.1}] $right [expr {$t_pdb + 0.1}] 4
-    port_label vs metal1 -0.5 -25.3 0.0 -25.13 5
-    port_label pbias metal2 [expr {$right - 0.6}] [expr {$t_pbias - 0.1}] $right [expr {$t_pbias + 0.1}] 6
-    port_label nbias metal2 [expr {$right - 0.6}] [expr {$t_nbias - 0.1}] $right [expr {$t_nbias + 0.1}] 7
-    port_label vref metal2 [expr {$right - 0.6}] [expr {$t_vref - 0.1}] $right [expr {$t_vref + 0.1}] 8
+    port_label VDDA metal1 2.0 [expr {$vdda_t - 0.1}] 3.0 [expr {$vdda_t + 0.1}] 1
+    port_label VSSA metal1 2.0 -1.7 3.0 -1.5 2
+    set index 3
+    foreach net {pd pdb} {
+        set y $track_y(low,$net)
+        port_label $net metal2 [expr {$right - 0.6}] [expr {$y - 0.1}] $right [expr {$y + 0.1}] $index
+        incr index
+    }
+    port_label vs metal2 0.0 -0.7 0.5 -0.5 5
+    set index 6
+    foreach net {pbias nbias vref ga g} {
+        set y $track_y(low,$net)
+        port_label $net metal2 [expr {$right - 0.6}] [expr {$y - 0.1}] $right [expr {$y + 0.1}] $index
+        incr index
+    }
 }
 
 # Draw one starved stage as a column: starving PMOS, switch PMOS, switch NMOS, starving NMOS
