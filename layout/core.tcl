@@ -399,6 +399,11 @@ proc wts_vcobias {} {
     set vssa -1.6
     tap_bar 0.0 -1.9 $right -1.3
 
+    # Substrate tap above the row, li only under the drops, tied to the VSSA bar at the left
+    tap_bar 0.0 21.0 140.0 21.4 0
+    mcon 0.3 21.2
+    rect metal1 0.1 -1.6 0.5 21.35
+
     # Native pair A B B A with a dummy each side
     set nat [strip nvt5 6.52 0.0 20.0 {4.0 4.0 4.0 4.0}]
     foreach xd {1.0 25.42} {
@@ -592,19 +597,30 @@ proc wts_vcobias {} {
     rect metal2 [expr {$xs - 0.15}] $yx [expr {$xs + 0.15}] 4.3
 
     # PMOS row: loads, cascode, its gate diode, load switch, start-up bias and pull-up
-    set yp 36.0
+    set yp 36.4
     set pad [expr {$yp - 0.8}]
-    set vdda_b 53.2
-    tap_bar 0.0 53.0 105.0 53.4 1 n
+    set vdda_b 53.8
+    tap_bar 0.0 53.6 105.0 54.0 1 n
     set ld [strip plvt 4.52 $yp 16.0 {12.0 12.0 12.0 12.0}]
     foreach cx $ld net {la vda ga vda la} {
         drop $net $cx $yp low
     }
+
+    # Join the load gates above the row, so that an n-tap fits below it
+    set yt [expr {$yp + 16.0}]
     foreach gx {4.98 17.44 29.9 42.36} {
-        rect poly $gx [expr {$pad - 0.2}] [expr {$gx + 12.0}] $yp
+        rect poly $gx $yt [expr {$gx + 12.0}] [expr {$yt + 0.8}]
     }
-    rect poly 4.98 [expr {$pad - 0.2}] 54.36 [expr {$pad + 0.2}]
-    gate_drop la 10.0 $pad low
+    rect poly 4.98 [expr {$yt + 0.4}] 54.36 [expr {$yt + 0.8}]
+    gate_drop la 10.0 [expr {$yt + 0.6}] low
+    tap_bar 0.0 35.5 59.45 35.9 0 n
+    mcon 0.3 35.7
+
+    # Tap the well between the smaller devices
+    foreach x {58.95 65.9 79.45 90.0} {
+        tap_bar $x [expr {$x < 60 ? 35.9 : $yp}] [expr {$x + 0.5}] 54.0 1 n
+    }
+    rect locali 59.035 35.7 59.365 36.1
     foreach xd {1.0 55.42} {
         set cols [strip plvt $xd $yp 16.0 {2.0}]
         set yt [expr {$yp + 16.0}]
@@ -640,7 +656,7 @@ proc wts_vcobias {} {
         rect poly [expr {$gx - 0.165}] [expr {$pad - 0.2}] [expr {$x0 + 0.46 + $length}] [expr {$pad + 0.2}]
         gate_drop $gate $gx $pad low
     }
-    rect nwell -0.5 35.5 105.5 77.4
+    rect nwell -0.5 35.3 105.5 77.4
 
     # Mirror row: X D U D U T R U D U D X, W 16 L 6 units, taps in every gap
     set order {dummy pbias pu pbias pu tb vref pu pbias pu pbias dummy}
@@ -670,9 +686,8 @@ proc wts_vcobias {} {
     }
     rect poly [expr {1.0 + $pitch + 0.46}] 58.0 [expr {1.0 + 10 * $pitch + 6.46}] 58.4
     gate_drop pbias [expr {1.0 + 5 * $pitch + 3.46}] 58.2 high
-    foreach x {0.3 104.5} {
-        rect metal1 [expr {$x - 0.2}] 53.0 [expr {$x + 0.2}] [expr {$yt + 1.6}]
-    }
+    rect metal1 0.1 35.5 0.5 [expr {$yt + 1.6}]
+    rect metal1 104.3 53.6 104.7 [expr {$yt + 1.6}]
 
     # Link the channels
     foreach net {pbias tb vref pu} x {94.5 95.5 96.5 97.5} {
