@@ -601,82 +601,86 @@ this extraction, with capacitance only.
 
 ### wts_vcobias
 
-The drawn cell below is the first cut. The second cut (section Converter) is not drawn yet, so its
-schematic is simulated in every bench, and `signoff run signoff/wts_vcobias.toml` judges the old
-drawing against the new schematic until the cell is redrawn.
-
 ![wts_vcobias layout](wts_vcobias_layout.png)
 
-The three lvt mirror devices are built from one unit, a pfet_01v8_lvt of W 8 and L 4 (nf=1).
-mpd is four units, mpu two and mpr one, and each unit is its own instance in the schematic,
-because copies made with `m` share one mismatch draw in ngspice. The seven units stand in one row
-in the VDDA n-well, 6.52 um apart, in the order D U D R D U D (D mpd, U mpu, R mpr), with a dummy
-unit at each end. The row is symmetric about mpr, so the centroids of mpd, mpu and mpr all fall
-on the row's centre, and a linear gradient along the row or across it moves the three devices
-alike. Every unit has its source on the left, so the current flows the same way in all of them.
-The dummies have gate, source and drain on VDDA, and LVS drops them as shorted devices.
+The cell is drawn in three bands with a wiring channel between each pair. The mirror row sits at
+the top, the other PMOS devices in a second row under it, the NMOS devices in a row on the
+substrate below, and R along the bottom. Every terminal reaches its channel on a metal1 column,
+and the nets run along the channels on metal2 tracks. Four metal3 lines (pbias, pu, tb and vref)
+join the two channels across the second PMOS row. The drawing procedure checks every column
+against the columns of other nets as it draws them, so that a short stops the build before LVS.
 
-An n-tap column sits in each of the eight gaps and a tap bar runs above the row, so every unit
-has the same neighbours and no point of the row is more than 6 um from a tap (the kit
-allows 15 um). The seven gates meet in one poly bar under the row, which the drain of the second
-mpd unit contacts for pbias. Each unit's drain runs down on metal1 to its own track in the
-channel below the row, pbias for the mpd units, nbias for the mpu units and vref for mpr, where
-the parallel units join.
+| band | devices, left to right | matching |
+|---|---|---|
+| mirror row | X D U D U T R U D U D X (D mpd, U mpu, T mpt, R mpr, X dummy) | D and U centred on the row, T and R beside the centre |
+| second PMOS row | dummy, mla and mlb as A B B A, dummy; muc, mcb, mls, msp, mpo | loads in common centroid |
+| NMOS row | native dummy, ma and mb as A B B A, native dummy; mps, mtd and mt, switches, start-up; X B B C B B X (B mnb, C mnc); mr1 in its own well; the MIM | pair and nbias units in common centroid |
+| R | dummy, r1 to r4, dummy | matched segments |
 
-The input sits at the lower left, away from the controls. vs enters on metal1 at the left edge
-and reaches mi1's gate contact within 3 um. Its extracted wiring is 0.77 fF, almost all to VSSA
-and to mi1's own source and drain, with no coupling to pd or pdb. mi1 is the kit's native
-thick-oxide device (Magic's nnfet on mvndiff, extracted as sky130_fd_pr__nfet_03v3_nvt). r1 is a
-0.35 um xhrpoly body between two 2.16 um heads. Magic extracts its length as the drawn body plus
-0.16 um, so the body is drawn 1.84 um long for L 2. nd crosses r1 to the cascode on metal2.
+The ten mirror units are pfet_01v8_lvt of W 16 and L 6, each its own instance and its own strip,
+with its source on the left. An n-tap column stands in each gap and a tap bar above the row, so
+every unit has the same neighbours. The unit gates meet on one poly bar under the row, contacted
+below the mpt unit for pbias. mpd and mpu have their centroids on the row's centre, so a linear
+gradient moves the diode and its copy alike. The dummies have gate, source and drain on VDDA,
+and LVS drops them as shorted devices.
 
-pbias, nbias and vref run on metal2 in a channel under the mirror row to the right edge. The nbias
-diode and the switches mno, mro, mst2 and mst1 sit in one row next to the cascode, with their
-sources on a VSSA tap bar along the bottom. mst2 and mst1 share the xst diffusion. pd and pdb run
-on metal2 between that row and the VSSA bar to the right edge. mpo sits in the VDDA well to the
-right of the right dummy, with its source on the tap bar. mr1's body is vref, so it has its own
-well and tap to the right of mpo, 1.3 um from the VDDA well.
+The native pair (nfet_05v0_nvt, W 40 and L 4 each) is one diffusion of four fingers of W 20, with
+the contacts la, tail, ga, tail, la. The outer fingers are ma and the inner ones mb. vs enters at
+the left edge on metal2 and reaches the outer gates on a poly bar under the pair, so the only
+nets next to it are VSSA, la and tail. The inner gates (x) meet on a poly bar above the pair,
+which runs on to the source of the pass device mps beside it, and x goes straight down from mps
+on metal2 to the end of r1. pd and pdb run only in the channel above the NMOS row, away from vs
+and x. The load pair mla and mlb is drawn the same way (four fingers of W 16, gates on la above
+the row). The tail mirror is one diffusion with the contacts tb, VSSA, tail, VSSA, tb and all
+four gates on tb, so mtd and mt share their centroid. The nbias units are W 2, L 8 strips in the
+order X B B C B B X, with mnc at the centre.
+
+R is four res_high_po strips of W 2.85, one above the other and joined end to end, with a dummy
+strip above and below whose heads are on VSSA. Magic extracts a poly resistor's length as the
+drawn body plus 0.16 um, so each body is drawn 107.84 um long for L 108. The MIM (5 um by 5 um)
+sits at the right end of the NMOS row, with its bottom plate on VSSA and ga on the top plate.
+
+mr1's body is vref, so it has its own well and tap. A substrate tap runs along the top of the
+NMOS row and an n-tap under the load pair and between the smaller PMOS devices, because the
+kit's full rules require every diffusion to be within 15 um of a tap (LU.2, LU.3).
 
 | port | layer, place |
 |---|---|
 | VDDA | metal1, n-tap bar at the top |
-| VSSA | metal1, p-tap bar at the bottom |
-| pd, pdb | metal2, right edge, bottom |
-| vs | metal1, left edge |
-| pbias, nbias, vref | metal2, right edge, channel |
+| VSSA | metal1, p-tap bar under the NMOS row |
+| vs | metal2, left edge |
+| pd, pdb, pbias, nbias, vref, ga, g | metal2, right edge, channel above the NMOS row |
 
 `signoff run signoff/wts_vcobias.toml` judges the drawn cell: DRC (KLayout's kit deck and Magic's
 full rules), LVS against the schematic's netlist, and the row vref_rail on the extraction at the
-three corners. On the row of D U D R D U D units it found no DRC error, matched 17 devices and 8
-ports (each unit is counted, the dummies are dropped), and measured 1700 um^2 with 145 fF of
-wiring capacitance (pbias 32 fF, vref 24 fF, nbias 14 fF). The row's bench is described under
-Benches (vcobias).
+three corners. On the drawing of commit COMMIT it passed, with no DRC error, 41 devices and 10
+ports matched, an area of 16,422 um^2 and 852 fF of wiring capacitance. Of that, 515 fF lie
+between VDDA and VSSA, and the largest signal nets are pbias (84 fF), la (42 fF), vref (41 fF),
+nbias (37 fF) and ga (30 fF). vs carries 11.2 fF, of which 4.4 fF is to VSSA and 3.0 fF each to
+la and tail, and 0.7 fF to x. The row's bench is described under Benches (vcobias).
 
 | vref (V), vs = 0.43 V | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| schematic | 1.2246 | 1.3022 | 1.0917 |
-| extracted | 1.2252 | 1.3027 | 1.0926 |
+| schematic | 1.2028 | 1.2942 | 1.0671 |
+| extracted | 1.2028 | 1.2941 | 1.0670 |
 | limit | >= 1.0 | >= 1.0 | >= 1.0 |
 
 The schematic's figures come from `signoff sim signoff/wts_vcobias.toml vcobias --corner CORNER
---schematic`. While this drawing was current, the layout key of wts_vcobias in
-`signoff/westhermsense.toml` made every bench of the core simulate its extraction. The inter-cell wire loads of wts_core stay, because no leaf
-draws the wires between cells. The transfer bench at tt (`signoff sim signoff/westhermsense.toml
-transfer --corner tt -j 2`, all three leaves drawn) gave the figures below for the earlier row of
-three single devices (dummy, mpu, mpd, mpr, dummy) and for the units in common centroid.
+--schematic`. The layout key of wts_vcobias in `signoff/westhermsense.toml` makes every bench of
+the core simulate this extraction. The inter-cell wire loads of wts_core stay, because no leaf
+draws the wires between cells. The loop and the start-up at tt, schematic against extraction
+(`signoff sim signoff/westhermsense.toml stability --corner tt`, the same for startup, with
+`--schematic` for the first line), gave:
 
-| figure | single devices | common centroid |
+| figure, tt | schematic | extracted |
 |---|---|---|
-| counts at -40, 0, 27, 50, 85, 100, 125 degC | 522, 479, 452, 430, 397, 382, 357 | 523, 480, 454, 431, 397, 383, 357 |
-| trim_err_max_c (degC, at -40 degC) | 4.33 | 4.33 |
-| lsb_per_c_min (LSB/degC) | 0.943 | 0.933 |
-| f_min_mhz, f_max_mhz | 101.75, 149.01 | 101.94, 149.32 |
-| vs_min_v (V) | 0.3856 | 0.3856 |
+| phase margin, smallest of vs 0.35, 0.45, 0.55 V (deg) | 71.4 | 67.1 |
+| unity-gain frequency at vs 0.35 V (MHz) | 10.5 | 8.0 |
+| DC loop gain at vs 0.35 V (dB) | 55.3 | 55.3 |
+| bias start-up from power-down (us) | 0.143 | 0.147 |
 
-The counts move by at most 2 LSB, and the frequency by 0.2 %. lsb_per_c_min falls because the
-step from 85 to 100 degC, only 15 degC wide, now holds 14 counts instead of 15, which is one count
-of quantisation. The rows trimmed_error and resolution stay missed at tt, as they were with the
-single devices.
+The wiring on ga and la lowers the loop's unity-gain frequency by about a quarter and its phase
+margin by 4 degrees, which leaves 12 degrees over the 55-degree design target.
 
 ### wts_vco
 

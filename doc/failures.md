@@ -536,3 +536,19 @@ of attempts 2 and 3 were computed from the counts that run printed.
     was already missed, and the trimmed error at fast_hot follows the converter's own curve
     (model_trimmed_error 5.20 degC there), so the next converter cut, not the ring's layout, is
     where it must be met.
+
+## Second cut drawn (wts_vcobias)
+
+L80. **The pass device was drawn as an nfet_01v8.** `signoff extract signoff/wts_vcobias.toml`
+    found 13 nfet_01v8 against 12 and no nfet_01v8_lvt, because the strip helper had no lvt NMOS
+    kind. Fix: a kind nlvt (nfetlvt on ndiff) for mps.
+L81. **Diffusion more than 15 um from a tap** in the first draft (`signoff run
+    signoff/wts_vcobias.toml`, Magic's full rules, LU.2 in 45 places, LU.3 in 20). The NMOS row is
+    20 um tall with its only tap below it, and the PMOS row under the mirror row had its only tap
+    above. The DRC that Magic runs while `make layout` draws the cell does not check these rules.
+    Fix: a substrate tap along the top of the NMOS row, li only so that the columns cross it, an
+    n-tap under the load pair, whose gate bar moved above the pair, and n-tap columns between the
+    smaller PMOS devices.
+L82. **The new n-tap left slivers** where the bar under the loads met the first column: an nsdm
+    strip under 0.38 um (KLayout, nsdm.2), then 0.155 um between their li (li.3). Fix: the column
+    starts on the bar, and an li patch joins the two.
