@@ -653,7 +653,7 @@ kit's full rules require every diffusion to be within 15 um of a tap (LU.2, LU.3
 
 `signoff run signoff/wts_vcobias.toml` judges the drawn cell: DRC (KLayout's kit deck and Magic's
 full rules), LVS against the schematic's netlist, and the row vref_rail on the extraction at the
-three corners. On the drawing of commit COMMIT it passed, with no DRC error, 41 devices and 10
+three corners. On the drawing of commit 5f74739 it passed, with no DRC error, 41 devices and 10
 ports matched, an area of 16,422 um^2 and 852 fF of wiring capacitance. Of that, 515 fF lie
 between VDDA and VSSA, and the largest signal nets are pbias (84 fF), la (42 fF), vref (41 fF),
 nbias (37 fF) and ga (30 fF). vs carries 11.2 fF, of which 4.4 fF is to VSSA and 3.0 fF each to
@@ -670,7 +670,7 @@ The schematic's figures come from `signoff sim signoff/wts_vcobias.toml vcobias 
 the core simulate this extraction. The inter-cell wire loads of wts_core stay, because no leaf
 draws the wires between cells. The loop and the start-up at tt, schematic against extraction
 (`signoff sim signoff/westhermsense.toml stability --corner tt`, the same for startup, with
-`--schematic` for the first line), gave:
+`--schematic` for the first column), gave on the same commit:
 
 | figure, tt | schematic | extracted |
 |---|---|---|
