@@ -680,7 +680,8 @@ draws the wires between cells. The loop and the start-up at tt, schematic agains
 | bias start-up from power-down (us) | 0.143 | 0.147 |
 
 The wiring on ga and la lowers the loop's unity-gain frequency by about a quarter and its phase
-margin by 4 degrees, which leaves 12 degrees over the 55-degree design target.
+margin by 4 degrees, which leaves 12 degrees over the 55-degree design target. On the
+extraction the margin is 66.0 degrees at slow_cold and 65.2 degrees at fast_hot.
 
 ### wts_vco
 
