@@ -570,7 +570,7 @@ proc wts_vcobias {} {
         lappend rows [list $yb $yt]
     }
 
-    # Join the segments: x, s1, s2 at the right, s3 at the left, s4 at the right, VSSA at the left
+    # Join the segments in series from x; tie the dummies and the last end to VSSA
     tap_bar 29.6 -26.0 30.2 -1.3
     tap_bar [expr {$xr2 + 0.6}] -26.0 [expr {$xr2 + 1.2}] -1.3
     foreach k {0 5} {
