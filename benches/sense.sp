@@ -39,10 +39,12 @@ xh0 vdda 0 pdbh thh vs0 wts_sense
 Vhc vsc 0 0
 Vh0 vs0 0 0
 
-* vcobias input gate and the wire on vs, as in wts_core
-Cvs vs 0 3f
-Cvsl vsl 0 3f
-Cvsep vsep 0 3f
+* vcobias input pair's gate and the wire on vs, as in wts_core
+* The pair's gate loads vs with 81-90 fF in closed loop (AC admittance of wts_vcobias at 0.35-0.55 V,
+* three corners), so 85 fF stands for it and 1.5 fF for the wire.
+Cvs vs 0 86.5f
+Cvsl vsl 0 86.5f
+Cvsep vsep 0 86.5f
 
 .subckt sense_separate VDDA VSSA pdb th vs
 xmn1 va1 pdb VSSA VSSA sky130_fd_pr__nfet_01v8 L=20 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -22,11 +22,13 @@ Ria ia 0 1meg
 
 .control
 save v(clk) v(en) v(pd) v(th) v(vco) v(vdda) v(ia) v(valid) v(err) v(ovf) v(xdut.xcore.vs)
++ v(xdut.xcore.g) v(xdut.xcore.xbias.x)
 + v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
 * End after the third load and pd's return: th falls at 15.35 us with a running ring and at
 * 15.70 us at the latest after a stop timeout, and the ring is stopped from then on.
 tran 50p 15.9u 0 50p
 write system v(clk) v(en) v(pd) v(th) v(vco) v(vdda) v(ia) v(valid) v(err) v(ovf) v(xdut.xcore.vs)
++ v(xdut.xcore.g) v(xdut.xcore.xbias.x)
 + v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
 .endc
 .end

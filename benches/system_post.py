@@ -13,11 +13,37 @@ from westhermsense.measure import count_edges, falling_edges, read_raw, rising_e
 from westhermsense.timing import read_timing  # noqa: E402
 
 BITS = [f"v(r{n})" for n in range(12)]
-NAMES = ["v(clk)", "v(en)", "v(pd)", "v(th)", "v(vco)", "v(vdda)", "v(ia)", "v(valid)", "v(err)", "v(ovf)"] + BITS
+NAMES = ["v(clk)", "v(en)", "v(pd)", "v(th)", "v(vco)", "v(vdda)", "v(ia)", "v(valid)", "v(err)", "v(ovf)",
+         "v(xdut.xcore.vs)", "v(xdut.xcore.g)"] + BITS
+
+# Read the core's nodes this long before th's edge, clear of the switch's feedthrough
+BEFORE_EDGE_S = 2e-9
+
+# Band within which g counts as settled, relative to its value at th rise
+G_BAND = 0.01
 
 
 def level(t, v, when, threshold):
     return bool(np.interp(when, t, v) > threshold)
+
+
+def window_mean(t, v, t_start, t_stop):
+    if t_start < t[0] or t_stop > t[-1] or t_stop <= t_start:
+        raise ValueError(f"window {t_start:.4e}-{t_stop:.4e} s is not inside the waveform")
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+    return float(np.trapezoid(values, times) / (t_stop - t_start))
+
+
+def settle_time(t, v, t_start, t_end, band):
+    """Time from t_start until v stays within band of its value at t_end."""
+    span = (t >= t_start) & (t <= t_end)
+    final = float(np.interp(t_end, t, v))
+    outside = np.abs(v[span] - final) > band * abs(final)
+    if not outside.any():
+        return 0.0
+    return float(t[span][np.flatnonzero(outside)[-1]]) - t_start
 
 
 def main() -> int:
@@ -41,7 +67,8 @@ def main() -> int:
                          "fewer than three whole conversions")
     t_release = float(pd_falls[0])
 
-    results, counts, loads = [], [], []
+    vs, g = wave["v(xdut.xcore.vs)"], wave["v(xdut.xcore.g)"]
+    results, counts, loads, vs_means, g_starts = [], [], [], [], []
     for k in range(3):
         clk_before = clk_edges[clk_edges <= th_rises[k]]
         t_open = float(clk_before[-1]) + timing["HOLDOFF_CYC"] * tclk
@@ -55,6 +82,17 @@ def main() -> int:
         print(f"count_wave_{k + 1} = {counts[-1]}")
         print(f"err_{k + 1} = {int(level(t, wave['v(err)'], read_at, half_d))}")
         print(f"ovf_{k + 1} = {int(level(t, wave['v(ovf)'], read_at, half_d))}")
+
+        # vs over the window and the loop's state at th rise
+        vs_means.append(window_mean(t, vs, t_open, t_close))
+        t_track = t_release if k == 0 else float(th_falls[k - 1])
+        t_hold = float(th_rises[k]) - BEFORE_EDGE_S
+        g_starts.append(float(np.interp(t_hold, t, g)))
+        print(f"vs_mean_{k + 1}_v = {vs_means[-1]:.6f}")
+        print(f"vs_th_{k + 1}_v = {float(np.interp(t_hold, t, vs)):.5f}")
+        print(f"g_th_{k + 1}_v = {g_starts[-1]:.5f}")
+        print(f"track_{k + 1}_us = {(t_hold - t_track) * 1e6:.4f}")
+        print(f"g_settle_{k + 1}_us = {settle_time(t, g, t_track, t_hold, G_BAND) * 1e6:.4f}")
     if valid_rises[0] < t_release or valid_rises[0] > th_falls[0]:
         raise ValueError("valid did not rise with the first load")
     loads[0] = float(valid_rises[0])
@@ -68,6 +106,8 @@ def main() -> int:
     print(f"t_valid_us = {t_valid * 1e6:.4f}")
     print(f"t_wake_us = {(float(th_rises[0]) - t_release) * 1e6:.4f}")
     print(f"p_conv_mw = {p_conv_mw:.5f}")
+    print(f"vs_mean_13_mv = {abs(vs_means[0] - vs_means[2]) * 1e3:.4f}")
+    print(f"g_th_13_mv = {abs(g_starts[0] - g_starts[2]) * 1e3:.3f}")
     print(f"count_err_lsb = {max(abs(r - c) for r, c in zip(results, counts))}")
     print(f"pd_at_end = {int(level(t, wave['v(pd)'], float(t[-1]), half_d))}")
     return 0
