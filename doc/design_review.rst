@@ -7,7 +7,8 @@ architecture (F1-F10), the second review of the plan (S1), the review of the fir
 the review of the revised plan (G1-G5), and the reviews of the converter's proposed change (V1-V8) and of its amendment (W1-W7), each held
 on the specification, the plan and the change alone, with single-device ngspice checks of the
 kit. F, S, R and G are described in full in the project's design review document
-(westhermsense: design review of the architecture); V and W are given in full here. Severity is high where a
+(westhermsense: design review of the architecture); V and W are given in full here. X4, Y5 and Z4 come from the reviews of the converter's
+second cut, of the replica and of the second cut's numbers, in the same document as F. Severity is high where a
 binding row of the specification fails, medium where a design budget or margin fails, and low
 where a check or record was missing.
 
@@ -192,7 +193,7 @@ The figures in the last column come from the run named under the table.
        count's gain; it prints n and the capacitance that n*kT/(2C) implies
      - noise estimate 0.083 / 0.105 / 0.051 degC rms (102 / 85 / 124 uV on vs), C 393 / 450 / 356 fF
    * - V1
-     - the proposed pfet_01v8 follower needs |Vgs| of 1.3-1.5 V, so vs + |Vgs| lies above VDDA (1.85 V at tt, 2.0 V at slow_cold); an lvt follower at slow_cold leaves its bias device 0.12 V, in triode, with a gain of 0.52
+     - the proposed pfet_01v8 follower needs a source-gate voltage of 1.3-1.5 V, so vs plus that voltage lies above VDDA (1.85 V at tt, 2.0 V at slow_cold); an lvt follower at slow_cold leaves its bias device 0.12 V, in triode, with a gain of 0.52
      - high
      - read vs directly with an input in moderate inversion, or shift it by a small drop; the headroom checked at slow_cold and sf, -40 degC, 1.62 V first
      - the next cut's vcoblock and transfer benches at slow_cold; the crossing runs
@@ -281,7 +282,32 @@ The figures in the last column come from the run named under the table.
      - name the device that is the compensation branch, or take the deviation to the customer
      - review of any cut that adopts it
      - not built
+   * - X4
+     - a slow input loop still slews after th rises and kicks vs through the pair's overlap, so
+       the first result differs from the third
+     - high
+     - a small NMOS pass device inside the loop, g settled within the wake, and the same state at
+       th rise after a wake and after a re-track
+     - bench ``system``: g at th rise and its settling for each conversion (g_th_13_mv,
+       g_settle_k_us); row ``first_result_time``
+     - g_th_13_mv 21.6 / 5.7 / - mV; g settled 0.12 / 0.15 / - us into the wake
+   * - Y5
+     - at 70 fF on vs, n*kT/(2C) is 0.33 degC rms at 1.7 degC/mV, over the 0.25 degC line
+     - medium
+     - at least 150 fF on vs at 1.3 degC/mV
+     - bench ``vsload``: admittance of vs in hold, loop closed; row ``vs_capacitance``
+     - vs_capacitance 457 / 460 / 473 fF (met)
+   * - Z4
+     - a re-track of four cycles at 0.5 uA lifts vs only to about 0.77 V, so the first and third
+       window means of vs differ by 1.4 mV
+     - high
+     - the tracking current and the re-track's length sized together; the tracking source gives
+       5.1-10.7 uA into 0.55 V, so four cycles suffice
+     - bench ``system``: window means of vs of the first and third conversions (vs_mean_13_mv)
+     - vs_mean_13_mv 0.012 / 0.024 / - mV (0.3 at slow_cold)
 
 Figures are given at tt / slow_cold / fast_hot. They come from `.ci/run` on a clean clone of commit
-ccef27f (2026-12-24), with every leaf of the core simulated from its extracted layout. All five
+ccef27f (2026-12-24), with every leaf of the core simulated from its extracted layout. The rows X4, Y5
+and Z4 come from `signoff sim` of the benches named, on commit fed215c, with wts_vcobias on its
+schematic. All five
 planted faults were caught in that run.

@@ -561,6 +561,14 @@ state at the second th rise (g 1.603 V, x 0.742 V, pbias 0.750 V, nbias 0.901 V)
 within 6 mV on g and 0.4 mV elsewhere, and x - vs after the two rises differs by at most 0.06 mV
 from 0.5 us on, most of it from vs itself, which the short re-track leaves 3.5 mV lower.
 
+The system bench now prints the same comparison for the whole circuit, with the logic in d_cosim
+and the extracted sense cell (`signoff sim signoff/westhermsense.toml system --corner CORNER`,
+commit fed215c). g stays within 1 % of its value at th rise from 0.145 us after the power-down
+release and from 0.087 us after a re-track starts at slow_cold (0.119 and 0.116 us at tt). Its
+value at th rise differs between the first and third conversions by 5.7 mV at slow_cold and 22 mV
+at tt, and the window means of vs by 0.024 and 0.012 mV (design notes, section "Re-track between
+conversions").
+
 At slow_cold the window starts with vs near 0.61 V. A copy of the stability testbench with vs at
 0.60, 0.65 and 0.70 V gave a loop gain of 53.0, 48.9 and 38.2 dB there (margins 71.5, 72.1 and
 73.9 degrees), so the loop holds over the window at that corner, and its gain falls off above

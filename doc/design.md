@@ -26,7 +26,8 @@ its start, I_T and VDDA. The converter reads vs at the window's close.
 | mn8 | nfet_01v8 | 2/0.5 | footer, cuts the stack in power-down |
 | cmim | cap_mim_m3_1 | 6.3 x 6.3 | noise capacitor on vs, bottom plate on VSSA |
 
-Nothing else touches vs. The vcobias input gate is the only load that the core adds.
+Nothing else touches vs. The gate of the converter's input pair is the only load that the core
+adds (section "Load on vs").
 
 ### Noise capacitor and stack width
 
@@ -57,19 +58,26 @@ VDDA, where a 2:1 source left vs 5.2 mV short of its settled value after the wak
 
 ### Results
 
-Extracted cell, `signoff sim signoff/westhermsense.toml sense --corner CORNER`, with 3 fF on vs
-for the vcobias input and the wire:
+Extracted cell, `signoff sim signoff/westhermsense.toml sense --corner CORNER` on commit fed215c,
+with 86.5 fF on vs for the converter's input pair and the wire (section "Load on vs"). The first
+column of each corner is the earlier run with 3 fF there, before the second cut of wts_vcobias put
+its pair's gate on vs.
 
-| figure | tt | slow_cold | fast_hot | bound |
-|---|---|---|---|---|
-| vs at the close, -40 degC (V) | 0.522 | 0.541 | 0.504 | |
-| vs at the close, 27 degC (V) | 0.464 | 0.483 | 0.446 | |
-| vs at the close, 125 degC (V) | 0.385 | 0.405 | 0.366 | >= 0.35 |
-| vs at th rise after the wake (V) | 1.317 | 1.131 | 1.506 | |
-| tracking error after the wake (mV) | 0.001 | 0.005 | 0.001 | <= 5 |
-| stray current into vs (pA) | 2.2 | 1.8 | 13.6 | |
-| stack current at the close's vs (nA) | 5.80 | 4.83 | 7.47 | |
-| stray share (%) | 0.038 | 0.037 | 0.182 | <= 1 |
+| figure | tt, 3 fF | tt | slow_cold, 3 fF | slow_cold | fast_hot, 3 fF | fast_hot | bound |
+|---|---|---|---|---|---|---|---|
+| vs at the close, -40 degC (V) | 0.522 | 0.528 | 0.541 | 0.546 | 0.504 | 0.510 | |
+| vs at the close, 27 degC (V) | 0.464 | 0.472 | 0.483 | 0.490 | 0.446 | 0.453 | |
+| vs at the close, 125 degC (V) | 0.385 | 0.395 | 0.405 | 0.415 | 0.366 | 0.376 | >= 0.35 |
+| vs at th rise after the wake (V) | 1.317 | 1.317 | 1.131 | 1.130 | 1.506 | 1.506 | |
+| tracking error after the wake (mV) | 0.001 | 0.003 | 0.005 | 0.020 | 0.001 | 0.010 | <= 5 |
+| stray current into vs (pA) | 2.2 | 2.2 | 1.8 | 1.8 | 13.6 | 13.6 | |
+| stack current at the close's vs (nA) | 5.80 | 6.87 | 4.83 | 5.69 | 7.47 | 8.88 | |
+| stray share (%) | 0.038 | 0.032 | 0.037 | 0.031 | 0.182 | 0.153 | <= 1 |
+
+The pair's gate adds about a fifth to the capacitance on vs, so vs discharges less deeply: 5-7 mV
+at -40 degC and about 10 mV at 125 degC. The slope of vs at the close from -40 to 125 degC falls
+from 0.83 to 0.81 mV/K at tt. The rows stack_wiring, track_settled and stray_share stay met at
+every corner.
 
 In the core, the transfer bench at tt with this extraction (`signoff sim
 signoff/westhermsense.toml transfer --corner tt`) read vs at the close from 0.523 V at -40 degC
@@ -95,6 +103,60 @@ kit's sf and fs models included in place of ss. vs at the close is always taken 
 
 The sf process gives the lowest vs, 4 mV above the 0.35 V target, because the fast NMOS stack
 discharges furthest.
+
+### Load on vs
+
+In hold, vs carries the stack's gates, mp3's drain, the MIM, the core's wire and the gate of the
+converter's input pair (nfet_05v0_nvt, W 40, L 4). The pair's source follows vs in closed loop, so
+most of its 160 um^2 of gate is bootstrapped. The vsload bench measures the whole load as the
+imaginary part of the admittance that a source at vs sees, with the loop closed and the ring on
+the converter's bias but stopped, at 100 kHz and 1 MHz and with vs at 0.35, 0.45 and 0.55 V. A
+second copy with the converter alone gives the pair's share. The row vs_capacitance takes the
+smallest of the six figures and asks at least 150 fF, so that n*kT/(2C) stays within the noise
+line at 1.3 degC/mV (review Y5).
+
+`signoff sim signoff/westhermsense.toml vsload --corner CORNER` on commit fed215c, with the
+extracted sense cell and again with `--schematic`:
+
+| figure (fF) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| smallest, extracted sense cell (row vs_capacitance) | 457 | 460 | 473 |
+| smallest, schematic | 421 | 425 | 437 |
+| vs at 0.45 V, 100 kHz, extracted | 554 | 481 | 601 |
+| vs at 0.45 V, 100 kHz, schematic | 517 | 446 | 564 |
+| input pair's gate, vs 0.35 to 0.55 V | 88 to 81 | 88 to 81 | 90 to 83 |
+
+The stack's gates carry most of it, and their share grows with vs as the channel leaves depletion.
+The figure at 1 MHz is the lower one, because the stack's inner nodes no longer follow. The
+extraction adds its 37 fF of wire on vs. At the smallest 421 fF, n*kT/(2C) with n = 1.5 at
+125 degC is 0.10 mV rms, about 0.13 degC. The MIM is kept for its shielding and linearity,
+although the pair's gate now gives about as much capacitance as the MIM does.
+
+### Re-track between conversions
+
+Back-to-back conversions track for RETRACK_CYC = 4 cycles (0.2 us) instead of the 0.4 us wake,
+starting from the last window's end, where vs is 0.38-0.55 V. The tracking source of four mp2
+units drives 8.6, 5.1 and 10.7 uA at tt, slow_cold and fast_hot into vs at 0.55 V (an operating
+point of the schematic cell with th low), well above the 3 uA that review Z4 asks for four
+cycles. The re-track therefore ends a few mV under the wake's value, and the log regime forgets
+that before the window opens. The system bench compares the first conversion, which follows the
+wake, with the third, which follows a re-track as the second does:
+
+| figure | tt | slow_cold | bound |
+|---|---|---|---|
+| vs at th rise, first / third conversion (V) | 1.3174 / 1.3154 | 1.1304 / 1.1257 | |
+| window mean of vs, first / third conversion (V) | 0.502746 / 0.502758 | 0.571364 / 0.571340 | |
+| vs_mean_13_mv (mV) | 0.012 | 0.024 | <= 0.3 |
+| g at th rise, first / third conversion (V) | 1.7866 / 1.7650 | 1.6087 / 1.6030 | |
+| g settled within 1 %, from the start of the wake (0.398 us) / the re-track (0.198 us) (us) | 0.119 / 0.116 | 0.145 / 0.087 | |
+| results of the three conversions | 1080, 1080, 1080 | 838, 838, 838 | |
+| t_valid_us, first valid conversion | 5.05, first | 5.05, first | <= 6 |
+
+These come from `signoff sim signoff/westhermsense.toml system --corner CORNER` on commit fed215c,
+with wts_vcobias on its schematic and the other leaves from their extractions. The tracking
+current and the re-track's length hold review Z4 as they stand, so wts_sense is unchanged. While
+tracking, vs is above the amplifier's input range and g sits near VDDA, 22 mV lower after the
+re-track than after the wake at tt. The first and third results agree.
 
 ## Converter
 
@@ -946,7 +1008,7 @@ VDDD, because the logic takes the rising and the falling edges.
 | transfer | one conversion at -40, 0, 27, 50, 85, 100 and 125 degC | trim_err_max_c, lsb_per_c_min, f_min_mhz, f_max_mhz, vs_min_v |
 | supply | trim at 0 and 100 degC with VDDA at 1.8 V, readings at 27 degC at 1.71, 1.80, 1.89 V | c_per_100mv |
 | spread | mismatch samples at 27 degC, mismatch-free trim at 0 and 100 degC | reading_c |
-| system | whole circuit with the logic in d_cosim: three back-to-back conversions, then power-down | t_valid_us, t_wake_us, p_conv_mw, count_err_lsb |
+| system | whole circuit with the logic in d_cosim: three back-to-back conversions, then power-down | t_valid_us, t_wake_us, p_conv_mw, count_err_lsb, vs_mean_13_mv, g_th_13_mv |
 | powerdown | power-down entered in mid-window with the ring running, VDDD at 1.62 V | i_vdda_ua (also i_vddd_ua, i_conv_ua) |
 | startup | pd falls with both supplies up, th and vco_en held low | t_settle_us |
 
@@ -956,6 +1018,14 @@ and the waveform's own count of vco edges in it is compared with the result bus,
 th falls. t_valid_us runs from the fall of pd to the load of the first result that lies within
 1 LSB of the third. p_conv_mw is the mean VDDA power from the fall of pd to the first load. A run
 with fewer than three conversions, a missing edge or an unreadable bus fails.
+
+The system bench also shows whether every conversion starts from the same state. For each
+conversion k it prints the mean of vs over the window (vs_mean_k_v), vs and g 2 ns before th
+rises (vs_th_k_v, g_th_k_v), the length of the track before it (track_k_us, the wake or the
+re-track) and the time from the start of that track after which g stays within 1 % of its value
+at th rise (g_settle_k_us). vs_mean_13_mv and g_th_13_mv are the differences between the first
+conversion and the third. vs is probed as v(xdut.xcore.vs) and g as v(xdut.xcore.g), where ga and
+g are joined in wts_core. A waveform without either node fails the post.
 
 The spread bench runs once for each mismatch sample. Each sample simulates its own conversion at
 27 degC, and then, in one ngspice process, the two mismatch-free conversions at 0 and 100 degC that
@@ -993,8 +1063,9 @@ crossings-system`. Their results are kept in the crossing record (westhermsense 
 
 ### sense
 
-The sense bench drives wts_sense alone with 3 fF on vs. pdb and th come from PWL sources with
-100 ps edges through a 2 kohm poly resistor of the kit each, as a standard cell would drive them.
+The sense bench drives wts_sense alone with 86.5 fF on vs for the input pair and the wire. pdb
+and th come from PWL sources with 100 ps edges through a 2 kohm poly resistor of the kit each, as
+a standard cell would drive them.
 Every figure is read at a port, so the bench runs on the extracted cell, whose devices are
 renumbered and keep no schematic names.
 
@@ -1021,6 +1092,21 @@ sense_separate with the schematic's devices. Its figures therefore come from sch
 | track_err_mv | vs after the wake minus vs after 10 us of tracking | track_settled |
 | stray_pct | stray current as a share of the stack's current at the close | stray_share |
 | vs_close_separate_min_v | the same for the other wiring | |
+
+### vsload
+
+The vsload bench finds the capacitance on vs in hold (section "Load on vs"). A source at vs with
+an AC magnitude of 1 V drives wts_sense (th and pdb at VDDA), wts_vcobias with ga and g joined,
+wts_vco on its bias with run low, and the core's 1.5 fF of wire. A second source drives
+wts_vcobias and wts_vco alone. At vs = 0.35, 0.45 and 0.55 V an operating point is taken, and the
+deck stops with an error if x is more than 5 mV from vs, because the loop would then not be
+closed. The capacitance is the imaginary part of each source's current over 2*pi*f.
+
+| figure | meaning | row |
+|---|---|---|
+| c_vs_ff_vsNNN, c_vs_1meg_ff_vsNNN | whole load at 100 kHz and 1 MHz, vs = NNN mV | |
+| c_pair_ff_vsNNN | the converter alone at 100 kHz | |
+| c_vs_min_ff | smallest whole load of the six | vs_capacitance (>= 150 fF) |
 
 ### vcobias
 

@@ -536,3 +536,19 @@ of attempts 2 and 3 were computed from the counts that run printed.
     was already missed, and the trimmed error at fast_hot follows the converter's own curve
     (model_trimmed_error 5.20 degC there), so the next converter cut, not the ring's layout, is
     where it must be met.
+
+## Load on vs and the re-track
+
+S80. **The sense bench understated the load on vs.** It loaded vs with 3 fF for the converter's
+    input and the wire, which fitted the first cut's small native follower. The second cut of
+    wts_vcobias puts a native pair of W 40, L 4 on vs, and the vsload bench gives 81-90 fF for
+    its gate in closed loop at every corner (commit fed215c). With 3 fF the bench read vs at the
+    close 5-10 mV lower than the core does. Fix: the bench loads vs with 86.5 fF (the pair and the
+    wire). On commit fed215c the rows stack_wiring, track_settled and stray_share stay met at the
+    three corners (design notes, section "Results").
+
+S81. **The first vsload run reported no smallest capacitance.** c_vs_min_ff came out as its
+    starting value of 1e9 at every corner, although every single figure was right. Cause: in an
+    AC plot the frequency vector is complex, so a capacitance computed with it is complex too, and
+    ngspice's `<` between complex vectors in the deck's `if` was never true. Fix: the deck divides
+    by real(frequency), so the figures are real and the comparisons work.
