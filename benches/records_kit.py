@@ -94,9 +94,9 @@ def run(folder: Path, name: str, deck: str) -> Path:
     return raw
 
 
-def run_all(folder: Path, decks: dict[str, str]) -> dict[str, Path]:
-    """Run decks two at a time; every failure is raised."""
-    with ThreadPoolExecutor(PARALLEL) as pool:
+def run_all(folder: Path, decks: dict[str, str], parallel: int = PARALLEL) -> dict[str, Path]:
+    """Run decks `parallel` at a time; every failure is raised."""
+    with ThreadPoolExecutor(parallel) as pool:
         futures = {name: pool.submit(run, folder, name, deck) for name, deck in decks.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -167,10 +167,10 @@ SPAN_S = (0.3e-6, 0.8e-6)
 
 
 def converter_deck(title: str, raw: str, corner: str, temp: float, vs: float,
-                   vdd_bias=None, vdd_vco=None) -> str:
+                   vdd_bias=None, vdd_vco=None, replace=None) -> str:
     spec = CORNERS[corner]
     return CONVERTER_DECK.format(
-        title=title, header=header(corner), netlist=netlist(), temp=temp, vs=vs, raw=raw,
+        title=title, header=header(corner), netlist=netlist(replace), temp=temp, vs=vs, raw=raw,
         vdd_bias=spec["vdd"] if vdd_bias is None else vdd_bias,
         vdd_vco=spec["vdd"] if vdd_vco is None else vdd_vco, vddd=spec["vddd"])
 
