@@ -4,13 +4,15 @@ Design review
 Every finding of the reviews held on this design, with its failing case, how severe it is, the fix
 (or why there is none), and the test or run that covers it. The reviews are the review of the
 architecture (F1-F10), the second review of the plan (S1), the review of the first cut (R1-R8) and
-the review of the revised plan (G1-G5), and the reviews of the converter's proposed change (V1-V8) and of its amendment (W1-W7), each held
-on the specification, the plan and the change alone, with single-device ngspice checks of the
-kit. F, S, R and G are described in full in the project's design review document
-(westhermsense: design review of the architecture); V and W are given in full here. X4, Y5 and Z4 come from the reviews of the converter's
-second cut, of the replica and of the second cut's numbers, in the same document as F. Severity is high where a
-binding row of the specification fails, medium where a design budget or margin fails, and low
-where a check or record was missing.
+the review of the revised plan (G1-G5), and the reviews of the converter's proposed change (V1-V8)
+and of its amendment (W1-W7), each held on the specification, the plan and the change alone, with
+single-device ngspice checks of the kit. F, S, R and G are described in full in the project's
+design review document (westhermsense: design review of the architecture); V and W are given in
+full here. X1-X5, Y1-Y5 and Z1-Z5 come from the reviews of the converter's second cut, of the
+replica and of the second cut's numbers, held by reading and arithmetic alone, in the same
+document as F. The replica was dropped for Y1 and is not built, so Y1, Y2 and Y4 give the reasons
+for that choice. Severity is high where a binding row of the specification fails, medium where a
+design budget or margin fails, and low where a check or record was missing.
 
 The figures in the last column come from the run named under the table.
 
@@ -282,6 +284,45 @@ The figures in the last column come from the run named under the table.
      - name the device that is the compensation branch, or take the deviation to the customer
      - review of any cut that adopts it
      - not built
+   * - X1
+     - at slow_cold with vs at 0.55 V the native pair's sources sit at 0.22-0.25 V, and pfet_01v8
+       loads, which need up to 1.37 V of source-gate voltage, leave their drains at 0.25 V. The
+       pair keeps 0-30 mV of Vds where it needs 60-80 mV, so the loop has almost no gain
+     - high
+     - pfet_01v8_lvt loads (W 32, L 12), so ga reaches 1.45 V at slow_cold, and a native pair
+       (nfet_05v0_nvt, W 40, L 4) whose W/L of 10 leaves its tail 0.12 V there. The pass device
+       is an lvt device too, so g stays inside the loads' range with vs at 0.65 V (design
+       failures record, item 72)
+     - bench ``stability`` at slow_cold: x held within 5 mV of vs, and the loop gain at 10 Hz and
+       the phase margin at vs 0.35, 0.45 and 0.55 V; row ``input_loop_margin``; bench
+       ``transfer`` at slow_cold, rows ``resolution`` and ``trimmed_error``
+     - input_loop_margin @final@; dc_gain_db_vs550 at slow_cold @final@; resolution and
+       trimmed_error at slow_cold @final@
+   * - X2
+     - with the ring's own coefficient flattened, the slope is 0.18 %/K from vs plus 0.05 %/K
+       from res_high_po. The plan's 700 counts then give about 1.6 LSB/degC at tt, and 2.8 LSB of
+       quantisation at -40 degC is 1.8 degC, which takes the trimmed error to 3.3 degC at tt
+     - high
+     - a flattest step of at least 2.5 LSB/degC at every corner, so that the 2.8 LSB of
+       quantisation cost about 1.1 degC (the review asked 3, the plan's budget lines give 2.5).
+       Both edges of the ring are counted: the logic holds two chains summed at the load, and
+       the measurement code and the model count the same edges. The ring is sized for it in the
+       second cut of wts_vco
+     - logic bench, both edges at 20-400 MHz (row ``logic_bench``); bench ``system``, row
+       ``count_match``; bench ``transfer`` at every corner, rows ``resolution`` and
+       ``trimmed_error``
+     - resolution @final@; trimmed_error @final@; logic_bench @final@; count_match @final@
+   * - X3
+     - two readings 90 mV apart each carry up to 1 LSB of rounding (see G2), 1.1 degC/100 mV at
+       2 LSB/degC, so the supply budget came to 2.1-2.8 degC/100 mV against the limit of 2
+     - high
+     - two counts' quantisation in the supply budget, 2 LSB over 90 mV at 2.5 LSB/degC
+       (0.9 degC/100 mV), beside the sense at 0.4 and the converter at 0.5 degC/100 mV (at most
+       0.08 %/100 mV), 1.8 degC/100 mV in all. The bias network alone moves I_nb by 0.033-0.037
+       %/100 mV at fixed vs (converter record, section "Second cut: wts_vcobias")
+     - bench ``supply`` at every corner, row ``supply_sensitivity``; bench ``vcoblock``, row
+       ``vco_supply``; the converter record's supply table by block
+     - supply_sensitivity @final@; vco_supply @final@
    * - X4
      - a slow input loop still slews after th rises and kicks vs through the pair's overlap, so
        the first result differs from the third
@@ -291,12 +332,110 @@ The figures in the last column come from the run named under the table.
      - bench ``system``: g at th rise and its settling for each conversion (g_th_13_mv,
        g_settle_k_us); row ``first_result_time``
      - g_th_13_mv 21.6 / 5.7 / - mV; g settled 0.12 / 0.15 / - us into the wake
+   * - X5
+     - vs on the non-inverting input and x on the inverting one with a PMOS pass device is a
+       positive loop. From power-down g stays high, I_in stays at zero and the ring stalls with
+       err set. A PMOS copy feeding a PMOS diode has nothing to sink its current either
+     - high
+     - the first cut's branch kept: an NMOS pass device (mps) pulls I_in from the compensation
+       branch's diode mpd at pbias into R, with x on the inverting input and vs on the
+       non-inverting one, so g rising raises x. The start-up pulls pbias down until g lifts the
+       pass device
+     - bench ``stability``: the deck stops unless the loop gain is positive at 10 Hz; row
+       ``input_loop_margin``; bench ``startup``: g and x settle from power-down, row
+       ``bias_startup``; bench ``system``, row ``count_match``
+     - input_loop_margin @final@; bias_startup @final@; count_match @final@
+   * - Y1
+     - at fast_hot the replica's drain strip leaks about 15 pA, 15 % of its 0.1 nA bias, so vr
+       falls 7-10 mV, 10-11 degC of reading after the trim. A bias large enough to drown the
+       leakage leaves vs - vr at 0.06-0.1 V, where 1 mV of mismatch costs 3-6 degC
+     - high
+     - no replica, because no bias both drowns the leakage and leaves vs - vr large enough to
+       read. The converter reads vs alone, and R's second-order coefficient with a converter
+       coefficient of +0.04 %/K at fixed current straightens the count
+     - not built: the replica was dropped. The straightening that replaces it is covered by
+       row ``trimmed_error`` (see R2 and Y3)
+     - not built
+   * - Y2
+     - vr carries about 1.1 pF on 0.1 nA (0.37 ms). A native pair large enough for 0.7 mV puts
+       about 25 fC on it as its tail starts, a 21 mV step, and vr drifts back through the first
+       three results
+     - high
+     - none needed, because no nA node is read once the replica is dropped. A later node of this
+       kind is read through a follower that stays biased in power-down, and its settling is
+       shown from the wake through the third conversion
+     - not built: the replica was dropped for Y1. The pair's kick on vs itself is covered under
+       X4 (bench ``system``)
+     - not built
+   * - Y3
+     - at slow_cold, where res_high_po is 14 % higher, 900 counts at 27 degC gave 2.1-2.4
+       LSB/degC, and the trimmed error reached 3.1 degC with the plan's bow
+     - high
+     - the count sized at the flattest step of the slowest corner, about 1630 counts at 27 degC
+       at slow_cold with both edges counted (see Z5)
+     - bench ``transfer`` at slow_cold: its counts and row ``resolution``; row
+       ``trimmed_error``
+     - resolution at slow_cold @final@; count at 27 degC at slow_cold @final@; trimmed_error at
+       slow_cold @final@
+   * - Y4
+     - VDDA ramps from zero and en rises 100 us later, while vr is still near 9 mV, so the first
+       results read above 500 degC with valid set
+     - high
+     - none needed, because no slow reference is built once the replica is dropped. A later
+       slow reference holds valid low until it has settled, shown by a run from a cold supply
+       ramp
+     - not built: the replica was dropped for Y1. The bias network's own start-up is covered
+       under R6 (row ``bias_startup``)
+     - not built
    * - Y5
      - at 70 fF on vs, n*kT/(2C) is 0.33 degC rms at 1.7 degC/mV, over the 0.25 degC line
      - medium
      - at least 150 fF on vs at 1.3 degC/mV
      - bench ``vsload``: admittance of vs in hold, loop closed; row ``vs_capacitance``
      - vs_capacitance 457 / 460 / 473 fF (met)
+   * - Z1
+     - 2.5 LSB/degC at slow_cold needs about 1790 counts at tt, a 256 MHz ring with both edges,
+       and a conversion then costs about 128 s of CPU. The spread bench alone takes 3.1 CPU
+       hours and CI about 5.9, 44 minutes on 8 cores against its aim of 30
+     - medium
+     - savings that weaken no bench (time step, samples and temperatures kept): conversions end
+       1 ns after the window's close, the system bench after the third load, each spread sample
+       runs its two trim conversions in one ngspice process of its own, and the second cut of
+       wts_vco keeps the ring's switching nodes to those it needs. No count is lowered below
+       what the supply and trimmed-error lines need. CI's wall and CPU time are written in the
+       README
+     - `.ci/run` on a clean clone on 8 cores, its wall and CPU time; bench ``spread`` (row
+       ``untrimmed_sigma``, 30 samples)
+     - wall time @final@; CPU time @final@
+   * - Z2
+     - at tt on the supply bench the loop fixes I_in, so pbias follows VDDA one for one, while the
+       ring's PMOS starving devices have their sources on the follower's rail. Each 90 mV step
+       moves their gate-source voltage by 90 mV, about 60 % of their current, or 200
+       degC/100 mV
+     - high
+     - an NMOS copy of nbias feeds a PMOS diode whose source is the ring's rail (pr), and pr,
+       never pbias, biases the PMOS starving devices, its mismatch counted in the copies' line.
+       The up-converter's PMOS copy is cascoded (muc), and the bias network's supply shift was
+       measured at fixed vs before the ring is sized (see X3). The ring's part comes with the
+       second cut of wts_vco
+     - bench ``vcoblock``, row ``vco_supply``; bench ``supply``, row ``supply_sensitivity``;
+       bench ``transfer``; the converter record's supply table by block
+     - vco_supply @final@; supply_sensitivity @final@
+   * - Z3
+     - a starved stage's output starts to fall near the rail minus the PMOS threshold and to rise
+       near the NMOS threshold, and the period keeps both however wide the switches are: 0.4 %
+       of f for a minimum switch's 24 mV, and a ring coefficient of 0.11-0.2 %/K that differs
+       between corners by at least 0.04 %/K, four times gamma's tolerance
+     - high
+     - each starved node is sensed by one plain inverter on the rail, whose single trip point
+       cancels over a period, and its sharp output switches the next starved stage, with an odd
+       number of inversions around the loop. f is then about I/(N*C*Vrail), so the rail's own
+       coefficient is part of gamma (+0.04 +- 0.01 %/K at every corner). Built in the second cut
+       of wts_vco
+     - bench ``vcoblock``: f against vs, row ``vcobias_monotonic``; bench ``transfer`` at every
+       corner, rows ``trimmed_error`` and ``resolution``; the converter record's frequency at
+       fixed vs over seven temperatures against +0.04 %/K
+     - vcobias_monotonic @final@; trimmed_error @final@; resolution @final@
    * - Z4
      - a re-track of four cycles at 0.5 uA lifts vs only to about 0.77 V, so the first and third
        window means of vs differ by 1.4 mV
@@ -305,9 +444,24 @@ The figures in the last column come from the run named under the table.
        5.1-10.7 uA into 0.55 V, so four cycles suffice
      - bench ``system``: window means of vs of the first and third conversions (vs_mean_13_mv)
      - vs_mean_13_mv 0.012 / 0.024 / - mV (0.3 at slow_cold)
+   * - Z5
+     - slow_cold's own slope is 0.153 %/K, so 2.5 LSB/degC needs 1634 counts there, not 1560. The
+       fastest case, fast_hot at -40 degC, is then about 2230 counts at 318 MHz, 10 % under the
+       project's 350 MHz row
+     - medium
+     - the count sized from slow_cold's own slope, about 1630 counts at 27 degC there. The logic's
+       bench sweeps 20-400 MHz, which covers the ring's span of about 196-319 MHz with more than
+       10 % to spare at both ends, the flow times the counter with a 400 MHz vco clock on both
+       edges, and the project's range rows bound the ring at every corner
+     - logic bench (row ``logic_bench``); bench ``flow``, rows ``flow_setup_slack`` and
+       ``flow_hold_slack``; bench ``transfer``, rows ``resolution``, ``vco_range_low`` and
+       ``vco_range_high``
+     - resolution @final@; vco_range_low @final@; vco_range_high @final@; logic_bench @final@;
+       flow_setup_slack @final@
 
 Figures are given at tt / slow_cold / fast_hot. They come from `.ci/run` on a clean clone of commit
-ccef27f (2026-12-24), with every leaf of the core simulated from its extracted layout. The rows X4, Y5
-and Z4 come from `signoff sim` of the benches named, on commit fed215c, with wts_vcobias on its
-schematic. All five
-planted faults were caught in that run.
+ccef27f (2026-12-24), with every leaf of the core simulated from its extracted layout, and all five
+planted faults were caught in that run. The rows X4, Y5 and Z4 come from `signoff sim` of the
+benches named, on commit fed215c, with wts_vcobias on its schematic. The rows X1-X3, X5, Y3, Z1-Z3
+and Z5 come from `.ci/run` on a clean clone of commit @final@, with every leaf of the core
+simulated from its extracted layout.
