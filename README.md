@@ -2,10 +2,10 @@
 
 westhermsense is a duty-cycled on-die temperature sensor, a hard macro for a SKY130
 power-management chip. The regulator's control loop polls it between conversions for thermal
-foldback and shutdown. A sub-threshold NMOS stack discharges a sampled node vs, and vs biases a
-current-starved ring VCO. The control logic counts the ring's rising edges in a window timed by
-the chip's 20 MHz clock and returns a 12-bit count, which the host trims with two points (0 and
-100 degC, F = mT + b).
+foldback and shutdown. A sub-threshold NMOS stack discharges a sampled node vs. An amplifier loop
+holds vs across a resistor R, and the current vs/R biases a current-starved ring VCO. The control
+logic counts the ring's rising edges in a window timed by the chip's 20 MHz clock and returns a
+12-bit count, which the host trims with two points (0 and 100 degC, F = mT + b).
 
 All five leaves of the core are drawn in Magic, and each is signed off as a drawn leaf in its own
 configuration. Their extraction (capacitance only) is simulated in every bench of the core. The
@@ -32,8 +32,10 @@ the timing and the trim procedure for an integrator.
  |  wts_sense:   reference -> tracking source -> T/H switch -> vs -> four  |
  |               long nfet_01v8 in series, gates on vs -> footer; 80 fF    |
  |               MIM on vs (drawn)                                         |
- |  wts_vcobias: vs -> input -> diode-connected branch -> pbias            |
- |               -> NBias up-converter -> nbias; rail reference vref       |
+ |  wts_vcobias: amplifier holds x at vs across R (res_high_po), so the    |
+ |               pass device draws I_in = vs/R from the diode-connected    |
+ |               branch at pbias -> cascoded NBias up-converter -> nbias;  |
+ |               rail reference vref                                       |
  |  wts_vco:     current-starved ring on a rail that VDDA does not move;   |
  |               gated stage; tap inverters -> tap, tapb                   |
  |  wts_vcoout:  mirror level shifter from the ring's taps to VDDD -> vco  |
@@ -107,11 +109,13 @@ was generated from that run.
 | wts_vcoout: vco_duty | <= 0.1 | 0.048 | 0.077 | 0.039 | met, extracted |
 | wts_lshift: control_delay (ns) | <= 5 | 1.01 | 1.52 | 0.78 | met, extracted |
 
-The five drawn leaves pass DRC and LVS in their own configurations (806, 1700, 732, 253 and 417
-um^2). The routed logic covers 2572 um^2 on sky130hd. The drawn ring runs at about 60 % of its
-schematic's frequency, which is why resolution is missed at tt and slow_cold (design failures
-record, section "Ring layout (wts_vco)"). model_match is missed where one count is worth more than
-its 1 degC limit (design failures record, section "Model").
+The five drawn leaves pass DRC and LVS in their own configurations. In that run wts_sense, wts_vco,
+wts_vcoout and wts_lshift measure 806, 732, 253 and 417 um^2. The second cut of wts_vcobias, drawn
+since, passes DRC and LVS and measures 16,422 um^2 (`signoff run signoff/wts_vcobias.toml` on
+commit 5f74739). The routed logic covers 2572 um^2 on sky130hd. The drawn ring runs at about 60 %
+of its schematic's frequency, which is why resolution is missed at tt and slow_cold (design
+failures record, section "Ring layout (wts_vco)"). model_match is missed where one count is worth
+more than its 1 degC limit (design failures record, section "Model").
 
 ## Commands
 
