@@ -205,7 +205,7 @@ def shifted(device: Device, value: float) -> str:
 def ring_group(device: Device, diodes: set[str]) -> str:
     """Group of a ring device, from what it is wired to."""
     drain, gate, source, _ = (pin.lower() for pin in device.pins)
-    if device.kind.startswith("nfet") and "vdda" in (drain, source):
+    if re.match(r"xm(f|c|nc|pc|pg|dg|rr)$", device.name, re.I):
         return "rail follower and its cascode"
     if drain in diodes:
         return "pr diode and its feed"
@@ -224,7 +224,7 @@ def bias_group(device: Device) -> str:
 def group(devices: list[Device]) -> None:
     """Set each device's group."""
     diodes = {d.pins[0].lower() for d in devices
-              if d.cell == "wts_vco" and d.mos and d.pins[0] == d.pins[1]}
+              if d.cell == "wts_vco" and d.mos and d.pins[0] == d.pins[1]} - {"vdda", "vssa"}
     for device in devices:
         device.group = bias_group(device) if device.cell == "wts_vcobias" else ring_group(device, diodes)
 

@@ -187,12 +187,34 @@ gain there fell to 30 dB (design failures record, item 72). The start-up (mst, m
 vpc down while sn is high, which starts the tail, the copies and vref. msn ends it once g lifts the
 pass device, so the start-up is off whenever I_in flows.
 
-In wts_vco a native follower (W 28, L 0.9) sets the ring rail vring one Vgs below vref, so VDDA
-does not set the swing. The ring has a NAND3 gated stage (run, pdb, feedback), unstarved, and four
-starved stages. The NMOS starving devices mirror nbias, and the PMOS ones mirror the pr diode mpb,
-which mnb feeds from nbias. Two small inverters buffer the taps n1 and n2 to tap and tapb. Their
-rail vtb comes from vring through a PMOS switch (t0h) that opens in power-down, and two small NMOS
-(t1c, t2c) then hold tap and tapb at VSSA, so the output stage on VDDD draws only leakage.
+In wts_vco (second cut) a native follower mf (nfet_03v3_nvt, W 200, L 0.9) sets the ring rail
+vring one Vgs below vref, 1.00-1.13 V over the corners and temperatures. A second native of the same
+size, mc, cascodes its drain. The cascode's gate vrg sits one 5 V native diode (mdg) above mrr, a
+replica of the vref source in wts_vcobias, and mpg feeds it from a PMOS diode that an nbias unit
+drives, so vrg follows vref and not VDDA. A gate on VDDA would move the follower's drain with VDDA,
+and a 5 V native cascode would need its gate above what mpg can reach at 1.71 V (design failures
+record, items 82 and 83).
+
+The ring has three starved stages, and each of them is starved on both sides. The NMOS starving
+devices are three nbias units each (W 2, L 8, the nbias diode's own unit). The PMOS ones are three
+units (W 8, L 2) of the diode mpb, which three nbias units (mnb) feed, so the PMOS bias follows vring
+and not VDDA. Each starving current flows at all times. A pair of small switches steers it either
+to the stage's node o or to a dump (VSSA for the PMOS current, vring for the NMOS one), driven by
+the stage's input and its complement. The starving devices' drains therefore stay put, and their
+channel charge never enters the node, which long devices switched in series could not avoid (item
+80). A minimum sense inverter reads each node, and a second inverter drives the next stage's
+switches with a sharp edge. The sense inverter's single trip point delays a rising and a falling
+ramp in opposite directions, so it cancels over a period. The third stage's second inverter is a
+NAND3 with run and pdb, which holds the ring while the window is closed and in power-down.
+
+Two small inverters buffer a1 and i2 to tap and tapb. Their rail vtb comes from vring through a
+PMOS switch (t0h) that opens in power-down, and two small NMOS (t1c, t2c) then hold tap and tapb at
+VSSA, so the output stage on VDDD draws only leakage.
+
+At the rail that vref allows, about half of the period is gate delay, not the starved ramps, so
+the frequency follows vring more than I/(N*C*V) would, and the converter's coefficient at fixed
+current misses the plan's +0.04 %/K (item 84). The converter record, section "Second cut: wts_vco",
+gives the figures.
 
 | port | cell | meaning |
 |---|---|---|

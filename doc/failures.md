@@ -586,3 +586,51 @@ of attempts 2 and 3 were computed from the counts that run printed.
     AC plot the frequency vector is complex, so a capacitance computed with it is complex too, and
     ngspice's `<` between complex vectors in the deck's `if` was never true. Fix: the deck divides
     by real(frequency), so the figures are real and the comparisons work.
+
+## Converter, second cut: wts_vco
+
+The trial rings below were run as netlists in the converter deck of the records (wts_vcobias on
+its schematic, vs fixed at 0.495, 0.515 and 0.477 V at tt, slow_cold and fast_hot, seven
+temperatures, and VDDA at 1.71 and 1.89 V at 27 degC), and where named, in the transfer bench
+(`signoff sim signoff/westhermsense.toml transfer --corner CORNER --schematic` on commit 0166bcf,
+with the trial netlist in place of build/xschem/wts_vco.spice).
+
+80. **Long starving devices in series with the switches stalled the ring.** With the starving
+    devices long (W 2, L 8 units for the NMOS, as the nbias diode) and in series with the
+    switches, either order failed. With the switch at the rail and the starving device at the node,
+    the starving device's channel (about 0.5 pF for four units) was charged and emptied at every
+    edge, and the ring ran at 7-10 MHz. With the starving device at the rail, its drain rose to the
+    rail between edges and its channel charge entered the node at the next edge. Fix: each starving
+    current is steered, to the node or to a dump (VSSA for the PMOS current, vring for the NMOS
+    current), by a pair of small switches driven by the stage's input and its complement, so the
+    starving devices conduct all the time and their drains stay put.
+81. **A 5 V native follower left too little rail at slow_cold.** An nfet_05v0_nvt follower (W 400,
+    L 1.5) moves vring by only 0.02-0.08 mV per 100 mV of VDDA without a cascode, but its Vgs leaves
+    vring at 0.92-0.94 V. At slow_cold the switches and inverters then run near their thresholds,
+    and the frequency at fixed vs fell 3 % below the 0-100 degC line at -40 degC. The transfer bench
+    gave a trimmed error of 22.6 degC and 0.35 LSB/degC at slow_cold (2.26 degC and 1.5 LSB/degC at
+    tt). With L 0.9 (vring near 0.98 V) it still gave 13.9 degC at slow_cold. Not kept.
+82. **The 3.3 V native follower's drain pull moved the ring.** An nfet_03v3_nvt follower of W 200
+    leaves vring at 1.06-1.13 V, where the bend at fixed vs stays within 0.7 % and the transfer
+    bench gave 0.86, 2.79 and 5.33 degC of trimmed error at slow_cold, tt and fast_hot. But the
+    follower's drain moves vring by 3.5-3.7 mV per 100 mV of VDDA, and at that rail about half of
+    the period is fixed gate delay, so the frequency goes with about the square of vring and the
+    converter moved 0.38-0.62 %/100 mV at fixed vs. Fix: a cascode on the follower's drain (the
+    plan's), whose gate sits one 5 V native Vgs above a replica of the vref source (next item).
+83. **The cascode's gate could not sit on VDDA or on a 5 V native above vref.** A gate tied to VDDA
+    moves the follower's drain with VDDA, which is what the cascode is for. A 5 V native cascode
+    (Vgs about 0.4 V) needs its gate near vring + 0.55 V, 1.6-1.65 V, where the PMOS that feeds it
+    has no room at 1.71 V (the first trial put vrg at 1.605-1.649 V and left the supply shift at
+    0.26-0.51 %/100 mV). Fix: the cascode is a second nfet_03v3_nvt as large as the follower, and
+    its gate sits one nfet_05v0_nvt diode (W 40, L 1) above a pfet_01v8 replica of the vref source,
+    near 1.52 V. The converter then moves 0.19, 0.34 and 0.16 %/100 mV at fixed vs (tt, slow_cold,
+    fast_hot), still over the plan's 0.08: vring moves 1.2-1.4 mV per 100 mV through the cascode's
+    bias and its own drain pull.
+84. **The converter's coefficient at fixed current misses +0.04 %/K.** On the ring that was kept,
+    it is -0.11, -0.08 and -0.15 %/K (0-100 degC, at tt, slow_cold and fast_hot), against the
+    plan's +0.04 +- 0.01. The ring at fixed current is not I/(N*C*V): a current sweep at a fixed
+    1.1 V rail (one to four units a side) fits a period of 4.5 ns/k + 2.0-2.4 ns at tt, so about half
+    of the period at the kept current is gate delay, which grows with temperature, and vring itself
+    falls 0.45 mV/K. Not fixed in this cut: the rail cannot rise (vref is 1.07-1.31 V), and a
+    correction share at pbias lies in wts_vcobias, which is drawn and signed off. The trimmed error
+    follows it, worst at fast_hot.
