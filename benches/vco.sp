@@ -1,8 +1,9 @@
 vco bench: wts_vco alone
 * nbias and vref at the converter's tt operating point for vs 0.43 V
+* read as 0.3-0.5 us means from the vcoblock deck at tt, vs 0.43 V, wts_vcobias extracted (commit 8203514)
 .param vdd = 1.8
-.param vnbias = 0.7615
-.param vref = 1.2239
+.param vnbias = 0.8106
+.param vref = 1.2027
 .param t0 = 10n
 .param tedge = 100p
 .param tstop = 400n

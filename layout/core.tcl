@@ -357,12 +357,12 @@ proc riser {net x} {
     lappend track_x(high,$net) $x
 }
 
-proc draw_tracks {} {
+proc draw_tracks {{half 0.15}} {
     global track_y track_x
     foreach key [array names track_x] {
         set xs [lsort -real $track_x($key)]
         set y $track_y($key)
-        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.15}]
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.16}] [expr {$y + $half}]
     }
 }
 
@@ -718,236 +718,446 @@ proc wts_vcobias {} {
     }
 }
 
-# Draw one starved stage as a column: starving PMOS, switch PMOS, switch NMOS, starving NMOS
-# The input line joins both switch gates through the gap and meets the track at in_y; the
-# output drain meets its own track at out_y.
-proc starved_stage {x0 in_y out_y} {
-    strip plvt $x0 10.3 4.0 {1.0}
-    strip plvt [expr {$x0 + 1.46}] 7.6 1.68 {0.35}
-    strip n [expr {$x0 + 1.66}] 3.0 0.84 {0.15}
-    strip n [expr {$x0 + 0.2}] 0.0 2.0 {1.0}
+# Draw one unit with its gate across: diffusion along x, gate length along y, a contact bar at
+# each end (source below, drain above)
+proc unit {kind x y width length} {
+    set gate ""
+    switch $kind {
+        n    { set diff ndiff; set contact ndiffc }
+        plvt { set diff pdiff; set contact pdiffc; set gate pfetlvt }
+    }
+    set top [expr {$y + $length + 0.92}]
+    rect $diff $x $y [expr {$x + $width}] $top
+    rect poly [expr {$x - 0.13}] [expr {$y + 0.46}] [expr {$x + $width + 0.13}] [expr {$top - 0.46}]
+    if {$gate ne ""} {
+        rect $gate $x [expr {$y + 0.46}] [expr {$x + $width}] [expr {$top - 0.46}]
+    }
+    foreach cy [list [expr {$y + 0.23}] [expr {$top - 0.23}]] {
+        rect $contact [expr {$x + 0.06}] [expr {$cy - 0.085}] [expr {$x + $width - 0.06}] [expr {$cy + 0.085}]
+        rect locali [expr {$x - 0.02}] [expr {$cy - 0.085}] [expr {$x + $width + 0.02}] [expr {$cy + 0.085}]
+        rect viali [expr {$x + 0.06}] [expr {$cy - 0.085}] [expr {$x + $width - 0.06}] [expr {$cy + 0.085}]
+        rect metal1 $x [expr {$cy - 0.115}] [expr {$x + $width}] [expr {$cy + 0.115}]
+    }
+}
 
-    # Join the starving gates to the pr and nbias bars
-    rect poly [expr {$x0 + 0.46}] 9.62 [expr {$x0 + 1.46}] 10.3
-    rect poly [expr {$x0 + 0.66}] 2.0 [expr {$x0 + 1.66}] 2.55
+# Join a PMOS gate and the NMOS gate under it with a line of the NMOS length through the gap
+proc gate_line {x} {
+    global band
+    rect poly $x [expr {$band(n) + 0.42}] [expr {$x + 0.15}] $band(p)
+}
 
-    # Run the input line through the gap
-    rect poly [expr {$x0 + 2.12}] 3.84 [expr {$x0 + 2.27}] 7.6
+# Add a gate contact at (x, y) and tap it for a net on a gap level
+proc gate_pad {net x level} {
+    global track_y track_x
+    set y $track_y($level,$net)
+    poly_contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+    lappend track_x($level,$net) $x
+}
 
-    # Widen the line below the PMOS gate, where a pad on the top track would leave a poly notch
-    rect poly [expr {$x0 + 1.92}] 7.0 [expr {$x0 + 2.27}] 7.6
+proc level_via {net x level} {
+    global track_y track_x
+    via1 $x $track_y($level,$net)
+    lappend track_x($level,$net) $x
+}
 
-    # Contact the input on its track
-    poly_contact [expr {$x0 + 1.9}] [expr {$in_y - 0.085}] [expr {$x0 + 2.1}] [expr {$in_y + 0.085}]
-    via1 [expr {$x0 + 2.0}] $in_y
+# Tie a source column to a tap bar on li
+proc li_tie {x y1 y2} {
+    rect locali [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2)}]
+}
 
-    # Wire h, f and the output
-    rect metal1 [expr {$x0 + 1.575}] 9.28 [expr {$x0 + 1.805}] 10.3
-    rect metal1 [expr {$x0 + 1.775}] 2.0 [expr {$x0 + 2.005}] 3.0
-    rect metal1 [expr {$x0 + 2.385}] 3.84 [expr {$x0 + 2.615}] 7.6
-    via1 [expr {$x0 + 2.5}] $out_y
+# Run a metal1 stub from a drain column at y0 to a gate contact on the inverter at xi
+proc gate_stub {x y0 xi y} {
+    column $x $y0 $y
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$xi + 0.555}] [expr {$y + 0.115}]
+    poly_contact [expr {$xi + 0.555}] [expr {$y - 0.085}] [expr {$xi + 0.725}] [expr {$y + 0.085}]
+}
 
-    # Take the sources to the rails
-    rect metal1 [expr {$x0 + 0.115}] 14.3 [expr {$x0 + 0.345}] 14.9
-    rect metal1 [expr {$x0 + 0.315}] -1.0 [expr {$x0 + 0.545}] 0.0
+# Draw starved stage j at x0 in the switch rows: dump and output switches over hj and fj, the
+# sense inverter a and, for stages 1 and 2, the second inverter b. Levels A and I carry a and b
+# on to the next stage; dump and switch name the levels of this stage's own inputs.
+proc starved_stage {j x0 dump switch} {
+    global band
+    set yn $band(n)
+    set yp $band(p)
+    set prev [expr {$j == 1 ? 3 : $j - 1}]
+    set next [expr {$j + 1}]
+
+    # Switches: VSSA, dump, hj, output, oj over vring, dump, fj, output, oj
+    strip plvt $x0 $yp 0.84 {0.35 0.35}
+    strip nlvt [expr {$x0 + 0.2}] $yn 0.42 {0.15 0.15}
+    gate_line [expr {$x0 + 0.66}]
+    gate_line [expr {$x0 + 1.27}]
+    gate_pad a$prev [expr {$x0 + 0.735}] $dump
+    gate_pad i$j [expr {$x0 + 1.345}] $switch
+
+    # Take the dump's outer ends to VSSA above and vring below on metal2
+    column [expr {$x0 + 0.23}] [expr {$yp + 0.84}] $band(vssa)
+    level_via VSSA [expr {$x0 + 0.23}] p
+    column [expr {$x0 + 0.43}] $band(vring) $yn
+    level_via vring [expr {$x0 + 0.43}] n
+
+    # Drop hj and fj to their channels
+    drop h$j [expr {$x0 + 1.04}] [expr {$yp + 0.84}] high
+    drop f$j [expr {$x0 + 1.04}] $yn low
+
+    # Sense inverter a and second inverter b
+    set xa [expr {$x0 + 2.35}]
+    set xb [expr {$x0 + 3.89}]
+    set inverters $xa
+    if {$j < 3} {
+        lappend inverters $xb
+    }
+    foreach xi $inverters {
+        strip plvt $xi $yp 0.84 {0.35}
+        strip nlvt [expr {$xi + 0.2}] $yn 0.42 {0.15}
+        gate_line [expr {$xi + 0.66}]
+        li_tie [expr {$xi + 0.23}] [expr {$yp + 0.84}] $band(ntap)
+        li_tie [expr {$xi + 0.43}] $yn $band(ptap)
+        column [expr {$xi + 1.04}] $yn [expr {$yp + 0.84}]
+    }
+
+    # Meet a's gate line with each switch drain at its own end of the gap, so oj has no wire
+    # across the gap; b's gate takes a's output column at the lower end
+    set ylo [expr {$yn + 0.75}]
+    set yhi [expr {$yp - 0.4}]
+    rect poly [expr {$xa + 0.46}] [expr {$yp - 0.6}] [expr {$xa + 0.81}] $yp
+    gate_stub [expr {$x0 + 1.65}] $yn $xa $ylo
+    gate_stub [expr {$x0 + 1.85}] $yp $xa $yhi
+    if {$j < 3} {
+        gate_stub [expr {$x0 + 3.39}] $yn $xb $ylo
+        level_via a$j [expr {$x0 + 3.39}] A
+        level_via i$next [expr {$x0 + 4.93}] I
+    } else {
+        level_via a3 [expr {$x0 + 3.39}] W
+    }
 }
 
 proc wts_vco {} {
-    # Rows: NMOS starving 0-2, NMOS switches 3-3.84, ring tracks, PMOS switches 7.6-9.28,
-    # PMOS starving 10.3-14.3, vring rail, then the native follower.
-    # Neighbouring tracks carry nodes two stages apart, which mostly switch the same way.
-    set track(1) 4.35
-    set track(3) 5.05
-    set track(5) 5.75
-    set track(2) 6.45
-    set track(4) 7.15
+    track_reset
+    global track_y track_x band
 
-    # Place s4 s5, the bias column, s3 s2 from the inputs' side
-    # s4 stands left of s5 to keep n5, the longest node, at 11.42 um. With s5 at the end,
-    # every track would grow by 3.2 um.
-    set xbias 9.6
-    foreach {k x0} {4 3.2 5 6.4 3 12.8 2 16.0} {
-        starved_stage $x0 $track([expr {$k - 1}]) $track($k)
+    # Rows from the bottom: NMOS starving row, channel low, switch rows with the gap between,
+    # channel high, PMOS starving row, vring rail, then the rail follower and its cascode
+    set yns 0.0
+    set yps 23.2
+    set yr 35.6
+    set band(ptap) 12.6
+    set band(vring) 13.25
+    set band(n) 13.75
+    set band(p) 17.1
+    set band(vssa) 18.65
+    set band(ntap) 19.25
+    set right 47.72
+    set edge_l -2.4
+
+    # Channel tracks, the bias nets next to their rows
+    foreach net {pr pc f1 f2 f3} y {9.5 10.1 10.7 11.3 11.9} {
+        set track_y(low,$net) $y
+    }
+    foreach net {h1 h2 h3 pr} y {20.0 20.6 21.2 21.8} {
+        set track_y(high,$net) $y
+    }
+    set track_y(n,vring) $band(vring)
+    set track_y(p,VSSA) $band(vssa)
+
+    # Gap levels, from the NMOS row up
+    # a1-i2, a2-i3 and a3-i1 switch together in opposite directions, so no two of them are
+    # neighbours: W lies between A and I.
+    foreach level {A W I V} {
+        set levels($level) [expr {$band(n) + 1.2 + 0.42 * [lsearch {A W I V} $level]}]
+    }
+    foreach {level nets} {A {tap a1 a2} W {tapb a3 run pdb} I {i2 i3} V {pd i1}} {
+        foreach net $nets {
+            set track_y($level,$net) $levels($level)
+        }
     }
 
-    # Add a dummy at each end of both starving rows: PMOS on vring, NMOS on VSSA
-    foreach x0 {0.0 19.2} {
-        strip plvt $x0 10.3 4.0 {1.0}
-        rect poly [expr {$x0 + 0.46}] 14.3 [expr {$x0 + 1.46}] 14.8
-        poly_contact [expr {$x0 + 0.55}] 14.55 [expr {$x0 + 1.37}] 14.72
-        rect metal1 [expr {$x0 + 0.115}] 14.3 [expr {$x0 + 1.805}] 14.9
-        strip n [expr {$x0 + 0.2}] 0.0 2.0 {1.0}
-        rect poly [expr {$x0 + 0.66}] -0.52 [expr {$x0 + 1.66}] 0.0
-        poly_contact [expr {$x0 + 0.75}] -0.44 [expr {$x0 + 1.57}] -0.27
-        rect metal1 [expr {$x0 + 0.315}] -1.0 [expr {$x0 + 2.005}] 0.0
+    # Starving rows: 13 slots between end dummies, one copy of each group a third of the way
+    # Stages 1-3 and the diode share the centroid at slot 7; mnc takes the NMOS row's centre
+    # and a dummy the PMOS row's.
+    set order {X 1 2 3 D D 2 C 3 1 3 1 D 2 X}
+    set k 0
+    foreach group $order {
+        set x [expr {$k * 3.2}]
+        set pnet [dict get {X vring 1 h1 2 h2 3 h3 D pr C vring} $group]
+        set nnet [dict get {X VSSA 1 f1 2 f2 3 f3 D pr C pc} $group]
+
+        # PMOS W 8 L 2, source on the left up to the vring rail
+        set cols [strip plvt $x $yps 8.0 {2.0}]
+        column [lindex $cols 0] [expr {$yps + 8.0}] 32.6
+        if {$pnet eq "vring"} {
+            rect poly [expr {$x + 0.46}] [expr {$yps + 8.0}] [expr {$x + 2.46}] [expr {$yps + 8.75}]
+            poly_contact [expr {$x + 0.6}] [expr {$yps + 8.5}] [expr {$x + 2.32}] [expr {$yps + 8.67}]
+            rect metal1 [expr {$x + 0.115}] [expr {$yps + 8.44}] [expr {$x + 2.805}] [expr {$yps + 8.73}]
+            column [lindex $cols 1] [expr {$yps + 8.0}] 32.6
+            claim vring [lindex $cols 1] $band(ntap) $yps
+            column [lindex $cols 1] $band(ntap) $yps
+            mcon [lindex $cols 1] $band(ntap)
+        } else {
+            rect poly [expr {$x + 0.46}] [expr {$yps - 0.8}] [expr {$x + 2.46}] $yps
+            drop $pnet [lindex $cols 1] $yps high
+        }
+
+        # NMOS W 2 L 8, source below to the guard ring
+        set xn [expr {$x + 0.46}]
+        unit n $xn $yns 2.0 8.0
+        rect metal1 $xn -1.3 [expr {$xn + 2.0}] [expr {$yns + 0.23}]
+        if {$nnet eq "VSSA" && $k == 0} {
+            rect poly [expr {$xn - 1.0}] 4.0 $xn 4.9
+            poly_contact [expr {$xn - 0.86}] 4.365 [expr {$xn - 0.69}] 4.535
+            rect metal1 [expr {$xn - 0.95}] -1.3 [expr {$xn - 0.62}] 8.805
+            rect metal1 [expr {$xn - 0.95}] 8.575 $xn 8.805
+        } elseif {$nnet eq "VSSA"} {
+            set xe [expr {$xn + 2.0}]
+            rect poly $xe 4.0 [expr {$xe + 1.0}] 4.9
+            poly_contact [expr {$xe + 0.69}] 4.365 [expr {$xe + 0.86}] 4.535
+            rect metal1 [expr {$xe + 0.62}] -1.3 [expr {$xe + 0.95}] 8.805
+            rect metal1 $xe 8.575 [expr {$xe + 0.95}] 8.805
+        } else {
+            drop $nnet [expr {$xn + 1.0}] [expr {$yns + 8.69}] low
+        }
+        incr k
     }
 
-    # Place mpb over mnb at the centroid of their copies
-    strip plvt $xbias 10.3 4.0 {1.0}
-    strip n [expr {$xbias + 0.2}] 0.0 2.0 {1.0}
-    rect poly [expr {$xbias + 0.46}] 9.62 [expr {$xbias + 1.46}] 10.3
-    rect poly [expr {$xbias + 0.66}] 2.0 [expr {$xbias + 1.66}] 2.55
-    rect metal1 [expr {$xbias + 0.115}] 14.3 [expr {$xbias + 0.345}] 14.9
-    rect metal1 [expr {$xbias + 0.315}] -1.0 [expr {$xbias + 0.545}] 0.0
+    # Join the PMOS gates on pr under the row, the NMOS gates on nbias along the row
+    rect poly 3.66 [expr {$yps - 0.8}] 44.06 [expr {$yps - 0.4}]
+    gate_drop pr 13.5 [expr {$yps - 0.6}] high
+    rect poly 3.53 0.46 44.19 8.46
+    poly_contact 6.175 4.375 6.345 4.545
+    via1 6.26 4.46
+    rect metal2 $edge_l 4.31 6.42 4.61
 
-    # Draw the pr and nbias bars
-    rect poly 3.66 9.62 17.46 9.98
-    rect poly 3.4 2.23 17.66 2.57
+    # Tap both switch rows across the cell: VSSA below, vring above
+    tap_bar 0.0 [expr {$band(ptap) - 0.2}] $right [expr {$band(ptap) + 0.2}] 0
+    tap_bar 0.0 [expr {$band(ntap) - 0.2}] $right [expr {$band(ntap) + 0.2}] 0 n
+    foreach x [list 0.3 [expr {$right - 0.3}]] {
+        mcon $x $band(ptap)
+    }
+    rect metal1 -1.86 [expr {$band(ptap) - 0.145}] 0.445 [expr {$band(ptap) + 0.145}]
+    rect metal1 [expr {$right - 0.445}] [expr {$band(ptap) - 0.145}] 49.4 [expr {$band(ptap) + 0.145}]
 
-    # Wire pr: mpb drain to the bar and down to mnb drain
-    set xp [expr {$xbias + 1.69}]
-    poly_contact [expr {$xp - 0.1}] 9.715 [expr {$xp + 0.1}] 9.885
-    rect metal1 [expr {$xp - 0.115}] 9.65 [expr {$xp + 0.115}] 10.3
-    rect metal1 [expr {$xp - 0.115}] 1.5 [expr {$xp + 0.315}] 9.8
+    # Tap buffers at the left end: t0h in four fingers, then the buffers over the clamps
+    set xt 3.0
+    strip plvt $xt $band(p) 0.84 {0.35 0.35 0.35 0.35}
+    set xn [expr {$xt + 2.95}]
+    strip n $xn $band(n) 0.42 {0.15 0.15 0.15 0.15}
+    set xp [expr {$xn + 1.02}]
+    strip plvt $xp $band(p) 0.84 {0.35 0.35}
+    gate_line [expr {$xn + 1.68}]
+    gate_line [expr {$xn + 2.29}]
+    gate_pad a1 [expr {$xp + 0.735}] A
+    gate_pad i2 [expr {$xp + 1.345}] I
 
-    # Contact nbias at the bar's left end
-    set xn 3.6
-    poly_contact [expr {$xn - 0.1}] 2.315 [expr {$xn + 0.1}] 2.485
-    via1 $xn 2.4
-    rect metal2 -2.4 2.25 $xn 2.55
+    # Join the pd gates of t0h, t2c and t1c on a bar at level V
+    set yw $levels(V)
+    foreach gx {0.46 1.27 2.08 2.89} {
+        rect poly [expr {$xt + $gx}] [expr {$yw - 0.2}] [expr {$xt + $gx + 0.35}] $band(p)
+    }
+    foreach gx {0.46 1.07} {
+        rect poly [expr {$xn + $gx}] [expr {$band(n) + 0.42}] [expr {$xn + $gx + 0.15}] [expr {$yw + 0.2}]
+    }
+    rect poly [expr {$xt + 0.46}] [expr {$yw - 0.2}] [expr {$xn + 1.22}] [expr {$yw + 0.2}]
+    gate_pad pd [expr {$xt + 1.5}] V
 
-    # Draw the gated stage under the right dummies: three PMOS in parallel over three NMOS in series
-    set xg 19.2
-    strip plvt $xg 7.6 0.84 {0.35 0.35 0.35}
-    rect ndiff [expr {$xg + 0.1}] 3.0 [expr {$xg + 2.79}] 3.84
-    diff_contact ndiffc [expr {$xg + 0.33}] 3.0 3.84
-    diff_contact ndiffc [expr {$xg + 2.56}] 3.0 3.84
-    foreach ng {0.56 1.37 2.18} {
-        rect poly [expr {$xg + $ng}] 2.87 [expr {$xg + $ng + 0.15}] 7.6
+    # Wire t0h: vring up to the tap, vtb on metal1 above the row
+    foreach cx {0.23 1.85 3.47} {
+        li_tie [expr {$xt + $cx}] [expr {$band(p) + 0.84}] $band(ntap)
+    }
+    set yv $band(vssa)
+    foreach x [list [expr {$xt + 1.04}] [expr {$xt + 2.66}] [expr {$xp + 1.04}]] {
+        column $x [expr {$band(p) + 0.84}] [expr {$yv + 0.115}]
+    }
+    rect metal1 [expr {$xt + 0.925}] [expr {$yv - 0.115}] [expr {$xp + 1.155}] [expr {$yv + 0.115}]
+
+    # Wire tap and tapb through the gap, the clamp's tapb under the row, VSSA down to the tap
+    foreach {xpc xnc net level} [list [expr {$xp + 0.23}] [expr {$xn + 1.45}] tap A [expr {$xp + 1.85}] [expr {$xn + 2.67}] tapb W] {
+        rect metal1 [expr {$xnc - 0.115}] $band(n) [expr {$xnc + 0.115}] [expr {$band(n) + 0.72}]
+        rect metal1 [expr {min($xpc, $xnc) - 0.115}] [expr {$band(n) + 0.42}] [expr {max($xpc, $xnc) + 0.115}] [expr {$band(n) + 0.72}]
+        rect metal1 [expr {$xpc - 0.115}] [expr {$band(n) + 0.42}] [expr {$xpc + 0.115}] [expr {$band(p) + 0.84}]
+        level_via $net $xpc $level
+    }
+    set yl [expr {$band(n) - 0.55}]
+    foreach cx {0.23 2.67} {
+        column [expr {$xn + $cx}] [expr {$yl - 0.115}] $band(n)
+    }
+    rect metal1 [expr {$xn + 0.115}] [expr {$yl - 0.115}] [expr {$xn + 2.785}] [expr {$yl + 0.115}]
+    foreach cx {0.84 2.06} {
+        li_tie [expr {$xn + $cx}] $band(n) $band(ptap)
     }
 
-    # Wire n1 and n5 of the gated stage
-    rect metal1 [expr {$xg + 0.115}] 3.84 [expr {$xg + 0.445}] 7.6
-    rect metal1 [expr {$xg + 1.735}] 4.19 [expr {$xg + 1.965}] 7.6
-    via1 [expr {$xg + 0.28}] $track(1)
-    via1 [expr {$xg + 1.85}] $track(1)
-    poly_contact [expr {$xg + 0.7}] [expr {$track(5) - 0.085}] [expr {$xg + 0.9}] [expr {$track(5) + 0.085}]
-    via1 [expr {$xg + 0.8}] $track(5)
-
-    # Feed its PMOS from vring through the dummy's contacts, and its stack from VSSA
-    foreach cx {1.04 2.66} {
-        rect metal1 [expr {$xg + $cx - 0.115}] 8.44 [expr {$xg + $cx + 0.115}] 10.25
+    # Loop gate NAND3 (a3, run, pdb) next to the taps, so i1 reaches stage 1 at once:
+    # three PMOS in parallel over three NMOS in series
+    set xg [expr {$xt + 6.4}]
+    strip plvt $xg $band(p) 0.84 {0.35 0.35 0.35}
+    foreach gx {0.56 1.37 2.18} {
+        rect poly [expr {$xg + $gx}] [expr {$band(n) - 0.13}] [expr {$xg + $gx + 0.15}] $band(p)
     }
-    foreach cx {0.23 1.69} {
-        rect metal1 [expr {$xg + $cx - 0.115}] 9.95 [expr {$xg + $cx + 0.115}] 10.3
+    rect ndiff [expr {$xg + 0.1}] $band(n) [expr {$xg + 2.79}] [expr {$band(n) + 0.42}]
+    foreach gx {0.56 1.37 2.18} {
+        rect nfetlvt [expr {$xg + $gx}] $band(n) [expr {$xg + $gx + 0.15}] [expr {$band(n) + 0.42}]
     }
-    rect metal1 [expr {$xg + 0.115}] 9.95 [expr {$xg + 2.775}] 10.25
-    rect metal1 [expr {$xg + 2.445}] -1.0 [expr {$xg + 2.675}] 3.0
+    diff_contact ndiffc [expr {$xg + 0.33}] $band(n) [expr {$band(n) + 0.42}]
+    diff_contact ndiffc [expr {$xg + 2.56}] $band(n) [expr {$band(n) + 0.42}]
+    gate_pad a3 [expr {$xg + 2.2}] W
+    foreach cx {0.23 1.85} {
+        li_tie [expr {$xg + $cx}] [expr {$band(p) + 0.84}] $band(ntap)
+    }
+    li_tie [expr {$xg + 0.33}] $band(n) $band(ptap)
+    column [expr {$xg + 1.04}] $levels(V) $band(p)
+    level_via i1 [expr {$xg + 1.04}] V
+    rect metal1 [expr {$xg + 2.445}] $band(n) [expr {$xg + 2.675}] [expr {$band(n) + 0.72}]
+    rect metal1 [expr {$xg + 2.445}] [expr {$band(n) + 0.42}] [expr {$xg + 2.775}] [expr {$band(n) + 0.72}]
+    column [expr {$xg + 2.66}] [expr {$band(n) + 0.42}] [expr {$band(p) + 0.84}]
+    level_via i1 [expr {$xg + 2.66}] V
 
-    # Contact run and pdb above the PMOS and take them right on metal3
-    set xe 30.8
-    set xr [expr {$xg + 1.5}]
-    set xd [expr {$xg + 2.2}]
-    rect poly [expr {$xg + 1.27}] 8.44 [expr {$xg + 1.62}] 8.85
-    poly_contact [expr {$xr - 0.1}] 8.765 [expr {$xr + 0.1}] 8.935
-    via1 $xr 8.85
-    via2 $xr 8.85
-    rect metal3 $xr 8.7 $xe 9.0
-    rect poly [expr {$xg + 2.08}] 8.44 [expr {$xg + 2.43}] 9.55
-    poly_contact [expr {$xd - 0.1}] 9.465 [expr {$xd + 0.1}] 9.635
-    via1 $xd 9.55
-    via2 $xd 9.55
-    rect metal3 $xd 9.4 $xe 9.7
+    # Take pdb and run out to the left on metal3, over the levels that the taps use
+    set yw $levels(W)
+    set yr3 [expr {$band(n) + 0.95}]
+    foreach net {pdb run} gx {0.6 1.48} {
+        set x [expr {$xg + $gx}]
+        poly_contact [expr {$x - 0.085}] [expr {$yw - 0.085}] [expr {$x + 0.085}] [expr {$yw + 0.085}]
+        via1 $x $yw
+        via2 $x $yw
+    }
+    rect metal3 $edge_l [expr {$yw - 0.15}] [expr {$xg + 0.6}] [expr {$yw + 0.15}]
+    rect metal3 [expr {$xg + 1.33}] [expr {$yr3 - 0.15}] [expr {$xg + 1.63}] $yw
+    rect metal3 $edge_l [expr {$yr3 - 0.15}] [expr {$xg + 1.63}] [expr {$yr3 + 0.15}]
 
-    # Draw the tap buffers, their clamps and the rail switch t0h
-    set xt1 23.2
-    set xt2 25.7
-    strip n $xt1 3.0 0.42 {0.15 0.15}
-    strip plvt [expr {$xt1 + 0.61}] 7.6 0.84 {0.35}
-    strip n $xt2 3.0 0.42 {0.15 0.15}
-    strip plvt [expr {$xt2 - 0.2}] 7.6 0.84 {0.35}
-    strip plvt [expr {$xt1 + 1.06}] 10.3 3.36 {0.35}
+    # Stages 1-3, each input on the level of the node it comes from
+    set x0 [expr {$xg + 3.3}]
+    starved_stage 1 $x0 W V
+    starved_stage 2 [expr {$x0 + 5.45}] A I
+    starved_stage 3 [expr {$x0 + 10.9}] A I
 
-    # Join the buffer gates and contact them on n2 and n1
-    rect poly [expr {$xt1 + 1.07}] 3.42 [expr {$xt1 + 1.22}] 7.6
-    poly_contact [expr {$xt1 + 1.2}] [expr {$track(2) - 0.085}] [expr {$xt1 + 1.4}] [expr {$track(2) + 0.085}]
-    via1 [expr {$xt1 + 1.3}] $track(2)
-    rect poly [expr {$xt2 + 0.46}] 3.42 [expr {$xt2 + 0.61}] 7.6
-    poly_contact [expr {$xt2 + 0.3}] [expr {$track(1) - 0.085}] [expr {$xt2 + 0.5}] [expr {$track(1) + 0.085}]
-    via1 [expr {$xt2 + 0.4}] $track(1)
+    # Tie the dump rails: VSSA at the left end, vring at the right
+    lappend track_x(p,VSSA) 2.0
+    via1 2.0 $band(vssa)
+    column 2.0 $band(ptap) $band(vssa)
+    mcon 2.0 $band(ptap)
+    set xv 29.75
+    lappend track_x(n,vring) $xv
+    via1 $xv $band(vring)
+    column $xv $band(vring) $band(ntap)
+    mcon $xv $band(ntap)
 
-    # Run the ring tracks, each 11.42 um long, so that every ring node carries the same wire
-    foreach {k x1} {1 14.84 2 13.24 3 5.04 4 5.54 5 8.74} {
-        rect metal2 $x1 [expr {$track($k) - 0.07}] [expr {$x1 + 11.42}] [expr {$track($k) + 0.07}]
+    # Link pr between the channels, send pc up to the cascode's bias
+    riser pr 30.5
+    lappend track_x(low,pc) 38.0
+    via2 38.0 $track_y(low,pc)
+    rect metal3 37.8 $track_y(low,pc) 38.2 50.0
+    via2 38.0 50.0
+    rect metal2 34.1 49.85 38.0 50.15
+    via1 34.1 50.0
+
+    # Ports on the gap levels
+    foreach net {pd tap tapb} level {V A W} {
+        lappend track_x($level,$net) $edge_l
     }
 
-    # Wire tap, tapb and vtb
-    rect metal1 [expr {$xt1 + 0.725}] 3.42 [expr {$xt1 + 0.955}] 7.6
-    rect metal1 [expr {$xt2 + 0.725}] 3.42 [expr {$xt2 + 0.955}] 7.6
-    rect metal1 [expr {$xt1 + 1.535}] 8.44 [expr {$xt1 + 1.765}] 8.9
-    rect metal1 [expr {$xt2 - 0.085}] 8.44 [expr {$xt2 + 0.145}] 8.9
-    rect metal1 [expr {$xt1 + 1.535}] 8.6 [expr {$xt2 + 0.145}] 8.9
-    rect metal1 [expr {$xt1 + 1.985}] 8.6 [expr {$xt1 + 2.215}] 10.3
-    rect metal1 [expr {$xt1 + 1.175}] 13.66 [expr {$xt1 + 1.405}] 14.9
-    foreach x [list [expr {$xt1 + 0.23}] [expr {$xt1 + 1.45}] [expr {$xt2 + 0.23}] [expr {$xt2 + 1.45}]] {
-        rect metal1 [expr {$x - 0.115}] -1.0 [expr {$x + 0.115}] 3.0
+    # n-well of the ring on vring, its tap and rail above the PMOS row
+    rect nwell -0.4 16.6 48.12 33.3
+    tap_bar 0.2 32.3 47.5 32.9 1 n
+    rect metal1 0.0 32.25 $right 32.95
+
+    # Rail: mf and mc as 20 fingers of W 20 side by side, vring mf fd mc VDDA mc fd mf, ...
+    tap_bar 0.5 33.9 48.5 34.3 0
+    mcon 0.75 34.1
+    rect metal1 -1.86 33.955 0.895 34.245
+    mcon 48.25 34.1
+    rect metal1 48.105 33.955 49.4 34.245
+    set lengths [lrepeat 20 0.9]
+    set cols [strip nvt 1.0 $yr 20.0 $lengths]
+    set c 0
+    foreach cx $cols {
+        switch [expr {$c % 4}] {
+            0 { column $cx 32.6 $yr }
+            2 { column $cx [expr {$yr + 20.0}] 57.3 }
+            default { via1 $cx 45.6 }
+        }
+        incr c
     }
-    via1 [expr {$xt1 + 0.84}] 8.0
-    via2 [expr {$xt1 + 0.84}] 8.0
-    rect metal3 [expr {$xt1 + 0.64}] 7.85 $xe 8.15
-    via1 [expr {$xt2 + 0.84}] 3.2
-    via2 [expr {$xt2 + 0.84}] 3.2
-    rect metal3 [expr {$xt2 + 0.64}] 3.05 $xe 3.35
-
-    # Join the pd gates: clamps on a bar below, t0h above, on metal2 along the right side
-    foreach xpg [list [expr {$xt1 + 0.46}] [expr {$xt2 + 1.07}]] {
-        rect poly $xpg 2.3 [expr {$xpg + 0.15}] 3.0
+    rect metal2 [expr {[lindex $cols 1] - 0.16}] 45.45 [expr {[lindex $cols 19] + 0.16}] 45.75
+    for {set g 0} {$g < 20} {incr g} {
+        set gx [expr {1.46 + 1.36 * $g}]
+        if {$g % 4 == 0 || $g % 4 == 3} {
+            rect poly $gx 34.8 [expr {$gx + 0.9}] $yr
+        } else {
+            rect poly $gx [expr {$yr + 20.0}] [expr {$gx + 0.9}] 56.4
+        }
     }
-    rect poly [expr {$xt1 + 0.46}] 2.3 [expr {$xt2 + 1.22}] 2.6
-    set xq [expr {$xt1 + 1.9}]
-    poly_contact [expr {$xq - 0.1}] 2.365 [expr {$xq + 0.1}] 2.535
-    via1 $xq 2.45
-    rect poly [expr {$xt1 + 1.52}] 13.66 [expr {$xt1 + 1.87}] 14.2
-    poly_contact [expr {$xq - 0.1}] 13.945 [expr {$xq + 0.1}] 14.115
-    via1 $xq 14.03
-    set xs [expr {$xt2 + 2.1}]
-    rect metal2 [expr {$xq - 0.16}] 2.3 [expr {$xs + 0.15}] 2.6
-    rect metal2 [expr {$xq - 0.16}] 13.88 [expr {$xs + 0.15}] 14.18
-    rect metal2 [expr {$xs - 0.15}] 2.3 [expr {$xs + 0.15}] 14.18
 
-    # Tap the n-well to vring under its rail
-    rect nwell -0.4 5.0 27.2 15.75
-    rect nsubdiff -0.2 15.0 27.0 15.4
-    rect nsubdiffcont 0.0 15.115 26.8 15.285
-    rect locali -0.08 15.035 26.88 15.365
-    rect viali 0.0 15.115 26.8 15.285
+    # vref bar below with its port at the left, vrg bar above
+    rect poly 0.22 34.8 27.7 35.2
+    poly_contact 0.3 34.915 0.47 35.085
+    via1 0.385 35.0
+    rect metal2 $edge_l 34.85 0.385 35.15
+    rect poly 2.82 56.0 29.55 56.4
+    poly_contact 29.3 56.115 29.47 56.285
+    via1 29.385 56.2
+    rect metal2 29.235 47.48 29.535 56.2
+    rect metal2 29.235 47.48 35.7 47.78
+    via1 35.7 47.63
 
-    # Place the native follower mf as one gate along the top, source down to the vring sheet
-    set xm0 0.8
-    set xm1 28.8
-    rect mvndiff $xm0 16.9 $xm1 17.5
-    rect nnfet $xm0 17.5 $xm1 18.4
-    rect mvndiff $xm0 18.4 $xm1 19.0
-    rect poly -0.1 17.5 $xm0 18.4
-    rect poly $xm1 17.5 [expr {$xm1 + 0.4}] 18.4
-    foreach {y1 y2} {17.1 17.27 18.63 18.8} {
-        rect mvndiffc [expr {$xm0 + 0.2}] $y1 [expr {$xm1 - 0.2}] $y2
-        rect locali [expr {$xm0 + 0.1}] $y1 [expr {$xm1 - 0.1}] $y2
-        rect viali [expr {$xm0 + 0.2}] $y1 [expr {$xm1 - 0.2}] $y2
-        rect metal1 [expr {$xm0 + 0.14}] [expr {$y1 - 0.06}] [expr {$xm1 - 0.14}] [expr {$y2 + 0.06}]
+    # Cascode bias: mpc and mpg in a VDDA well, gates on pc, drains pc and vrg
+    unit plvt 31.5 47.4 2.0 8.0
+    unit plvt 34.7 47.4 2.0 8.0
+    rect poly 33.5 47.86 34.7 55.86
+    poly_contact 34.015 51.775 34.185 51.945
+    rect metal1 33.3 47.515 34.245 47.745
+    rect metal1 33.955 47.515 34.245 52.005
+    rect metal1 31.5 55.975 33.5 57.3
+    rect metal1 34.7 55.975 36.7 57.3
+    rect nwell 31.0 46.9 37.2 57.9
+    tap_bar 31.3 57.05 36.9 57.45 1 n
+    rect metal1 0.5 57.0 37.2 57.6
+
+    # mrr in its own well on vrr, gate and drain on VSSA
+    set cols [strip p 32.0 36.0 8.0 {4.0}]
+    rect nwell 31.0 35.0 38.6 45.4
+    tap_bar 37.5 36.0 37.9 44.0 1 n
+    rect metal1 36.575 39.9 37.875 40.2
+    rect poly 32.46 35.2 36.46 36.0
+    poly_contact 33.0 35.3 36.0 35.47
+    rect metal1 32.115 35.24 33.0 35.53
+    column 32.23 34.0 36.0
+    mcon 32.23 34.1
+
+    # mdg: four fingers of W 10, vrr vrg vrr vrg vrr, gates on vrg above
+    set cols [strip nvt5 40.5 36.0 10.0 {1.0 1.0 1.0 1.0}]
+    foreach gx {40.96 42.42 43.88 45.34} {
+        rect poly $gx 46.0 [expr {$gx + 1.0}] 46.8
     }
-    rect metal1 -0.2 14.9 27.0 15.5
-    rect metal1 -0.2 15.5 [expr {$xm1 - 0.14}] 17.33
-    poly_contact 0.2 17.865 0.4 18.035
-    via1 0.3 17.95
-    rect metal2 -2.4 17.8 0.3 18.1
+    rect poly 40.96 46.4 46.34 46.8
+    poly_contact 42.105 46.515 42.275 46.685
+    foreach cx [list [lindex $cols 1] [lindex $cols 3]] {
+        column $cx 46.0 47.745
+    }
+    rect metal1 34.7 47.515 [expr {[lindex $cols 3] + 0.115}] 47.745
+    foreach cx [list [lindex $cols 0] [lindex $cols 2] [lindex $cols 4]] {
+        column $cx 35.385 36.0
+    }
+    column 36.69 35.385 36.0
+    rect metal1 36.575 35.385 [expr {[lindex $cols 4] + 0.115}] 35.615
 
-    # Surround the cell with a guard ring on VSSA
-    tap_bar -1.7 -1.4 30.4 -0.8
-    tap_bar -1.7 19.8 30.4 20.4
-    tap_bar -1.7 -1.4 -1.1 20.4
-    tap_bar 29.8 -1.4 30.4 20.4
+    draw_tracks 0.07
+
+    # Guard ring on VSSA
+    tap_bar -2.0 -1.6 49.8 -1.0
+    tap_bar -2.0 58.6 49.8 59.2
+    tap_bar -2.0 -1.6 -1.4 59.2
+    tap_bar 49.2 -1.6 49.8 59.2
 
     # Label the ports
-    port_label VDDA metal1 1.0 18.6 2.0 18.83 1
-    port_label VSSA metal1 -1.0 -1.25 0.0 -0.95 2
-    port_label run metal3 30.4 8.7 $xe 9.0 3
-    port_label pd metal2 [expr {$xs - 0.15}] 6.0 [expr {$xs + 0.15}] 7.0 4
-    port_label pdb metal3 30.4 9.4 $xe 9.7 5
-    port_label nbias metal2 -2.4 2.25 -2.0 2.55 6
-    port_label vref metal2 -2.4 17.8 -2.0 18.1 7
-    port_label tap metal3 30.4 7.85 $xe 8.15 8
-    port_label tapb metal3 30.4 3.05 $xe 3.35 9
+    port_label VDDA metal1 1.0 57.1 2.0 57.5 1
+    port_label VSSA metal1 -1.0 -1.45 0.0 -1.15 2
+    port_label run metal3 $edge_l [expr {$yr3 - 0.1}] [expr {$edge_l + 0.4}] [expr {$yr3 + 0.1}] 3
+    port_label pd metal2 $edge_l [expr {$levels(V) - 0.1}] [expr {$edge_l + 0.4}] [expr {$levels(V) + 0.1}] 4
+    port_label pdb metal3 $edge_l [expr {$yw - 0.1}] [expr {$edge_l + 0.4}] [expr {$yw + 0.1}] 5
+    port_label nbias metal2 $edge_l 4.36 [expr {$edge_l + 0.4}] 4.56 6
+    port_label vref metal2 $edge_l 34.9 [expr {$edge_l + 0.4}] 35.1 7
+    port_label tap metal2 $edge_l [expr {$levels(A) - 0.1}] [expr {$edge_l + 0.4}] [expr {$levels(A) + 0.1}] 8
+    port_label tapb metal2 $edge_l [expr {$levels(W) - 0.1}] [expr {$edge_l + 0.4}] [expr {$levels(W) + 0.1}] 9
 }
 
 # Draw a strip with its inner end x0 from the axis, on side s (1 right, -1 left)
