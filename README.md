@@ -112,9 +112,10 @@ was generated from that run.
 The five drawn leaves pass DRC and LVS in their own configurations. In that run wts_sense, wts_vco,
 wts_vcoout and wts_lshift measure 806, 732, 253 and 417 um^2. The second cut of wts_vcobias, drawn
 since, passes DRC and LVS and measures 16,422 um^2 (`signoff run signoff/wts_vcobias.toml` on
-commit 5f74739). The routed logic covers 2572 um^2 on sky130hd. The drawn ring runs at about 60 %
-of its schematic's frequency, which is why resolution is missed at tt and slow_cold (design
-failures record, section "Ring layout (wts_vco)"). model_match is missed where one count is worth
+commit 5f74739), and the second cut of wts_vco measures 3,204 um^2 (`signoff run
+signoff/wts_vco.toml` on commit 3cdaf6b). The routed logic covers 2572 um^2 on sky130hd. The
+drawn ring runs at about 60 % of its schematic's frequency, which is why resolution is missed at
+tt and slow_cold (design failures record, section "Ring layout (wts_vco)"). model_match is missed where one count is worth
 more than its 1 degC limit (design failures record, section "Model").
 
 ## Commands

@@ -749,130 +749,111 @@ extraction the margin is 66.0 degrees at slow_cold and 65.2 degrees at fast_hot.
 
 ![wts_vco layout](wts_vco_layout.png)
 
-Each starved stage is one column, and the columns stand on a pitch of 3.2 um. From the bottom, a
-column holds the NMOS starving device (sNn), the NMOS switch (sNb), the PMOS switch (sNa) and the
-PMOS starving device (sNp), so that h and f are short metal1 links and the stage's output leaves
-on one metal1 stripe. The four starving PMOS therefore form one row in the n-well and the four
-starving NMOS one row below, all with the source on the left. The gates of each starving row join
-on one poly bar, pr above the PMOS switches and nbias below the NMOS switches.
+The cell is drawn in bands. From the bottom, it holds the NMOS starving row, a channel of metal2
+tracks, the two switch rows with a gap between them, a second channel, the PMOS starving row and
+the vring rail. The native rail follower and its cascode fill the top left, with the cascode's
+gate bias beside them. A p-tap guard ring on VSSA surrounds the cell.
 
-mpb and mnb, the reference devices of these two mirrors, stand over each other in a column of
-their own, drawn like a stage's starving pair and in the same orientation. From the inputs' side
-the rows hold s4, s5, the bias column, s3 and s2, so the bias column sits at 9.6 um, on the
-centroid of its four copies at 3.2, 6.4, 12.8 and 16.0 um. A linear gradient along the rows then
-shifts each reference device as much as the mean of its copies and adds no offset to the
-starving current. The bias column is in the same rows as the copies, so a gradient across the
-rows is shared too. Each row ends in a dummy of the same size on both sides, the PMOS dummies on
-vring and the NMOS dummies on VSSA. pr runs from mpb's drain down to mnb's drain on metal1 in the
-bias column, under the ring tracks.
+The two starving rows stand on the same 15 slots, 3.2 um apart. Each slot holds one unit, which is
+its own instance on its own diffusion. Every unit of a row has the same orientation: the PMOS
+units are W 8, L 2 strips with the source on the left, and the NMOS units are W 2, L 8 with the
+gate across the diffusion and the source below. The slots are filled in the order below, where a
+digit is a unit of that stage's starving device, D a unit of the diode mpb (PMOS row) or of mnb
+(NMOS row), C the centre slot and X an end dummy.
 
-s4 is placed left of s5 because the feedback node n5 runs from s5 to the gated stage at the
-right-hand end. With s5 at the left end, n5 spans 14.62 um, and every track, being as long as the
-longest node, grows by 3.2 um. With s4 first, n5 spans 11.42 um as it did with mpb and mnb at the
-head of the rows, and n3, which now runs from s3 back to s4 across the bias column, spans
-10.42 um.
+| slot | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| unit | X | 1 | 2 | 3 | D | D | 2 | C | 3 | 1 | 3 | 1 | D | 2 | X |
 
-The gated stage sits in the switch rows under the right-hand dummies, and its PMOS take vring
-through the dummies' contacts. The tap buffers, their clamps and t0h follow at the right-hand end.
-The native follower mf is one gate, 28 um long, along the top of the cell. It is drawn as Magic's
-nnfet type, which Magic writes with the thick-oxide layer (HVI) and the native device's markers
-(LVID, LVTN) and extracts as sky130_fd_pr__nfet_03v3_nvt. Its source row joins a metal1 sheet
-that is also the vring rail and covers the n-well tap, which is on vring because every PMOS body
-is. vref enters at mf's left end and nbias at the left end of its bar, so both inputs are at the
-edge opposite the taps. A p-tap guard ring on VSSA surrounds the cell.
+The slots of every group add up to 21, so each stage's three units and the diode's three units
+have their centroid on slot 7. Twelve units cannot share a centroid in twelve slots, so the PMOS
+row has a dummy in slot 7, and the NMOS row has mnc there, the thirteenth unit on nbias. A linear
+gradient along the rows therefore moves each stage's starving current as much as its reference.
+With the centre slot set apart, only two ways of splitting the other twelve slots give every
+group the same centroid. The kept one gives the diode the second
+moment closest to the stages' mean, so a quadratic gradient leaves the smaller offset. The end
+dummies have gate, source and drain on the row's rail (vring or VSSA), and LVS drops them as
+shorted devices. The PMOS gates meet on one poly bar under the row (pr) and the NMOS gates on
+one poly band along the row (nbias). The drains drop to the channels, h1 to h3 and pr above the
+switch rows, f1 to f3, pr and pc below, and a metal3 riser joins the two pr tracks.
 
-The five ring nodes cross the gap between the switch rows on metal2 tracks, 0.14 um wide and
-0.7 um apart. Every track is 11.42 um long, the span that the feedback node n5 needs from s5 to
-the gated stage, so that each ring node carries the same wire and no node skews the duty cycle.
-The tracks are ordered n1, n3, n5, n2, n4 from the bottom. Neighbours are then two stages apart
-and switch mostly in the same direction, which keeps their coupling from counting twice.
+The switch rows hold, from the left, the tap buffers with their clamps and t0h, the loop gate
+(NAND3) and the three stages. Each stage is one block, and the three blocks are the same
+drawing at a pitch of 5.45 um. A block holds, from the left, the dump and output switches on one
+diffusion per row (VSSA, dump, hj, output, oj over vring, dump, fj, output, oj), the sense
+inverter a and, in stages 1 and 2, the second inverter b. The dump's outer ends reach VSSA and
+vring on two metal2 lines outside the rows. The PMOS and NMOS gates of a pair share one poly
+line across the gap.
 
-| port | layer |
+The starved node oj carries no wire across the gap. The PMOS switch's drain meets a's gate line
+at the top of the gap and the NMOS switch's drain at the bottom, each through a stub of about
+1.2 um, so the node is the two drains, a's gate line and two stubs, the same in every stage. a's
+output column feeds b's gate at the bottom of the gap and carries aj to the next stage on a gap
+level. The ring's other nodes run on four metal2 levels in the gap, 0.14 um wide.
+
+| level | nets, left to right |
 |---|---|
-| VDDA | metal1, mf's drain row |
+| A | tap (to the port), a1 (taps, stage 1, stage 2), a2 (stage 2 to stage 3) |
+| W | tapb (to the port), a3 (stage 3 to the loop gate and stage 1) |
+| I | i2 (taps, stage 1, stage 2), i3 (stage 2 to stage 3) |
+| V | pd (to the port), i1 (loop gate to stage 1) |
+
+a1 and i2, a2 and i3, and a3 and i1 switch at the same moment in opposite directions, so no pair
+lies on neighbouring levels. The loop gate stands between the taps and stage 1, so that i1
+reaches stage 1 at once and only a3 runs the length of the stages. run and pdb leave the loop
+gate on metal3 towards the left edge, over the levels that the taps use.
+
+mf and mc are 20 fingers of W 20 and L 0.9 on one diffusion, in the order vring, mf, fd, mc,
+VDDA, mc, fd, mf, and so on, so follower and cascode alternate finger by finger. The fd columns
+meet on a metal2 line across the fingers, the mf gates on a poly bar below (vref) and the mc
+gates on a bar above (vrg). mpc and mpg (W 2, L 8) stand in a well on VDDA at the top right,
+drawn like the NMOS units. mrr has a well of its own on vrr, and mdg is four fingers of W 10.
+pc rises from the NMOS channel to mpc on metal3.
+
+Every diffusion is within 15 um of a tap. The ring's n-well has its tap under the vring rail and
+a second one, li only, over the PMOS switch row, tied to vring by the dummies' columns. A p-tap,
+li only, runs under the NMOS switch row and another under the native fingers, both tied to the
+guard ring. The drains and drops cross these li bars on metal1.
+
+| port | layer, place |
+|---|---|
+| VDDA | metal1, rail at the top |
 | VSSA | metal1, guard ring |
-| run, pdb | metal3, right-hand edge |
-| pd | metal2, right-hand side |
-| nbias, vref | metal2, left-hand edge |
-| tap, tapb | metal3, right-hand edge |
+| vref, nbias, pd, tap, tapb | metal2, left edge |
+| run, pdb | metal3, left edge |
 
-`signoff run signoff/wts_vco.toml` finds zero DRC errors in KLayout's kit deck and Magic's full
-rules, and LVS matches 32 devices and 9 ports. The cell measures 732 um^2 and its extraction holds
-83.5 fF of wiring. The row f_ring is described with the vco bench. The table gives its figures
-from that run, for the bias column in common centroid and for the earlier row with mpb and mnb at
-its head (commit e409899).
+`signoff run signoff/wts_vco.toml` on commit 3cdaf6b found no DRC error in KLayout's kit deck or
+Magic's full rules, and LVS matched 50 devices and 9 ports. The cell measures 52.5 um by 61.1 um
+(3,204 um^2) and its extraction holds 332 fF of wiring, most of it between VSSA and vring and on
+the bias nets. The row f_ring is described with the vco bench.
 
-| corner | schematic (MHz) | mpb and mnb at the head (MHz) | common centroid (MHz) |
-|---|---|---|---|
-| tt | 190.5 | 113.2 | 114.3 |
-| slow_cold | 104.6 | 57.3 | 57.9 |
-| fast_hot | 235.0 | 154.2 | 155.4 |
+| corner | schematic (MHz) | extracted (MHz) |
+|---|---|---|
+| tt | 230.3 | 139.9 |
+| slow_cold | 161.3 | 90.7 |
+| fast_hot | 256.9 | 160.3 |
 
 The schematic figures come from `signoff sim signoff/wts_vco.toml vco --schematic`. The drawn
-ring runs at about 60 % of the schematic's frequency. The schematic has no wire, and a ring node
-carries only about 5 fF of gates and junctions, so the 3 to 4.5 fF of wire that the extraction
-adds to each node (about a third of it coupling to other ring nodes) slows the ring that much.
-On the earlier row the equal tracks cost 6 % of the frequency, and with each track only as long
-as its own node needs, the same run gave 120.4 MHz at tt.
+ring runs at 56 to 62 % of its schematic's frequency, about as the first cut did. The wire on
+the ring's nodes in that extraction is given below, in fF.
 
-The common-centroid row is 1 % faster than the earlier one. The tracks are as long as before, but
-n1 and n3 now overlap over a shorter stretch (0.14 fF of coupling instead of 0.61 fF), so n1 to n4
-each carry 0.14 to 0.27 fF less and n5 0.06 fF more. The tracks cross pr in the bias column, which
-raises the coupling between pr and the ring nodes from 0.20 to 0.54 fF. That is small against the
-20 um^2 of PMOS gate on pr, and the five nodes switch at different times.
+| node | stage 1 | stage 2 | stage 3 |
+|---|---|---|---|
+| oj | 1.41 | 1.37 | 1.37 |
+| aj | 4.70 | 2.55 | 4.55 |
+| i(j+1) (i1 for stage 3) | 3.98 | 1.70 | 2.25 |
+| hj | 11.3 | 11.9 | 10.6 |
+| fj | 6.7 | 7.2 | 5.7 |
+
+The three starved nodes differ by 0.04 fF, which is their coupling to the stage's own aj track.
+Dropping the wire capacitors of a group of nodes from the extracted netlist at tt (the vco deck of
+that run, rerun by hand) shows what sets the frequency. Without the oj wire the ring runs 14 %
+faster (159.9 MHz), without the aj and ij wire 30 % faster (181.9 MHz) and without the hj and fj
+wire 10 % faster (154.0 MHz). a1, i2 and a3 are the long ones, because the taps take a1 and i2
+and a3 closes the loop.
 
 In `signoff/westhermsense.toml` the layout key of wts_vco makes every core bench simulate this
-extraction, with capacitance only. The transfer bench at tt (`signoff sim
-signoff/westhermsense.toml transfer --corner tt`) gave the figures below with wts_sense and wts_vco
-drawn and wts_vcobias from its schematic. The first column is the same run with wts_vco's schematic in place of its extraction, and the
-last one the run with each track only as long as its node needs.
-
-| figure | wts_vco schematic | wts_vco drawn | drawn, short tracks |
-|---|---|---|---|
-| counts at -40 / 27 / 125 degC | 899 / 757 / 562 | 520 / 452 / 355 | 555 / 480 / 375 |
-| f in the window (MHz) | 160.5-257.0 | 101.4-148.6 | 107.1-158.5 |
-| trimmed error (degC) | 3.28 | 2.86 | 4.76 |
-| resolution (LSB/degC) | 1.96 | 0.963 | 1.037 |
-
-The drawn ring halves the resolution, and at tt the row resolution (at least 1 LSB/degC) is
-missed by 4 %. Near 1 LSB/degC the trimmed error is set mostly by where the counts fall against
-their quantisation steps, so it moves by almost 2 degC between the two drawn versions, with its
-worst reading at -40 degC in every run.
-
-With all three leaves drawn, the CI run of e11ef48 (README, Results) gave 4.33 degC of trimmed
-error and 0.943 LSB/degC at tt, and 0.522 LSB/degC at slow_cold, where the schematics had given
-1.22. With the mirror row of wts_vcobias in common centroid, the CI run of 8330149 gave 4.33 degC
-and 0.933 LSB/degC at tt, and 5.51 degC (4.07 before) and 0.522 LSB/degC at slow_cold. At
-slow_cold one count is about 2 degC, so the trimmed error moved by less than one count.
-
-With mpb and mnb in common centroid and all five leaves drawn, `signoff sim
-signoff/westhermsense.toml transfer --corner tt` gave the figures below, next to the same command
-on the earlier row (commit e409899).
-
-| figure | mpb and mnb at the head | common centroid |
-|---|---|---|
-| counts at -40, 0, 27, 50, 85, 100, 125 degC | 523, 480, 453, 431, 398, 383, 356 | 528, 485, 457, 436, 401, 385, 360 |
-| trim_err_max_c (degC, at -40 degC) | 4.33 | 3.00 |
-| lsb_per_c_min (LSB/degC) | 0.943 | 0.913 |
-| f_min_mhz, f_max_mhz | 101.93, 149.22 | 102.81, 150.88 |
-
-The counts rise by 2 to 5 LSB with the ring's 1 % gain in frequency. The trimmed error falls to
-3.00 degC, exactly the row's limit, and lsb_per_c_min falls because the step from 27 to 50 degC
-now holds 21 counts instead of 22. Over the whole range the slope is 1.018 LSB/degC against
-1.012. Both figures move by about one count of quantisation, and they come from tt alone, where a
-change of this size has moved slow_cold the other way before (design failures record, section
-"Mirror row in common centroid (wts_vcobias)"). The same command at slow_cold (`--corner
-slow_cold`) therefore ran on both rows too.
-
-| figure at slow_cold | mpb and mnb at the head | common centroid |
-|---|---|---|
-| counts at -40, 0, 27, 50, 85, 100, 125 degC | 393, 370, 355, 343, 322, 313, 297 | 398, 375, 359, 345, 326, 316, 300 |
-| trim_err_max_c (degC, at 125 degC), VDDA 1.62 V | 3.07 | 2.12 |
-| trim_err_max_c (degC, at 125 degC), VDDA 1.8 V | 1.67 | 3.33 |
-| lsb_per_c_min (LSB/degC) | 0.522 | 0.543 |
-
-At slow_cold one count is about 2 degC, so the trimmed error again moves by less than one count,
-down at 1.62 V and up at 1.8 V, and the row's worst reading there goes from 3.07 to 3.33 degC.
+extraction, with capacitance only.
 
 ### wts_vcoout
 
@@ -1177,9 +1158,10 @@ Every run found one crossing. The row input_loop_margin allows 45 degrees.
 
 ### vco
 
-The vco bench drives wts_vco alone. nbias (0.7615 V) and vref (1.2239 V) come from ideal sources
-at wts_vcobias's operating point for vs at 0.43 V, tt and 27 degC, taken from an operating point
-of its schematic netlist. Each tap carries 5 fF for wts_vcoout's input. pd, pdb and run are
+The vco bench drives wts_vco alone. nbias (0.8106 V) and vref (1.2027 V) come from ideal sources
+at the converter's operating point for vs at 0.43 V, tt and 27 degC. They are the means over
+0.3-0.5 us of a copy of the vcoblock deck at tt with v(nbias) and v(vref) saved, wts_vcobias
+extracted (commit 8203514). Each tap carries 5 fF for wts_vcoout's input. pd, pdb and run are
 released at 10 ns through 2 kohm with 100 ps edges, and the transient runs for 400 ns. f_mhz is
 ten periods over the time from the tenth-last to the last rising edge of tap at 0.5 V.
 

@@ -586,3 +586,24 @@ of attempts 2 and 3 were computed from the counts that run printed.
     AC plot the frequency vector is complex, so a capacitance computed with it is complex too, and
     ngspice's `<` between complex vectors in the deck's `if` was never true. Fix: the deck divides
     by real(frequency), so the figures are real and the comparisons work.
+
+## Second cut drawn (wts_vco)
+
+L80. **The first drawing ran the ring at 56 % of its schematic's frequency.** `signoff run
+    signoff/wts_vco.toml` gave 128.8 MHz at tt against 230.3 MHz on the schematic. The gap levels
+    held a1 next to i2 and a3 next to i1, which switch at the same moment in opposite directions
+    (1.33 and 1.72 fF of coupling between them), and the tracks were 0.3 um wide. Fix: the
+    levels are ordered A, W, I, V, so that no such pair are neighbours, and the tracks are
+    0.14 um wide. The same run gave 134.7 MHz.
+L81. **The starved nodes carried a metal1 column across the gap.** Each oj joined its two switch
+    drains with a column through the gap, 1.6 fF of wire on a node of a few fF of devices. With
+    the stage order taps, stages, loop gate, i1 ran back over all three stages (4.8 fF). Fix:
+    each switch drain meets a's gate line at its own end of the gap, and the loop gate moved
+    between the taps and stage 1, so i1 runs 3.6 um instead of 17.7 um. The run gave 139.5 MHz,
+    and 139.9 MHz with the levels 0.42 um apart. What is left is mostly the wire on aj and ij
+    (design notes, section "wts_vco").
+L82. **A via pad stood 0.125 um above a stub on the same column** in the second draft (Magic's DRC
+    while `make layout` drew the cell, met1.2, a notch of one net). The level A pad on a's output
+    column sat just above the stub that feeds b's gate, and the tapb pad in the tap buffers just
+    above its step. Fix: the stubs moved down to 0.75 um above the NMOS row and level A up to
+    1.2 um, and the tapb pad went to level W.
