@@ -853,7 +853,21 @@ wire 10 % faster (154.0 MHz). a1, i2 and a3 are the long ones, because the taps 
 and a3 closes the loop.
 
 In `signoff/westhermsense.toml` the layout key of wts_vco makes every core bench simulate this
-extraction, with capacitance only.
+extraction, with capacitance only. With all five leaves drawn, `signoff sim
+signoff/westhermsense.toml transfer --corner tt` on commit 3cdaf6b gave the figures below (23 min
+of wall time, 47 min of CPU on two processes).
+
+| figure at tt | extracted core |
+|---|---|
+| counts at -40, 0, 27, 50, 85, 100, 125 degC | 1223, 1135, 1074, 1020, 937, 901, 841 |
+| trim_err_max_c (degC, at -40 degC) | 2.39 |
+| lsb_per_c_min (LSB/degC) | 2.2 |
+| f_min_mhz, f_max_mhz | 120.12, 174.84 |
+| vs_min_v (V) | 0.396 |
+
+The smallest step meets the resolution row's 1 LSB/degC at tt but stays under the 2.5 LSB/degC
+that the plan aims at, because the drawn ring runs at about 60 % of its schematic's frequency.
+The other corners were not run with this drawing.
 
 ### wts_vcoout
 
