@@ -10,7 +10,8 @@ single-device ngspice checks of the kit. F, S, R and G are described in full in 
 design review document (westhermsense: design review of the architecture); V and W are given in
 full here. X1-X5, Y1-Y5 and Z1-Z5 come from the reviews of the converter's second cut, of the
 replica and of the second cut's numbers, held by reading and arithmetic alone, in the same
-document as F. The replica was dropped for Y1 and is not built, so Y1, Y2 and Y4 give the reasons
+document as F. T1-T8 come from the review of the ring's second cut, held on the specification, the
+plan and the change alone with small ngspice runs of the kit, and are given in full here. The replica was dropped for Y1 and is not built, so Y1, Y2 and Y4 give the reasons
 for that choice. Severity is high where a binding row of the specification fails, medium where a
 design budget or margin fails, and low where a check or record was missing.
 
@@ -458,10 +459,77 @@ The figures in the last column come from the run named under the table.
        ``vco_range_high``
      - resolution @final@; vco_range_low @final@; vco_range_high @final@; logic_bench @final@;
        flow_setup_slack @final@
+   * - T1
+     - the netlist does not load: nfet_03v3_nvt at L 0.9, W 100 and nfet_05v0_nvt at L 1, W 40
+       have no model bin, so every bench that includes wts_vco stops
+     - high (as found)
+     - wrong for this project's kit setup: the combined models that the benches and the sign-off
+       include hold these sizes, and every bench in the run named below loaded wts_vco. The
+       reviewer's own include was not read, so where its bins differ is not known
+     - every bench of the run named below, with wts_vco from its extraction
+     - the run named below loaded wts_vco at every corner
+   * - T2
+     - about half of the ring's period is fixed gate delay (1.9 ns of 4.0 ns at tt), so the
+       frequency bends with temperature and follows the rail
+     - high
+     - not fixed in this cut: the rail cannot rise above vref, and smaller fan-out and a capacitor on
+       each node trade counts and power for it (design failures record, item 84)
+     - record ``make records-converter-tc``; bench ``transfer``, row ``trimmed_error``
+     - trimmed_error @final@
+   * - T3
+     - the converter's coefficient at fixed current is -0.08 to -0.15 %/K against +0.04 +- 0.01,
+       with a spread of 0.07 %/K between corners that one correction share cannot remove
+     - high
+     - still open and listed: the gate delay sets it (T2); the converter record, section "Second
+       cut: wts_vco", gives the figures
+     - record ``make records-converter-tc``; bench ``transfer``, row ``trimmed_error``
+     - coefficient -0.105 / -0.078 / -0.155 %/K (commit a503a48); trimmed_error @final@
+   * - T4
+     - the cascode's bias source mpg has 0.05 V at slow_cold and 1.62 V, so the rail follows VDDA
+       there; the ring alone moves 0.19-0.40 %/100 mV
+     - high
+     - partly fixed: the supply row is judged at 27 degC between 1.71 and 1.89 V, where mpg has
+       more room; the converter's line of 0.08 %/100 mV stays missed and listed (row vco_supply)
+     - bench ``supply``, row ``supply_sensitivity``; bench ``vcoblock``, row ``vco_supply``;
+       record ``make records-converter-supply``
+     - supply_sensitivity @final@; vco_supply @final@
+   * - T5
+     - pfet_01v8_lvt matches about four times worse than nfet_01v8, so the mean PMOS starving
+       current spreads by about 2.7 % (about 8 degC of reading) in the reviewer's 30 seeds
+     - high
+     - still open and listed where the row misses: larger PMOS starving devices in strong inversion
+       do not fit the rail; the contributor record by device gives the share
+     - bench ``spread``, row ``untrimmed_sigma``; record ``make records-contributors``
+     - untrimmed_sigma @final@
+   * - T6
+     - in power-down the follower can conduct and the ring's nodes float (0.76 uA for the cell at
+       fast_hot in the reviewer's run)
+     - medium
+     - vref is pulled to VSSA in power-down, which cuts the follower, and the tap clamps hold the
+       outputs; the core's power-down current is a row at fast_hot
+     - bench ``powerdown``, row ``powerdown_current``
+     - powerdown_current @final@
+   * - T7
+     - tap and tapb swing only to the ring's rail, and nothing shows how they reach the logic on VDDD
+     - low
+     - wrong: wts_vcoout, a drawn leaf with its own bench and rows, level-shifts them to VDDD; the
+       reviewer was given wts_vco alone
+     - bench ``duty`` of wts_vcoout; bench ``system``
+     - covered by the run named below
+   * - T8
+     - records missing: mpg's headroom at 1.62 V, a table by device, settling and power; copies
+       drawn as m=3 against separate instances
+     - low
+     - the contributor record is by device; the ring's copies are three units each, drawn as
+       separate gates in common centroid (design notes, section "wts_vco"); power is the
+       conversion power row; mpg's headroom at 1.62 V is the item T4. The ring's settling after
+       run rises is still open: no figure of its own is recorded, and the count holds it
+     - record ``make records-contributors``; bench ``system``, row ``conversion_power``
+     - conversion_power @final@
 
 Figures are given at tt / slow_cold / fast_hot. They come from `.ci/run` on a clean clone of commit
 ccef27f (2026-12-24), with every leaf of the core simulated from its extracted layout, and all five
 planted faults were caught in that run. The rows X4, Y5 and Z4 come from `signoff sim` of the
-benches named, on commit fed215c, with wts_vcobias on its schematic. The rows X1-X3, X5, Y3, Z1-Z3
-and Z5 come from `.ci/run` on a clean clone of commit @final@, with every leaf of the core
+benches named, on commit fed215c, with wts_vcobias on its schematic. The rows X1-X3, X5, Y3, Z1-Z3,
+Z5 and T1-T8 come from `.ci/run` on a clean clone of commit @final@, with every leaf of the core
 simulated from its extracted layout.

@@ -4,7 +4,7 @@ westhermsense is a duty-cycled on-die temperature sensor, a hard macro for a SKY
 power-management chip. The regulator's control loop polls it between conversions for thermal
 foldback and shutdown. A sub-threshold NMOS stack discharges a sampled node vs. An amplifier loop
 holds vs across a resistor R, and the current vs/R biases a current-starved ring VCO. The control
-logic counts the ring's rising edges in a window timed by the chip's 20 MHz clock and returns a
+logic counts both edges of the ring in a window timed by the chip's 20 MHz clock and returns a
 12-bit count, which the host trims with two points (0 and 100 degC, F = mT + b).
 
 All five leaves of the core are drawn in Magic, and each is signed off as a drawn leaf in its own
@@ -36,8 +36,9 @@ the timing and the trim procedure for an integrator.
  |               pass device draws I_in = vs/R from the diode-connected    |
  |               branch at pbias -> cascoded NBias up-converter -> nbias;  |
  |               rail reference vref                                       |
- |  wts_vco:     current-starved ring on a rail that VDDA does not move;   |
- |               gated stage; tap inverters -> tap, tapb                   |
+ |  wts_vco:     three starved stages, each current steered to its node or |
+ |               a dump, sense inverters, NAND loop gate; rail from a      |
+ |               cascoded native follower; tap inverters -> tap, tapb      |
  |  wts_vcoout:  mirror level shifter from the ring's taps to VDDD -> vco  |
  +-------------------------------------------------------------------------+
 ```

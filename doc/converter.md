@@ -573,3 +573,70 @@ At slow_cold the window starts with vs near 0.61 V. A copy of the stability test
 0.60, 0.65 and 0.70 V gave a loop gain of 53.0, 48.9 and 38.2 dB there (margins 71.5, 72.1 and
 73.9 degrees), so the loop holds over the window at that corner, and its gain falls off above
 0.65 V, where ga nears its top.
+
+## Second cut: wts_vco
+
+The ring of the second cut (design notes, section "Converter") has three starved stages whose
+starving currents are steered to the node or to a dump, sense inverters, and a rail follower with
+a cascoded drain. Its figures here were made on the schematics of wts_vcobias and wts_vco at commit
+a503a48, with the records' converter deck (the two cells loaded by wts_vcoout, vs from a source) at
+each corner's process and passives.
+
+### Coefficient at fixed vs
+
+From `make records-converter-tc` (vs at the window's close at 27 degC in each corner's transfer):
+
+| corner | vs (V) | f at -40 / 0 / 27 / 50 / 85 / 100 / 125 degC (MHz) | TC 0-100 (%/K) | bend after the 0/100 line (% of f) |
+|---|---|---|---|---|
+| tt | 0.495 | 274.04 / 258.64 / 248.16 / 239.16 / 225.28 / 219.30 / 209.39 | -0.159 | -0.14 |
+| slow_cold | 0.515 | 226.80 / 218.82 / 212.00 / 205.67 / 195.51 / 191.05 / 183.58 | -0.131 | -1.47 |
+| fast_hot | 0.477 | 315.36 / 290.71 / 274.31 / 260.77 / 241.37 / 233.65 / 221.75 | -0.208 | +0.86 |
+
+I_in = vs/R falls 0.0535 %/K over 0-100 degC at every corner (section "Second cut: wts_vcobias"),
+so the converter's coefficient at fixed current is -0.105, -0.078 and -0.155 %/K at tt, slow_cold
+and fast_hot. The plan's line is +0.04 +- 0.01 %/K at every corner, so the line is missed by
+0.12-0.19 %/K, and the spread between corners alone is 0.08 %/K. The current path I_nb/I_in gives
++0.007 %/K of it and vring about -0.04 %/K (it falls 0.45 mV/K). The rest is the gate delay, which
+is about half of the period at this rail and grows with temperature (design failures record,
+item 84).
+
+### Supply shift at fixed vs
+
+From `make records-converter-supply`, VDDA of one block at a time moved over 1.71, 1.80 and 1.89 V
+at 27 degC, with the count's slope that the same record measures on the core:
+
+| corner | VDDA moved | f at 1.71 / 1.80 / 1.89 V (MHz) | shift (%/100 mV) | shift (degC/100 mV) | plan |
+|---|---|---|---|---|---|
+| tt | wts_vcobias | 248.08 / 248.16 / 248.25 | +0.040 | 0.17 | |
+| tt | wts_vco | 247.76 / 248.16 / 248.46 | +0.180 | 0.77 | |
+| tt | both | 247.67 / 248.16 / 248.54 | +0.220 | 0.94 | 0.08 %/100 mV, 0.5 degC/100 mV |
+| slow_cold | wts_vcobias | 213.60 / 213.71 / 213.80 | +0.054 | 0.28 | |
+| slow_cold | wts_vco | 213.07 / 213.71 / 214.18 | +0.330 | 1.69 | |
+| slow_cold | both | 212.97 / 213.71 / 214.27 | +0.384 | 1.97 | 0.08 %/100 mV, 0.5 degC/100 mV |
+| fast_hot | wts_vcobias | 273.64 / 273.73 / 273.82 | +0.038 | 0.13 | |
+| fast_hot | wts_vco | 273.38 / 273.73 / 273.98 | +0.143 | 0.50 | |
+| fast_hot | both | 273.29 / 273.73 / 274.07 | +0.182 | 0.63 | 0.08 %/100 mV, 0.5 degC/100 mV |
+
+The count's slope on the core is -0.234, -0.195 and -0.288 %/K. wts_vcobias keeps its share
+(0.04-0.05 %/100 mV). The ring moves 0.14-0.33 %/100 mV: its rail moves 1.2-1.4 mV per 100 mV of
+VDDA through the cascode's bias (mpg has little room at 1.71 V, less at slow_cold) and the
+cascode's own drain pull, and the frequency follows about the square of vring. The converter
+misses its supply line by a factor of 2-5, but the whole circuit's supply row is met on the
+schematic: the supply bench gave 1.08, 1.93 and 0.78 degC/100 mV at tt, slow_cold and fast_hot
+(`signoff sim signoff/westhermsense.toml supply --corner CORNER --schematic`, commit 8203514).
+
+### Transfer on the schematic
+
+`signoff sim signoff/westhermsense.toml transfer --corner CORNER --schematic` at commit 8203514:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trimmed error (degC) | 0.85 | 5.63 | 3.23 |
+| flattest step (LSB/degC) | 3.96 | 2.35 | 5.00 |
+| lowest / highest frequency (MHz) | 193.4 / 289.9 | 160.6 / 224.3 | 226.1 / 361.6 |
+
+The slow_cold figure follows the bend of -1.47 % at -40 degC. A trial netlist of the same ring
+without the cascode, with a two-input loop gate, two units a side and no diffusion areas (rail
+1.093 V at -40 degC instead of 1.067 V) gave 0.86 degC there, but moved 0.53-0.55 %/100 mV with
+VDDA at tt and slow_cold (failures record, items 82 and 83). The drawn figures are in the
+design notes, section "wts_vco", and the final figures in the README.
