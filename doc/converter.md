@@ -640,3 +640,27 @@ without the cascode, with a two-input loop gate, two units a side and no diffusi
 1.093 V at -40 degC instead of 1.067 V) gave 0.86 degC there, but moved 0.53-0.55 %/100 mV with
 VDDA at tt and slow_cold (failures record, items 82 and 83). The drawn figures are in the
 design notes, section "wts_vco", and the final figures in the README.
+
+### Spread contributors by device
+
+From `make records-contributors` at commit a503a48 (tt, 27 degC, vs 0.5 V): one sigma of each
+device's threshold (or of R's value) at a time, on the schematics, with the kit's matching
+constants and size factors. The table by device is benches/records/contributors.csv, a generated
+file. The converter's gain at vs is 0.109 %/mV, and degC are taken at 0.16 %/K of the count.
+
+| budget line | groups | df/f (%) | as budgeted | plan | degC | plan (degC) |
+|---|---|---|---|---|---|---|
+| input pair and load | input pair, input load | 0.082 | 0.75 mV | 1 mV | 0.52 | 0.68 |
+| R | R | 0.033 | 0.033 % | 0.1 % | 0.21 | 0.63 |
+| copies to the ring | compensation diode, up-converter copy and cascode, nbias units, pr diode and its feed | 0.72 | 0.72 % | 0.25 % | 4.48 | 1.56 |
+| ring | starving devices, switches and inverters, rail follower and cascode, rail reference | 3.03 | 3.03 % | 0.25 % | 18.95 | 1.56 |
+| total, every device | | 3.12 | | | 19.5 | 2.4 |
+
+Inside the ring line, the switches and inverters give 3.01 % and the starving devices 0.34 %. The
+largest single shares are the NMOS switches (n1w-n3w 1.06-1.28 % each, n1d-n3d 0.76-0.93 %) and
+the sense inverters' NMOS (a1n-a3n 0.77-0.86 %). These are nfet_01v8_lvt of W 0.42, L 0.15, whose
+threshold sigma is about 22 mV. The NMOS switch sets the starving NMOS's drain (f sits one switch
+Vgs below vring), and at a rail near 1.05 V that drain is close to the edge of saturation, so the
+switch's threshold moves the starving current. In the copies line the pr diode (mpb, 0.60 %) leads,
+because pfet_01v8_lvt matches worst of the kit's devices. The input pair, its load and R stay
+inside their lines.

@@ -655,3 +655,17 @@ with the trial netlist in place of build/xschem/wts_vco.spice).
     column sat just above the stub that feeds b's gate, and the tapb pad in the tap buffers just
     above its step. Fix: the stubs moved down to 0.75 um above the NMOS row and level A up to
     1.2 um, and the tapb pad went to level W.
+
+## Spread of the second cut
+
+88. **The ring's small NMOS switches set most of the spread.** The contributor record of the second
+    cut (converter record, section "Second cut: wts_vco") gives 3.0 % of frequency for the ring's
+    switches and inverters against the ring's line of 0.25 %, about 19 degC of untrimmed spread at
+    tt. Cause: each NMOS switch (nfet_01v8_lvt, W 0.42, L 0.15, threshold sigma 22 mV) holds the
+    starving NMOS's drain one Vgs below vring, near the edge of saturation at that rail, so a step
+    of its threshold moves the starving current (-1.09 % of f for one sigma on n1w at tt). A trial
+    with the six NMOS switches at W 1, L 0.5 cut that share to -0.20 % per sigma but slowed the ring
+    from 248 to 203 MHz at tt on the schematic (converter deck at fixed vs). Not kept in this cut:
+    the drawn ring already runs at about 60 % of its schematic, and the flattest step at slow_cold
+    would fall toward 1 LSB/degC. The next cut needs the starving devices' headroom (a rail nearer
+    1.3 V, or cascoded switches biased apart from the logic levels) before the switches can grow.
