@@ -163,3 +163,31 @@ mended, and no case was added as a project row.
   output stage draws up to 10.5 uA from VDDD at ff and 125 degC. With the taps at VSSA it draws
   only leakage (0.63 uA there). This is a matter for the ring's power-down state, and it is listed
   in the design failures (item 32).
+
+## Second cut of the converter
+
+The conversion bench was run again at every crossing with the second cuts of wts_vcobias and
+wts_vco on their schematics (`make -j2 crossings CROSSINGS_BENCHES="conversion vcoout"` at commit
+a503a48; the vcoout bench drives the output stage from ideal taps, so its figures did not change).
+Every crossing converts. Both edges are counted, so the counts are about twice the first cut's.
+
+| crossing | count | mean f in the window (MHz) | vs at the close (V) |
+|---|---|---|---|
+| tt | 1752 | 250.3 | 0.468 |
+| slow_cold | 1570 | 224.3 | 0.543 |
+| fast_hot | 1583 | 226.1 | 0.373 |
+| ss_m40_1v62 | 1657 | 236.7 | 0.542 |
+| ff_125_1v62 | 1415 | 202.1 | 0.374 |
+| sf_m40_1v62 | 2169 | 309.9 | 0.498 |
+| sf_m40_1v98 | 2206 | 315.1 | 0.498 |
+| sf_125_1v62 | 1732 | 247.4 | 0.363 |
+| sf_125_1v98 | 1743 | 249.0 | 0.363 |
+| fs_m40_1v62 | 1376 | 196.7 | 0.553 |
+| fs_m40_1v98 | 1406 | 200.9 | 0.553 |
+| fs_125_1v62 | 922 | 131.7 | 0.419 |
+| fs_125_1v98 | 929 | 132.8 | 0.419 |
+| ff_rc_high | 1296 | 185.1 | 0.376 |
+| ss_rc_low | 1761 | 251.7 | 0.541 |
+
+The fastest case is sf at -40 degC and 1.98 V (315 MHz on the schematic), inside the logic
+bench's 400 MHz with 10 % to spare; the slowest is fs at 125 degC (132 MHz).
