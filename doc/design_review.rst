@@ -497,8 +497,10 @@ The figures in the last column come from the run named under the table.
      - pfet_01v8_lvt matches about four times worse than nfet_01v8, so the mean PMOS starving
        current spreads by about 2.7 % (about 8 degC of reading) in the reviewer's 30 seeds
      - high
-     - still open and listed where the row misses: larger PMOS starving devices in strong inversion
-       do not fit the rail; the contributor record by device gives the share
+     - partly wrong: the contributor record by device gives 0.17-0.21 % of frequency for one sigma
+       at each PMOS starving device and 0.34 % for all six starving devices together, so the PMOS
+       copies are not what misses the row. The spread comes from the ring's small NMOS switches
+       (design failures record, item 88), still open and listed
      - bench ``spread``, row ``untrimmed_sigma``; record ``make records-contributors``
      - untrimmed_sigma @final@
    * - T6
