@@ -297,8 +297,8 @@ The figures in the last column come from the run named under the table.
      - bench ``stability`` at slow_cold: x held within 5 mV of vs, and the loop gain at 10 Hz and
        the phase margin at vs 0.35, 0.45 and 0.55 V; row ``input_loop_margin``; bench
        ``transfer`` at slow_cold, rows ``resolution`` and ``trimmed_error``
-     - input_loop_margin @final@; dc_gain_db_vs550 at slow_cold @final@; resolution and
-       trimmed_error at slow_cold @final@
+     - input_loop_margin 68.3 / 67.5 / 66.9 deg (met); dc_gain_db_vs550 at slow_cold 54.8 dB; resolution and
+       trimmed_error at slow_cold 0.975 LSB/degC and 11.1 degC (missed, pending)
    * - X2
      - with the ring's own coefficient flattened, the slope is 0.18 %/K from vs plus 0.05 %/K
        from res_high_po. The plan's 700 counts then give about 1.6 LSB/degC at tt, and 2.8 LSB of
@@ -312,7 +312,7 @@ The figures in the last column come from the run named under the table.
      - logic bench, both edges at 20-400 MHz (row ``logic_bench``); bench ``system``, row
        ``count_match``; bench ``transfer`` at every corner, rows ``resolution`` and
        ``trimmed_error``
-     - resolution @final@; trimmed_error @final@; logic_bench @final@; count_match @final@
+     - resolution 2.2 / 0.975 / 3.16 LSB/degC; trimmed_error 2.39 / 11.1 / - degC; logic_bench 0; count_match 0 / 0 / 0
    * - X3
      - two readings 90 mV apart each carry up to 1 LSB of rounding (see G2), 1.1 degC/100 mV at
        2 LSB/degC, so the supply budget came to 2.1-2.8 degC/100 mV against the limit of 2
@@ -323,7 +323,7 @@ The figures in the last column come from the run named under the table.
        %/100 mV at fixed vs (converter record, section "Second cut: wts_vcobias")
      - bench ``supply`` at every corner, row ``supply_sensitivity``; bench ``vcoblock``, row
        ``vco_supply``; the converter record's supply table by block
-     - supply_sensitivity @final@; vco_supply @final@
+     - supply_sensitivity 1.42 / 2.35 / 0.64 degC/100 mV; vco_supply 0.229 / 0.491 / 0.105 %/100 mV
    * - X4
      - a slow input loop still slews after th rises and kicks vs through the pair's overlap, so
        the first result differs from the third
@@ -345,7 +345,7 @@ The figures in the last column come from the run named under the table.
      - bench ``stability``: the deck stops unless the loop gain is positive at 10 Hz; row
        ``input_loop_margin``; bench ``startup``: g and x settle from power-down, row
        ``bias_startup``; bench ``system``, row ``count_match``
-     - input_loop_margin @final@; bias_startup @final@; count_match @final@
+     - input_loop_margin 68.3 / 67.5 / 66.9 deg; bias_startup 0.331 / 0.501 / 0.257 us; count_match 0 / 0 / 0
    * - Y1
      - at fast_hot the replica's drain strip leaks about 15 pA, 15 % of its 0.1 nA bias, so vr
        falls 7-10 mV, 10-11 degC of reading after the trim. A bias large enough to drown the
@@ -376,8 +376,8 @@ The figures in the last column come from the run named under the table.
        at slow_cold with both edges counted (see Z5)
      - bench ``transfer`` at slow_cold: its counts and row ``resolution``; row
        ``trimmed_error``
-     - resolution at slow_cold @final@; count at 27 degC at slow_cold @final@; trimmed_error at
-       slow_cold @final@
+     - resolution at slow_cold 0.975 LSB/degC; count at 27 degC at slow_cold 827; trimmed_error at
+       slow_cold 11.1 degC (the drawn ring runs at about 60 % of its schematic)
    * - Y4
      - VDDA ramps from zero and en rises 100 us later, while vr is still near 9 mV, so the first
        results read above 500 degC with valid set
@@ -407,7 +407,7 @@ The figures in the last column come from the run named under the table.
        README
      - `.ci/run` on a clean clone on 8 cores, its wall and CPU time; bench ``spread`` (row
        ``untrimmed_sigma``, 30 samples)
-     - wall time @final@; CPU time @final@
+     - wall time 1 h 24 min 51 s; CPU time 593 min (over the 30-minute aim)
    * - Z2
      - at tt on the supply bench the loop fixes I_in, so pbias follows VDDA one for one, while the
        ring's PMOS starving devices have their sources on the follower's rail. Each 90 mV step
@@ -421,7 +421,7 @@ The figures in the last column come from the run named under the table.
        second cut of wts_vco
      - bench ``vcoblock``, row ``vco_supply``; bench ``supply``, row ``supply_sensitivity``;
        bench ``transfer``; the converter record's supply table by block
-     - vco_supply @final@; supply_sensitivity @final@
+     - vco_supply 0.229 / 0.491 / 0.105 %/100 mV; supply_sensitivity 1.42 / 2.35 / 0.64 degC/100 mV
    * - Z3
      - a starved stage's output starts to fall near the rail minus the PMOS threshold and to rise
        near the NMOS threshold, and the period keeps both however wide the switches are: 0.4 %
@@ -436,7 +436,7 @@ The figures in the last column come from the run named under the table.
      - bench ``vcoblock``: f against vs, row ``vcobias_monotonic``; bench ``transfer`` at every
        corner, rows ``trimmed_error`` and ``resolution``; the converter record's frequency at
        fixed vs over seven temperatures against +0.04 %/K
-     - vcobias_monotonic @final@; trimmed_error @final@; resolution @final@
+     - vcobias_monotonic 146 / 95 / 193 MHz/V; trimmed_error 2.39 / 11.1 / - degC; resolution 2.2 / 0.975 / 3.16 LSB/degC
    * - Z4
      - a re-track of four cycles at 0.5 uA lifts vs only to about 0.77 V, so the first and third
        window means of vs differ by 1.4 mV
@@ -451,14 +451,14 @@ The figures in the last column come from the run named under the table.
        project's 350 MHz row
      - medium
      - the count sized from slow_cold's own slope, about 1630 counts at 27 degC there. The logic's
-       bench sweeps 20-400 MHz, which covers the ring's span of about 196-319 MHz with more than
+       bench sweeps 20-400 MHz, which covers the ring's span of about 98-224 MHz (extracted) with more than
        10 % to spare at both ends, the flow times the counter with a 400 MHz vco clock on both
        edges, and the project's range rows bound the ring at every corner
      - logic bench (row ``logic_bench``); bench ``flow``, rows ``flow_setup_slack`` and
        ``flow_hold_slack``; bench ``transfer``, rows ``resolution``, ``vco_range_low`` and
        ``vco_range_high``
-     - resolution @final@; vco_range_low @final@; vco_range_high @final@; logic_bench @final@;
-       flow_setup_slack @final@
+     - resolution 2.2 / 0.975 / 3.16 LSB/degC; vco_range_low 120 / 98 / 142 MHz; vco_range_high 175 / 128 / 224 MHz; logic_bench 0;
+       flow_setup_slack 0.462 ns
    * - T1
      - the netlist does not load: nfet_03v3_nvt at L 0.9, W 100 and nfet_05v0_nvt at L 1, W 40
        have no model bin, so every bench that includes wts_vco stops
@@ -475,7 +475,7 @@ The figures in the last column come from the run named under the table.
      - not fixed in this cut: the rail cannot rise above vref, and smaller fan-out and a capacitor on
        each node trade counts and power for it (design failures record, item 84)
      - record ``make records-converter-tc``; bench ``transfer``, row ``trimmed_error``
-     - trimmed_error @final@
+     - trimmed_error 2.39 / 11.1 / - degC
    * - T3
      - the converter's coefficient at fixed current is -0.08 to -0.15 %/K against +0.04 +- 0.01,
        with a spread of 0.07 %/K between corners that one correction share cannot remove
@@ -483,7 +483,7 @@ The figures in the last column come from the run named under the table.
      - still open and listed: the gate delay sets it (T2); the converter record, section "Second
        cut: wts_vco", gives the figures
      - record ``make records-converter-tc``; bench ``transfer``, row ``trimmed_error``
-     - coefficient -0.105 / -0.078 / -0.155 %/K (commit a503a48); trimmed_error @final@
+     - coefficient -0.105 / -0.078 / -0.155 %/K (commit a503a48); trimmed_error 2.39 / 11.1 / - degC
    * - T4
      - the cascode's bias source mpg has 0.05 V at slow_cold and 1.62 V, so the rail follows VDDA
        there; the ring alone moves 0.19-0.40 %/100 mV
@@ -492,7 +492,7 @@ The figures in the last column come from the run named under the table.
        more room; the converter's line of 0.08 %/100 mV stays missed and listed (row vco_supply)
      - bench ``supply``, row ``supply_sensitivity``; bench ``vcoblock``, row ``vco_supply``;
        record ``make records-converter-supply``
-     - supply_sensitivity @final@; vco_supply @final@
+     - supply_sensitivity 1.42 / 2.35 / 0.64 degC/100 mV; vco_supply 0.229 / 0.491 / 0.105 %/100 mV
    * - T5
      - pfet_01v8_lvt matches about four times worse than nfet_01v8, so the mean PMOS starving
        current spreads by about 2.7 % (about 8 degC of reading) in the reviewer's 30 seeds
@@ -502,7 +502,7 @@ The figures in the last column come from the run named under the table.
        copies are not what misses the row. The spread comes from the ring's small NMOS switches
        (design failures record, item 88), still open and listed
      - bench ``spread``, row ``untrimmed_sigma``; record ``make records-contributors``
-     - untrimmed_sigma @final@
+     - untrimmed_sigma 10.4 degC (30 samples at tt)
    * - T6
      - in power-down the follower can conduct and the ring's nodes float (0.76 uA for the cell at
        fast_hot in the reviewer's run)
@@ -510,7 +510,7 @@ The figures in the last column come from the run named under the table.
      - vref is pulled to VSSA in power-down, which cuts the follower, and the tap clamps hold the
        outputs; the core's power-down current is a row at fast_hot
      - bench ``powerdown``, row ``powerdown_current``
-     - powerdown_current @final@
+     - powerdown_current 0.249 uA at fast_hot (met)
    * - T7
      - tap and tapb swing only to the ring's rail, and nothing shows how they reach the logic on VDDD
      - low
@@ -527,11 +527,12 @@ The figures in the last column come from the run named under the table.
        conversion power row; mpg's headroom at 1.62 V is the item T4. The ring's settling after
        run rises is still open: no figure of its own is recorded, and the count holds it
      - record ``make records-contributors``; bench ``system``, row ``conversion_power``
-     - conversion_power @final@
+     - conversion_power 0.178 mW at tt (met)
 
 Figures are given at tt / slow_cold / fast_hot. They come from `.ci/run` on a clean clone of commit
 ccef27f (2026-12-24), with every leaf of the core simulated from its extracted layout, and all five
 planted faults were caught in that run. The rows X4, Y5 and Z4 come from `signoff sim` of the
 benches named, on commit fed215c, with wts_vcobias on its schematic. The rows X1-X3, X5, Y3, Z1-Z3,
-Z5 and T1-T8 come from `.ci/run` on a clean clone of commit @final@, with every leaf of the core
-simulated from its extracted layout.
+Z5 and T1-T8 come from `.ci/run` on a clean clone of commit caceba0 (2026-12-25), with every leaf of the core
+simulated from its extracted layout. In that run the transfer bench at fast_hot and 1.8 V did not
+finish within its 30-minute time-out, so trimmed_error has no fast_hot figure there (-).

@@ -394,7 +394,7 @@ module wts_ctrl_tb;
   endtask
 
   // ---- cases --------------------------------------------------------------------------------
-  // 20 to 400 MHz, with the ring's span (about 196 to 319 MHz) and 10 % beyond it
+  // 20 to 400 MHz: the drawn ring spans about 98 to 224 MHz, with more than 10 % to spare
   int periods_ps[12] = '{50000, 32258, 17544, 10000, 6135, 5618, 5102, 4000, 3448, 3135, 2841,
                          2500};
   int duties_pct[3] = '{50, 30, 70};

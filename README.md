@@ -65,59 +65,64 @@ ranges, `doc/design_review.rst` every review finding with the run that covers it
 
 ## Results
 
-Every figure below was made by one run: `.ci/run` on a clean clone of commit ccef27f (2026-12-24,
-28 min 4 s on 8 cores, 206 CPU minutes), read from the `spec/values.csv` of each configuration
-under `build/signoff/`. Every leaf of the core is simulated from its extracted layout
-(capacitance only); signoff labels the core's rows "schematic" because its configuration is of
-kind models. The model's rows compare the model with the extracted core. The run ended SIGNOFF
-OPEN, with all five planted faults caught (two in circuits, one in the layout, two in the logic).
-`.ci/run` on a clean clone of the next commit, f74ab2d, which changed only documents and the
-pending list's text, gave the same figures in 27 min 25 s (201 CPU minutes), and the datasheet
-was generated from that run.
+Every figure below was made by one run: `.ci/run` on a clean clone of commit caceba0 (2026-12-25),
+read from the `spec/values.csv` of each configuration under `build/signoff/`. It took 1 h 24 min 51 s
+of wall time on 8 cores and 593 CPU minutes (user and system time of every process), nearly three
+times the 30 minutes that CI aims at. For its first
+35 minutes the crossing runs of `make crossings` shared the machine. Every leaf of the core is
+simulated from its extracted layout (capacitance only). signoff labels the core's rows "configured"
+because its configuration is of kind models. The model's rows compare the model with the extracted
+core. The run ended SIGNOFF OPEN, with all five planted faults caught (two in circuits, one in the
+layout, two in the logic). The project's row vco_supply was then held to the plan's converter line
+of 0.08 %/100 mV instead of 0.6 and listed, and the transfer bench's time-out was raised to 60
+minutes, because in that run its seven conversions at fast_hot and 1.8 V did not finish within 30
+minutes. The state column follows the current limits and pending list.
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| trimmed_error (degC) | <= 3 | 3.00 | 3.33 | 6.00 | missed, pending |
-| untrimmed_sigma (degC, 30 samples) | <= 5 | 19.2 | | | missed, pending |
-| resolution (LSB/degC) | >= 1 | 0.913 | 0.543 | 1.36 | missed, pending |
-| supply_sensitivity (degC/100 mV) | <= 2 | 4.44 | 7.41 | 2.96 | missed, pending |
+| trimmed_error (degC) | <= 3 | 2.39 | 11.1 | no value (time-out) | missed, pending |
+| untrimmed_sigma (degC) | <= 5 | 10.41 |  |  | missed, pending |
+| resolution (LSB/degC) | >= 1 | 2.2 | 0.975 | 3.16 | missed, pending |
+| supply_sensitivity (degC/100mV) | <= 2 | 1.42 | 2.35 | 0.639 | missed, pending |
 | first_result_time (us) | <= 6 | 5.05 | 5.05 | 5.05 | met |
-| conversion_power (mW) | <= 0.25 | 0.119 | | | met |
-| powerdown_current (uA) | <= 2 | | | 0.0219 | met |
-| model_match (degC) | <= 1 | 1.07 | 1.80 | 0.28 | missed, pending |
-| model_trimmed_error (degC, stretch) | <= 1.5 | 3.87 | 2.99 | 5.20 | missed, listed |
+| conversion_power (mW) | <= 0.25 | 0.178 |  |  | met |
+| powerdown_current (uA) | <= 2 |  |  | 0.249 | met |
+| model_match (degC) | <= 1 | 0.497 | 0.706 | 0.571 | met |
+| model_trimmed_error (degC, stretch) | <= 1.5 | 1.9 | 11.95 | 2.42 | missed, listed |
 | wake_time (us, stretch) | <= 1 | 0.4 | 0.4 | 0.4 | met |
-| conversion_tt (us) | <= 6 | 5.05 | | | met |
+| conversion_tt (us) | <= 6 | 5.05 |  |  | met |
 | count_match (LSB) | <= 1 | 0 | 0 | 0 | met |
-| bias_startup (us) | <= 1 | 0.117 | 0.278 | 0.139 | met |
-| logic_bench (cases) | 0 | 0 | | | met |
-| logic_reset (outputs) | 0 | 0 | | | met |
-| flow_setup_slack (ns) | >= 0 | 0.385 | | | met |
-| flow_hold_slack (ns) | >= 0 | 0.151 | | | met |
-| flow_drc (violations) | 0 | 0 | | | met |
-| vco_range_low (MHz) | >= 25 | 102.8 | 85.7 | 117.6 | met |
-| vco_range_high (MHz) | <= 350 | 150.9 | 113.6 | 190.5 | met |
-| vs_window_end (V) | >= 0.3 | 0.386 | 0.405 | 0.366 | met |
-| stack_wiring (V) | >= 0.3 | 0.385 | 0.405 | 0.366 | met |
-| track_settled (mV) | <= 5 | 0.0012 | 0.0046 | 0.0014 | met |
-| stray_share (%) | <= 1 | 0.038 | 0.037 | 0.182 | met |
-| vcobias_monotonic (MHz/V) | >= 0 | 203.3 | 198.4 | 137.9 | met |
-| vco_supply (%/100 mV) | <= 0.6 | 0.672 | 0.871 | 0.570 | missed, pending |
-| stale_valid (errors) | 0 | 0 | | | met |
-| wts_sense: vs_close (V) | >= 0.35 | 0.385 | 0.405 | 0.366 | met, extracted |
-| wts_vcobias: vref_rail (V) | >= 1.0 | 1.225 | 1.303 | 1.093 | met, extracted |
-| wts_vco: f_ring (MHz) | 25-350 | 114.3 | 57.9 | 155.4 | met, extracted |
-| wts_vcoout: vco_duty | <= 0.1 | 0.048 | 0.077 | 0.039 | met, extracted |
-| wts_lshift: control_delay (ns) | <= 5 | 1.01 | 1.52 | 0.78 | met, extracted |
+| bias_startup (us) | <= 1 | 0.331 | 0.501 | 0.257 | met |
+| input_loop_margin (deg) | >= 45 | 68.27 | 67.5 | 66.85 | met |
+| logic_bench (cases) | <= 0 | 0 |  |  | met |
+| logic_reset (outputs) | <= 0 | 0 |  |  | met |
+| flow_setup_slack (ns) | >= 0 | 0.462 |  |  | met |
+| flow_hold_slack (ns) | >= 0 | 0.131 |  |  | met |
+| flow_drc (violations) | <= 0 | 0 |  |  | met |
+| vco_range_low (MHz) | >= 25 | 120.1 | 97.73 | 142.3 | met |
+| vco_range_high (MHz) | <= 350 | 174.8 | 128.2 | 224 | met |
+| vs_window_end (V) | >= 0.3 | 0.396 | 0.415 | 0.377 | met |
+| stack_wiring (V) | >= 0.3 | 0.395 | 0.414 | 0.376 | met |
+| track_settled (mV) | <= 5 | 0.0031 | 0.0201 | 0.0095 | met |
+| stray_share (%) | <= 1 | 0.0322 | 0.0311 | 0.153 | met |
+| vs_capacitance (fF) | >= 150 | 466.1 | 469.4 | 481.7 | met |
+| vcobias_monotonic (MHz/V) | >= 0 | 146.3 | 95.21 | 193.1 | met |
+| vco_supply (%/100mV) | <= 0.08 | 0.229 | 0.491 | 0.105 | missed, pending |
+| stale_valid (errors) | <= 0 | 0 |  |  | met |
+| wts_sense: vs_close (V) | >= 0.35 | 0.395 | 0.414 | 0.376 | met, extracted |
+| wts_vcobias: vref_rail (V) | >= 1 | 1.2 | 1.29 | 1.07 | met, extracted |
+| wts_vco: f_ring (MHz) | 25-350 | 139.9 | 90.71 | 160.3 | met, extracted |
+| wts_vcoout: vco_duty () | <= 0.1 | 0.048 | 0.0772 | 0.0387 | met, extracted |
+| wts_lshift: control_delay (ns) | <= 5 | 1.01 | 1.52 | 0.776 | met, extracted |
 
-The five drawn leaves pass DRC and LVS in their own configurations. In that run wts_sense, wts_vco,
-wts_vcoout and wts_lshift measure 806, 732, 253 and 417 um^2. The second cut of wts_vcobias, drawn
-since, passes DRC and LVS and measures 16,422 um^2 (`signoff run signoff/wts_vcobias.toml` on
-commit 5f74739), and the second cut of wts_vco measures 3,204 um^2 (`signoff run
-signoff/wts_vco.toml` on commit 3cdaf6b). The routed logic covers 2572 um^2 on sky130hd. The
-drawn ring runs at about 60 % of its schematic's frequency, which is why resolution is missed at
-tt and slow_cold (design failures record, section "Ring layout (wts_vco)"). model_match is missed where one count is worth
-more than its 1 degC limit (design failures record, section "Model").
+The five drawn leaves pass DRC and LVS in their own configurations. wts_sense, wts_vcobias,
+wts_vco, wts_vcoout and wts_lshift measure 806, 16,422, 3,204, 253 and 417 um^2. The routed logic
+covers 2572 um^2 on sky130hd. The converter's second cut reads vs in closed loop, and the ring
+is starved on both sides at every stage. At the rail that vref allows, about half of the ring's
+period is gate delay, and the drawn ring runs at about 60 % of its schematic's frequency. That is
+why trimmed_error and resolution are missed at slow_cold, and why the converter's supply shift
+misses its line (converter record, section "Second cut: wts_vco"; design failures record, items
+80-88). The spread comes mostly from the ring's small NMOS switches (item 88).
 
 ## Commands
 
