@@ -312,7 +312,7 @@ The figures in the last column come from the run named under the table.
      - logic bench, both edges at 20-400 MHz (row ``logic_bench``); bench ``system``, row
        ``count_match``; bench ``transfer`` at every corner, rows ``resolution`` and
        ``trimmed_error``
-     - resolution 2.2 / 0.975 / 3.16 LSB/degC; trimmed_error 2.39 / 11.1 / - degC; logic_bench 0; count_match 0 / 0 / 0
+     - resolution 2.2 / 0.975 / 3.16 LSB/degC; trimmed_error 2.39 / 11.1 / 2.01 degC; logic_bench 0; count_match 0 / 0 / 0
    * - X3
      - two readings 90 mV apart each carry up to 1 LSB of rounding (see G2), 1.1 degC/100 mV at
        2 LSB/degC, so the supply budget came to 2.1-2.8 degC/100 mV against the limit of 2
@@ -436,7 +436,7 @@ The figures in the last column come from the run named under the table.
      - bench ``vcoblock``: f against vs, row ``vcobias_monotonic``; bench ``transfer`` at every
        corner, rows ``trimmed_error`` and ``resolution``; the converter record's frequency at
        fixed vs over seven temperatures against +0.04 %/K
-     - vcobias_monotonic 146 / 95 / 193 MHz/V; trimmed_error 2.39 / 11.1 / - degC; resolution 2.2 / 0.975 / 3.16 LSB/degC
+     - vcobias_monotonic 146 / 95 / 193 MHz/V; trimmed_error 2.39 / 11.1 / 2.01 degC; resolution 2.2 / 0.975 / 3.16 LSB/degC
    * - Z4
      - a re-track of four cycles at 0.5 uA lifts vs only to about 0.77 V, so the first and third
        window means of vs differ by 1.4 mV
@@ -475,7 +475,7 @@ The figures in the last column come from the run named under the table.
      - not fixed in this cut: the rail cannot rise above vref, and smaller fan-out and a capacitor on
        each node trade counts and power for it (design failures record, item 84)
      - record ``make records-converter-tc``; bench ``transfer``, row ``trimmed_error``
-     - trimmed_error 2.39 / 11.1 / - degC
+     - trimmed_error 2.39 / 11.1 / 2.01 degC
    * - T3
      - the converter's coefficient at fixed current is -0.08 to -0.15 %/K against +0.04 +- 0.01,
        with a spread of 0.07 %/K between corners that one correction share cannot remove
@@ -483,7 +483,7 @@ The figures in the last column come from the run named under the table.
      - still open and listed: the gate delay sets it (T2); the converter record, section "Second
        cut: wts_vco", gives the figures
      - record ``make records-converter-tc``; bench ``transfer``, row ``trimmed_error``
-     - coefficient -0.105 / -0.078 / -0.155 %/K (commit a503a48); trimmed_error 2.39 / 11.1 / - degC
+     - coefficient -0.105 / -0.078 / -0.155 %/K (commit a503a48); trimmed_error 2.39 / 11.1 / 2.01 degC
    * - T4
      - the cascode's bias source mpg has 0.05 V at slow_cold and 1.62 V, so the rail follows VDDA
        there; the ring alone moves 0.19-0.40 %/100 mV
@@ -535,4 +535,5 @@ planted faults were caught in that run. The rows X4, Y5 and Z4 come from `signof
 benches named, on commit fed215c, with wts_vcobias on its schematic. The rows X1-X3, X5, Y3, Z1-Z3,
 Z5 and T1-T8 come from `.ci/run` on a clean clone of commit caceba0 (2026-12-25), with every leaf of the core
 simulated from its extracted layout. In that run the transfer bench at fast_hot and 1.8 V did not
-finish within its 30-minute time-out, so trimmed_error has no fast_hot figure there (-).
+finish within its 30-minute time-out. Its trimmed_error at fast_hot (2.01 degC) comes from
+`.ci/run` on a clean clone of commit 9c11211, which raised the time-out.

@@ -80,7 +80,7 @@ minutes. The state column follows the current limits and pending list.
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| trimmed_error (degC) | <= 3 | 2.39 | 11.1 | no value (time-out) | missed, pending |
+| trimmed_error (degC) | <= 3 | 2.39 | 11.1 | 2.01 (run of 9c11211) | missed, pending |
 | untrimmed_sigma (degC) | <= 5 | 10.41 |  |  | missed, pending |
 | resolution (LSB/degC) | >= 1 | 2.2 | 0.975 | 3.16 | missed, pending |
 | supply_sensitivity (degC/100mV) | <= 2 | 1.42 | 2.35 | 0.639 | missed, pending |
