@@ -14,7 +14,9 @@ simulations gives the datasheet's curves. Several binding rows are not met yet. 
 `signoff/pending` with their best figures and reasons.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the specification table, the pins,
-the timing and the trim procedure for an integrator.
+the timing and the trim procedure for an integrator. It was generated from the CI run of f74ab2d and predates the
+converter's second cut. The run of caceba0 could not regenerate it, because one of its transfer runs
+timed out, so its figures are stale until `make datasheet` runs on the next complete run.
 
 ## Block diagram
 
