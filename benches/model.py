@@ -2,6 +2,7 @@
 
 import csv
 import json
+import math
 import os
 import re
 import subprocess
@@ -222,13 +223,21 @@ def ring_curve(path: Path, temp: float, vdda: float, vs_levels) -> RingCurve:
 
 
 def spread_record() -> dict[str, float]:
+    """Relative count sigma of each device group of the converter, its devices added in squares."""
     if not CONTRIBUTORS.is_file():
         raise BlockResultError(f"{CONTRIBUTORS} is missing: run make records-contributors")
     rows = [line for line in CONTRIBUTORS.read_text().splitlines() if line and not line.startswith("#")]
     table = list(csv.DictReader(rows))
     if not table:
-        raise BlockResultError(f"{CONTRIBUTORS} holds no groups")
-    return {row["group"]: float(row["sigma_pct"]) for row in table}
+        raise BlockResultError(f"{CONTRIBUTORS} holds no devices")
+    missing = {"cell", "group", "df_f_pct"} - set(table[0])
+    if missing:
+        raise BlockResultError(f"{CONTRIBUTORS}: no column {', '.join(sorted(missing))}")
+    squares: dict[str, float] = {}
+    for row in table:
+        key = f"{row['cell']} {row['group']}"
+        squares[key] = squares.get(key, 0.0) + float(row["df_f_pct"]) ** 2
+    return {key: math.sqrt(total) for key, total in squares.items()}
 
 
 def noise_estimate(folder: Path, vdda: float, vs_close: float) -> float:

@@ -216,7 +216,7 @@ class Model:
         steps = [abs(readings[b] - readings[a]) / (b - a) * 0.1 for a, b in zip(ordered, ordered[1:])]
         return max(steps)
 
-    # mismatch spread: the record's relative sigma of each device group, added in squares
+    # converter mismatch spread at fixed vs: the record's groups added in squares (no stack devices)
     def mismatch_sigma_c(self) -> float:
         relative = math.sqrt(sum((pct / 100.0) ** 2 for pct in self.blocks.spread_pct.values()))
         slope, _, _ = self.polynomial()
