@@ -407,7 +407,7 @@ The figures in the last column come from the run named under the table.
        README
      - `.ci/run` on a clean clone on 8 cores, its wall and CPU time; bench ``spread`` (row
        ``untrimmed_sigma``, 30 samples)
-     - wall time 1 h 24 min 51 s; CPU time 593 min (over the 30-minute aim)
+     - wall time 1 h 4 min 32 s; CPU time 490 min (CI run of 37a7058, over the 30-minute aim)
    * - Z2
      - at tt on the supply bench the loop fixes I_in, so pbias follows VDDA one for one, while the
        ring's PMOS starving devices have their sources on the follower's rail. Each 90 mV step
@@ -535,5 +535,7 @@ planted faults were caught in that run. The rows X4, Y5 and Z4 come from `signof
 benches named, on commit fed215c, with wts_vcobias on its schematic. The rows X1-X3, X5, Y3, Z1-Z3,
 Z5 and T1-T8 come from `.ci/run` on a clean clone of commit caceba0 (2026-12-25), with every leaf of the core
 simulated from its extracted layout. In that run the transfer bench at fast_hot and 1.8 V did not
-finish within its 30-minute time-out. Its trimmed_error at fast_hot (2.01 degC) comes from
-`.ci/run` on a clean clone of commit 9c11211, which raised the time-out.
+finish within its 30-minute time-out. `.ci/run` on a clean clone of commit 37a7058, with the
+time-out at 60 minutes, gave the same value in every signoff row (its `spec/values.csv` files
+match, line by line), and it adds the trimmed_error at fast_hot (2.01 degC) and Z1's wall and CPU
+time.

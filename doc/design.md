@@ -606,37 +606,42 @@ cell); every model figure is labelled model.
 
 ### Results
 
-From the model bench of `.ci/run` on a clean clone of commit ccef27f, with every leaf of the core
-extracted. The supply shift at slow_cold and fast_hot is from `signoff sim signoff/westhermsense.toml
-model --corner CORNER` with the bench of commit 1f7896a, which moved the model's supplies to the
-supply row's 1.71, 1.80 and 1.89 V. At tt the supplies were already those, and at slow_cold the
-other figures came out the same.
+From the model bench of `.ci/run` on a clean clone of commit 37a7058, with every leaf of the core
+extracted (the second cut of the converter).
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| counts, transistors (-40, 0, 27, 50, 85, 100, 125 degC) | 528 485 457 436 401 385 360 | 398 375 359 345 326 316 300 | 667 598 555 519 467 446 412 |
-| counts, model | 527.8 484.4 457.5 435.1 400.5 385.3 359.5 | 397.4 374.1 358.7 345.6 325.2 316.0 299.7 | 666.4 597.6 554.2 518.7 466.9 445.5 411.0 |
-| model_match (degC, limit 1) | 1.07 | 1.80 | 0.28 |
-| model_trimmed_error (degC, stretch limit 1.5) | 3.87 | 2.99 | 5.20 |
-| slope (LSB/degC) | -1.010 | -0.578 | -1.583 |
-| offset at 27 degC (LSB) | 457.9 | 358.9 | 554.3 |
-| curvature (LSB/degC^2) | 0.00018 | -0.00018 | 0.00126 |
-| supply shift (degC/100 mV; the supply row: 4.44, 7.41, 2.96) | 3.62 | 5.94 | 2.34 |
-| mismatch spread, 1 sigma (degC) | 20.2 | 27.7 | 15.6 |
-| noise on vs, rms (uV, estimate) | 102 | 85 | 124 |
-| noise, rms (degC, estimate) | 0.083 | 0.105 | 0.051 |
-| n, and the C it implies (fF) | 1.97, 393 | 2.04, 450 | 1.98, 356 |
+| counts, transistors (-40, 0, 27, 50, 85, 100, 125 degC) | 1223 1135 1074 1020 937 901 841 | 898 859 827 796 745 722 684 | 1567 1426 1330 1247 1126 1076 997 |
+| counts, model | 1227.0 1141.7 1082.6 1030.9 951.4 917.9 861.5 | 899.1 862.9 831.9 803.0 755.3 734.0 698.0 | 1572.9 1435.4 1342.4 1263.4 1146.5 1098.7 1022.7 |
+| model_match (degC, limit 1) | 0.50 | 0.71 | 0.57 |
+| model_trimmed_error (degC, stretch limit 1.5) | 1.90 | 11.95 | 2.42 |
+| slope (LSB/degC) | -2.209 | -1.177 | -3.404 |
+| offset at 27 degC (LSB) | 1082.1 | 831.5 | 1341.3 |
+| curvature (LSB/degC^2) | -0.00051 | -0.00208 | 0.00126 |
+| supply shift (degC/100 mV; the supply row: 1.42, 2.35, 0.64) | 1.32 | 2.08 | 0.88 |
+| converter mismatch spread, 1 sigma (degC) | 15.3 | 22.0 | 12.3 |
+| noise on vs, rms (uV, estimate) | 103 | 86 | 125 |
+| noise, rms (degC, estimate) | 0.052 | 0.048 | 0.059 |
+| n, and the C it implies (fF) | 2.00, 390 | 2.06, 449 | 1.99, 352 |
 
-The model's counts lie within 0.96 LSB of the transistors' at every temperature and corner. What
-the block results leave out is the ring's start and its kickback through the input gate, which
-the stopped ring of the discharge run does not show. The transistor count is a whole number of
-edges and the model's is not, so the transistor reading alone carries up to one LSB of
-quantisation, and so do its trim points. One LSB is 1.0 degC at tt and 1.7 degC at slow_cold, so
-model_match cannot reach 1 degC there until the resolution row is met (design failures, section
-"Model"). The mismatch spread uses the contributor record, made on the schematics at tt, scaled
-by each corner's count and slope; the spread bench's 30 samples on the extraction gave 19.2 degC.
+The model's counts lie within 26 LSB of the transistors' at every temperature and corner, and
+within 12.4 LSB at 27 degC. The gap grows with temperature, and the two-point trim takes out most
+of it: model_match is met at every corner. The gap was not traced further here. The block results
+leave out the ring's start and its kickback through the input gate, which the stopped ring of the
+discharge run does not show. The transistor count is a whole number of edges and the model's is
+not, so the transistor reading alone carries up to one LSB of quantisation, and so do its trim
+points (design failures, section "Model"). model_trimmed_error follows the converter's own curve,
+the same that misses trimmed_error at slow_cold.
 
-The noise on vs is small against every other error. The capacitance that it implies is 0.36 to
+The converter's mismatch spread uses the contributor record (by device, the converter at fixed
+vs, on the schematics at tt), each group's devices added in squares and scaled by each corner's
+count and slope. The record holds no stack device, so the figure is the converter's alone. The
+untrimmed_sigma row, from the spread bench's 30 samples on the extraction with every device's
+mismatch on, gave 10.4 degC at tt in the same run, less than this figure. The record takes one
+device at a time in a one-sigma step on the schematics, and the two were not compared further
+(design failures, item 89).
+
+The noise on vs is small against every other error. The capacitance that it implies is 0.35 to
 0.45 pF, four to five times the MIM's 83 fF, because the gates of the four stack devices on vs
 carry most of it.
 

@@ -669,3 +669,14 @@ with the trial netlist in place of build/xschem/wts_vco.spice).
     the drawn ring already runs at about 60 % of its schematic, and the flattest step at slow_cold
     would fall toward 1 LSB/degC. The next cut needs the starving devices' headroom (a rail nearer
     1.3 V, or cascoded switches biased apart from the logic levels) before the switches can grow.
+
+## Model, second cut
+
+89. **The model bench stopped at every corner** in the CI run of commit b4f54c0 (`KeyError:
+    'sigma_pct'`), so model_match had no value and the spec stage failed. Cause: the contributor
+    record was made again by device for the second cut (commit 698e5bd), and the model bench still
+    read the first record's columns, one sigma for each device type. The CI run before that commit
+    (caceba0) had read the first record. Fix (commit 37a7058): the model bench adds the record's
+    devices in squares by group. The record holds the converter at fixed vs, so the model's
+    mismatch figure now leaves out the stack and is labelled converter mismatch sigma. The
+    untrimmed_sigma row stays with the spread bench.
