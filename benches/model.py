@@ -230,13 +230,16 @@ def spread_record() -> dict[str, float]:
     table = list(csv.DictReader(rows))
     if not table:
         raise BlockResultError(f"{CONTRIBUTORS} holds no devices")
-    missing = {"cell", "group", "df_f_pct"} - set(table[0])
+    missing = {"device", "cell", "group", "df_f_pct"} - set(table[0])
     if missing:
         raise BlockResultError(f"{CONTRIBUTORS}: no column {', '.join(sorted(missing))}")
     squares: dict[str, float] = {}
     for row in table:
         key = f"{row['cell']} {row['group']}"
-        squares[key] = squares.get(key, 0.0) + float(row["df_f_pct"]) ** 2
+        value = float(row["df_f_pct"])
+        if not math.isfinite(value):
+            raise BlockResultError(f"{CONTRIBUTORS}: {row['device']} has df_f_pct {row['df_f_pct']}")
+        squares[key] = squares.get(key, 0.0) + value ** 2
     return {key: math.sqrt(total) for key, total in squares.items()}
 
 

@@ -47,7 +47,7 @@ MODEL_FIGURES = {
     "offset_lsb": ("offset", "LSB"),
     "curvature_lsb_per_c2": ("curvature", "LSB/degC^2"),
     "supply_shift_c_per_100mv": ("supply shift", "degC/100mV"),
-    "mismatch_sigma_c": ("converter mismatch sigma", "degC"),
+    "mismatch_sigma_c": ("converter mismatch sigma (contributor record, tt, schematic)", "degC"),
     "noise_c_rms_estimate": ("sampled-node noise estimate", "degC rms"),
     "match_max_c": ("largest model - transistor reading", "degC"),
     "trim_err_max_c": ("largest trimmed error", "degC"),

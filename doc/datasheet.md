@@ -188,7 +188,7 @@ The model bench of the CI run of 37a7058 fits the model's parameters from block 
 | offset | LSB | 1082 | 831.5 | 1341 |
 | curvature | LSB/degC^2 | -0.0005095 | -0.002083 | 0.001264 |
 | supply shift | degC/100mV | 1.319 | 2.081 | 0.8789 |
-| converter mismatch sigma | degC | 15.27 | 22.04 | 12.29 |
+| converter mismatch sigma (contributor record, tt, schematic) | degC | 15.27 | 22.04 | 12.29 |
 | sampled-node noise estimate | degC rms | 0.05196 | 0.04777 | 0.05907 |
 | largest model - transistor reading | degC | 0.4967 | 0.7061 | 0.571 |
 | largest trimmed error | degC | 1.896 | 11.95 | 2.418 |
