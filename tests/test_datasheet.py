@@ -97,6 +97,10 @@ def test_datasheet_is_written_with_its_plots(project):
     assert "**unmet**" in text
     assert "![wts_sense layout](wts_sense_layout.png)" in text
     assert "no model bench" in text
+    assert "so trim and read with the same clk frequency |" in text
+    # tt: 454 counts at 27 degC, m = -0.97 LSB/degC
+    assert "window is 70 clk cycles" in text
+    assert "moves the reading by about 4.7 degC." in text
     for name in ("transfer", "trim_error", "spread", "supply"):
         plot = project / "doc" / "datasheet" / f"{name}.png"
         assert f"(datasheet/{name}.png)" in text

@@ -636,7 +636,8 @@ PINS = {
     "VSSA": ("supply", "analog ground"),
     "VDDD": ("supply", "logic supply of wts_ctrl, the level shifters and the ring's output stage"),
     "VSSD": ("supply", "logic ground"),
-    "clk": ("in", "chip clock, 20 MHz; times the wake-up, the hold-off and the window"),
+    "clk": ("in", "chip clock, 20 MHz; times the wake-up, the hold-off and the window. The "
+                  "count scales with its period, so trim and read with the same clk frequency"),
     "rst_n": ("in", "asynchronous reset, active low; leaves the core powered down"),
     "en": ("in", "host request: rising wakes the core and converts, held repeats, low powers "
                  "down after the running conversion"),
@@ -824,7 +825,7 @@ def generate(inputs: Inputs) -> Path:
     transfer_label = labels.get("transfer")
     if transfer_label is None:
         raise DatasheetError(f"no run folder of bench transfer in {spec}")
-    transfer_curves, error_curves, trims = {}, {}, {}
+    transfer_curves, error_curves, trims, counts_27 = {}, {}, {}, {}
     for corner in corners:
         counts = transfer_counts(run_folder(spec, "transfer", corner, resolution.at))
         transfer_curves[corner] = {"counts": counts}
@@ -838,6 +839,7 @@ def generate(inputs: Inputs) -> Path:
                                  f"printed {printed}")
         error_curves[corner] = {"errors": [errors[t] for t in READINGS]}
         count_at = dict(zip(TEMPERATURES, trim_counts))
+        counts_27[corner] = count_at[27.0]
         trims[corner] = two_point_trim((CALIBRATION[0], count_at[CALIBRATION[0]]),
                                        (CALIBRATION[1], count_at[CALIBRATION[1]]),
                                        direction(TEMPERATURES, trim_counts))
@@ -845,6 +847,11 @@ def generate(inputs: Inputs) -> Path:
             model = models[corner]["model"]
             transfer_curves[corner]["model"] = (model["temps_c"], model["counts"])
             error_curves[corner]["model"] = (model["temps_c"], model["trim_error_c"])
+
+    # Reading moved by a 1 % change of clk frequency at tt: the count goes with the clk period
+    if "tt" not in trims:
+        raise DatasheetError(f"{config.path}: no tt corner, so no clk frequency figure")
+    clk_shift = 0.01 * counts_27["tt"] / abs(trims["tt"].m)
 
     # Spread and supply
     sigma_row = config.row_of("spread.reading_c")
@@ -912,7 +919,8 @@ def generate(inputs: Inputs) -> Path:
 
     text = _document(
         run=run, report=report, config=config,
-        labels=labels, models=models, trims=trims, error_curves=error_curves, spread=spread,
+        labels=labels, models=models, trims=trims, clk_shift=clk_shift,
+        error_curves=error_curves, spread=spread,
         sigma=sigma, sigma_row=sigma_row, supply_curves=supply_curves, timing=timing,
         pins=pins, pictures=pictures, image=image, trimmed=trimmed, locked_rows=locked_rows,
         own_rows=own_rows,
@@ -1064,6 +1072,12 @@ def _document(**data) -> str:
     add(f"Each part is trimmed once, at {number(t1)} and {number(t2)} degC, and the host stores "
         "two numbers. The count follows F = m T + b, with F the count, T the temperature in "
         "degC, m in counts per degC and b in counts.")
+    add("")
+    clk_shift = number(float(f"{data['clk_shift']:.2g}"))
+    add(f"The count is proportional to the clk period, because the window is "
+        f"{timing['WINDOW_CYC']} clk cycles, so take the trim readings and every later reading "
+        "with the same clk frequency. At tt, a 1 % change of clk frequency moves the reading by "
+        f"about {clk_shift} degC.")
     add("")
     add(f"1. Hold the part at {number(t1)} degC and take a reading as described under Operation. "
         f"Keep its result as F1. If the result toggles between neighbouring counts, take the "

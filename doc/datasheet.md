@@ -85,7 +85,7 @@ These rows hold the design to its own budgets. They are judged in the same run.
 | VSSA | supply | analog ground |
 | VDDD | supply | logic supply of wts_ctrl, the level shifters and the ring's output stage |
 | VSSD | supply | logic ground |
-| clk | in | chip clock, 20 MHz; times the wake-up, the hold-off and the window |
+| clk | in | chip clock, 20 MHz; times the wake-up, the hold-off and the window. The count scales with its period, so trim and read with the same clk frequency |
 | rst_n | in | asynchronous reset, active low; leaves the core powered down |
 | en | in | host request: rising wakes the core and converts, held repeats, low powers down after the running conversion |
 | valid | out | high from the first result after a power-down release until the next release; low at once when en rises in power-down |
@@ -125,6 +125,8 @@ The first result is loaded at most 108 cycles (5.4 us) after the clk edge at whi
 ## Trim procedure
 
 Each part is trimmed once, at 0 and 100 degC, and the host stores two numbers. The count follows F = m T + b, with F the count, T the temperature in degC, m in counts per degC and b in counts.
+
+The count is proportional to the clk period, because the window is 70 clk cycles, so take the trim readings and every later reading with the same clk frequency. At tt, a 1 % change of clk frequency moves the reading by about 4.6 degC.
 
 1. Hold the part at 0 degC and take a reading as described under Operation. Keep its result as F1. If the result toggles between neighbouring counts, take the mean of a few results.
 2. Hold the part at 100 degC and keep the result as F2.
