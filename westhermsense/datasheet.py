@@ -53,6 +53,8 @@ MODEL_FIGURES = {
     "trim_err_max_c": ("largest trimmed error", "degC"),
 }
 MODEL_STEP_C = 5.0
+CLK_STEP = 0.01
+CLK_STEP_TEMPERATURE = 27.0
 SUPPLY_POINTS = (("1v71", 1.71), ("1v80", 1.80), ("1v89", 1.89))
 PLOT_SIZE = (6.0, 4.0)
 PLOT_DPI = 100
@@ -839,7 +841,10 @@ def generate(inputs: Inputs) -> Path:
                                  f"printed {printed}")
         error_curves[corner] = {"errors": [errors[t] for t in READINGS]}
         count_at = dict(zip(TEMPERATURES, trim_counts))
-        counts_27[corner] = count_at[27.0]
+        if CLK_STEP_TEMPERATURE not in count_at:
+            raise DatasheetError(f"{folder}: no count at {number(CLK_STEP_TEMPERATURE)} degC, "
+                                 "so no clk frequency figure")
+        counts_27[corner] = count_at[CLK_STEP_TEMPERATURE]
         trims[corner] = two_point_trim((CALIBRATION[0], count_at[CALIBRATION[0]]),
                                        (CALIBRATION[1], count_at[CALIBRATION[1]]),
                                        direction(TEMPERATURES, trim_counts))
@@ -848,10 +853,10 @@ def generate(inputs: Inputs) -> Path:
             transfer_curves[corner]["model"] = (model["temps_c"], model["counts"])
             error_curves[corner]["model"] = (model["temps_c"], model["trim_error_c"])
 
-    # Reading moved by a 1 % change of clk frequency at tt: the count goes with the clk period
+    # Reading moved by a CLK_STEP change of clk frequency at tt: the count goes with the period
     if "tt" not in trims:
         raise DatasheetError(f"{config.path}: no tt corner, so no clk frequency figure")
-    clk_shift = 0.01 * counts_27["tt"] / abs(trims["tt"].m)
+    clk_shift = CLK_STEP * counts_27["tt"] / abs(trims["tt"].m)
 
     # Spread and supply
     sigma_row = config.row_of("spread.reading_c")
@@ -1076,8 +1081,8 @@ def _document(**data) -> str:
     clk_shift = number(float(f"{data['clk_shift']:.2g}"))
     add(f"The count is proportional to the clk period, because the window is "
         f"{timing['WINDOW_CYC']} clk cycles, so take the trim readings and every later reading "
-        "with the same clk frequency. At tt, a 1 % change of clk frequency moves the reading by "
-        f"about {clk_shift} degC.")
+        f"with the same clk frequency. At tt, a {number(100 * CLK_STEP)} % change of clk "
+        f"frequency moves the reading by about {clk_shift} degC.")
     add("")
     add(f"1. Hold the part at {number(t1)} degC and take a reading as described under Operation. "
         f"Keep its result as F1. If the result toggles between neighbouring counts, take the "
